@@ -1,0 +1,90 @@
+* Sampler droop and injection
+* Case low holds 0.8 V and then sees 1.2 V on vtable, case high the reverse.
+
+* supplies
+Vdda  vdda  0 {vdd}
+Vssa  vssa  0 0
+Vddd  vddd  0 {vdd}
+Vssd  vssd  0 0
+Vhalf half  0 {vdd/2}
+Vbias load_sd 0 0.8
+
+* controls through kit buffers, about 100 ps edges
+Vtrack track_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
+Varm   arm_src   0 pwl(0 0 50n 0 50.1n {vdd})
+Vtrip  trip_src  0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
+Xbtrack track_src vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
+Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
+Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
+
+* table taps through the ladder impedance, stepped after the opening
+Vtab_low  tab_low_src  0 pwl(0 0.8 166n 0.8 167n 1.2)
+Vtab_high tab_high_src 0 pwl(0 1.2 166n 1.2 167n 0.8)
+Rtab_low  tab_low_src  vtable_low  1k
+Rtab_high tab_high_src vtable_high 1k
+
+* samplers
+Xlow  vdda vssa vtable_low  trip_n track arm vhold_low  hold_low  sampler
+Xhigh vdda vssa vtable_high trip_n track arm vhold_high hold_high sampler
+
+* buffer input stand-in
+Xload_low  load_sd vhold_low  load_sd vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload_high load_sd vhold_high load_sd vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.save v(half) v(trip_n) v(vtable_low) v(vtable_high) v(vhold_low) v(vhold_high) v(xlow.gate_n) v(xhigh.gate_n)
+.tran 0.05n 2.2u
+
+.control
+set num_threads=1
+run
+let vh = v(half)[0]
+let failed = 0
+
+* opening, trip_n and gate_n at half supply
+meas tran t_trip when v(trip_n)=$&vh fall=1
+if t_trip < 100n
+  let failed = failed + 1
+end
+meas tran t_open when v(xlow.gate_n)=$&vh fall=1
+if t_open < t_trip
+  let failed = failed + 1
+end
+let t_start = t_open + 20n
+let t_stop = t_start + 2u
+let t_before = t_trip - 1n
+let t_settled = t_open + 15n
+
+* injection before the table step, droop over 2 us after it
+meas tran tab_low_before find v(vtable_low) at=$&t_before
+meas tran tab_high_before find v(vtable_high) at=$&t_before
+meas tran low_after find v(vhold_low) at=$&t_settled
+meas tran high_after find v(vhold_high) at=$&t_settled
+meas tran low_start find v(vhold_low) at=$&t_start
+meas tran low_stop find v(vhold_low) at=$&t_stop
+meas tran high_start find v(vhold_high) at=$&t_start
+meas tran high_stop find v(vhold_high) at=$&t_stop
+
+let injection_low = 1000*(low_after - tab_low_before)
+let injection_high = 1000*(high_after - tab_high_before)
+let droop_low = abs(1000*(low_stop - low_start))
+let droop_high = abs(1000*(high_stop - high_start))
+let droop_mv = max(droop_low, droop_high)
+let injection_mv = injection_low
+if abs(injection_high) > abs(injection_low)
+  let injection_mv = injection_high
+end
+let opening_ns = 1e9*(t_open - t_trip)
+
+if failed > 0
+  echo "sampler did not open after trip_n"
+  quit 1
+end
+echo "injection_low_mv = $&injection_low"
+echo "injection_high_mv = $&injection_high"
+echo "droop_low_mv = $&droop_low"
+echo "droop_high_mv = $&droop_high"
+echo "opening_ns = $&opening_ns"
+echo "injection_mv = $&injection_mv"
+echo "droop_mv = $&droop_mv"
+.endc
+.end

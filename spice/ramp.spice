@@ -1,0 +1,291 @@
+* ramp: switched-capacitor slope reference, trimmed mirror, reset and bias outputs
+.subckt ramp vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_slope5 trim_slope4 trim_slope3 trim_slope2 trim_slope1 trim_slope0 vramp ibias_comparator ibias_buffer
+
+* clock complement
+xclk_inv_n clk_n clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclk_inv_p clk_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* non-overlapping phases, phi1 while clk is low
+xphi1_nor_pa phi1_nor_mid clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xphi1_nor_pb phi1_nor phi2 phi1_nor_mid vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xphi1_nor_na phi1_nor clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphi1_nor_nb phi1_nor phi2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphi1_inv1_n phi1_n phi1_nor vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gate sets the non-overlap gap
+xphi1_inv1_p phi1_n phi1_nor vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphi1_inv2_n phi1 phi1_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphi1_inv2_p phi1 phi1_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xphi2_nor_pa phi2_nor_mid clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xphi2_nor_pb phi2_nor phi1 phi2_nor_mid vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xphi2_nor_na phi2_nor clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphi2_nor_nb phi2_nor phi1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphi2_inv1_n phi2_n phi2_nor vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long gate sets the non-overlap gap
+xphi2_inv1_p phi2_n phi2_nor vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphi2_inv2_n phi2 phi2_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xphi2_inv2_p phi2 phi2_n vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Cphase1 phi1 vssa 5f $ wire load estimate
+Cphase2 phi2 vssa 5f $ wire load estimate
+
+* switched capacitor, plate a to the summing node, plate b between the references
+Xsc0 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
+Xsc1 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
+Xsc2 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
+Xsc3 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
+Xsc4 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
+xs1 sc_a phi1 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ tau about 0.5 ns on the unit array
+xs1_dummy sc_a phi1_n sc_a vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy takes back the channel charge
+xs3 sc_a phi2 sum vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as s1
+xs3_dummy sum phi2_n sum vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy
+xs2_n sc_b phi1 vref_top vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xs2_p sc_b phi1_n vref_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ carries the 1.2 V side where the nfet is weak
+xs4_n sc_b phi2 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xs4_p sc_b phi2_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+Xsum_cap sum vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds the charge-sharing ripple near 30 mV
+Csum_wire sum vssa 10f $ wire load estimate
+Csc_wire sc_a vssa 5f $ wire load estimate
+
+* loop amplifier, tail from a resistor so it always conducts
+xamp_in_sum amp_load sum amp_tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 15 uS at 0.5 uA
+xamp_in_ref amp_out vref_bottom amp_tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_load_diode0 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ same density as the reference, so the output rests at the mirror gate
+xamp_load_out0 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
+xamp_load_diode1 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ same density as the reference, so the output rests at the mirror gate
+xamp_load_out1 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
+xamp_load_diode2 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ same density as the reference, so the output rests at the mirror gate
+xamp_load_out2 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
+Xamp_tail amp_tail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=390 $ about 1 uA
+
+* miller compensation with nulling resistor
+Xcomp_res amp_out comp_mid vssa sky130_fd_pr__res_high_po w=0.35 l=20
+Xcomp_cap comp_mid sum sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* ripple filter into the mirror gate
+Xfilter amp_out mirror_gate vssa sky130_fd_pr__res_high_po w=0.35 l=20
+Cgate_wire mirror_gate vssa 20f $ wire load estimate
+
+* bias tap and cascode gate
+xtap0 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 12 units, 0.5 uA
+xtap1 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 12 units, 0.5 uA
+xtap2 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 12 units, 0.5 uA
+xsink_diode bias_sink_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_cascode cascode_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_diode cascode_gate cascode_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak device leaves about 0.15 V on the mirror
+
+* reference branch into the summing node
+xreference0 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference1 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference2 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference3 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference4 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference5 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference6 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference7 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference8 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference9 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference10 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference11 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference12 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference13 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference14 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference_cascode0 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
+xreference_cascode1 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
+xreference_cascode2 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
+xreference_cascode3 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
+xreference_cascode4 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
+
+* ramp mirror base
+xbase0 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase1 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase2 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase3 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase4 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase5 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase6 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase7 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase8 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase9 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase10 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+
+* slope trim, bit k is a stack of 2^(5-k) units in series
+* trim bit 0
+xtrim0_inv_n trim_slope0_n trim_slope0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim0_inv_p trim_slope0_n trim_slope0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim0_u0 trim0_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u1 trim0_s2 mirror_gate trim0_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u2 trim0_s3 mirror_gate trim0_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u3 trim0_s4 mirror_gate trim0_s3 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u4 trim0_s5 mirror_gate trim0_s4 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u5 trim0_s6 mirror_gate trim0_s5 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u6 trim0_s7 mirror_gate trim0_s6 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u7 trim0_s8 mirror_gate trim0_s7 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u8 trim0_s9 mirror_gate trim0_s8 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u9 trim0_s10 mirror_gate trim0_s9 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u10 trim0_s11 mirror_gate trim0_s10 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u11 trim0_s12 mirror_gate trim0_s11 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u12 trim0_s13 mirror_gate trim0_s12 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u13 trim0_s14 mirror_gate trim0_s13 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u14 trim0_s15 mirror_gate trim0_s14 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u15 trim0_s16 mirror_gate trim0_s15 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u16 trim0_s17 mirror_gate trim0_s16 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u17 trim0_s18 mirror_gate trim0_s17 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u18 trim0_s19 mirror_gate trim0_s18 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u19 trim0_s20 mirror_gate trim0_s19 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u20 trim0_s21 mirror_gate trim0_s20 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u21 trim0_s22 mirror_gate trim0_s21 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u22 trim0_s23 mirror_gate trim0_s22 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u23 trim0_s24 mirror_gate trim0_s23 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u24 trim0_s25 mirror_gate trim0_s24 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u25 trim0_s26 mirror_gate trim0_s25 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u26 trim0_s27 mirror_gate trim0_s26 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u27 trim0_s28 mirror_gate trim0_s27 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u28 trim0_s29 mirror_gate trim0_s28 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u29 trim0_s30 mirror_gate trim0_s29 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u30 trim0_s31 mirror_gate trim0_s30 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_u31 trim0_drain mirror_gate trim0_s31 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim0_switch ramp_source trim_slope0_n trim0_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trim bit 1
+xtrim1_inv_n trim_slope1_n trim_slope1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim1_inv_p trim_slope1_n trim_slope1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim1_u0 trim1_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u1 trim1_s2 mirror_gate trim1_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u2 trim1_s3 mirror_gate trim1_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u3 trim1_s4 mirror_gate trim1_s3 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u4 trim1_s5 mirror_gate trim1_s4 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u5 trim1_s6 mirror_gate trim1_s5 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u6 trim1_s7 mirror_gate trim1_s6 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u7 trim1_s8 mirror_gate trim1_s7 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u8 trim1_s9 mirror_gate trim1_s8 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u9 trim1_s10 mirror_gate trim1_s9 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u10 trim1_s11 mirror_gate trim1_s10 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u11 trim1_s12 mirror_gate trim1_s11 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u12 trim1_s13 mirror_gate trim1_s12 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u13 trim1_s14 mirror_gate trim1_s13 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u14 trim1_s15 mirror_gate trim1_s14 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_u15 trim1_drain mirror_gate trim1_s15 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim1_switch ramp_source trim_slope1_n trim1_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trim bit 2
+xtrim2_inv_n trim_slope2_n trim_slope2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim2_inv_p trim_slope2_n trim_slope2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim2_u0 trim2_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_u1 trim2_s2 mirror_gate trim2_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_u2 trim2_s3 mirror_gate trim2_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_u3 trim2_s4 mirror_gate trim2_s3 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_u4 trim2_s5 mirror_gate trim2_s4 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_u5 trim2_s6 mirror_gate trim2_s5 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_u6 trim2_s7 mirror_gate trim2_s6 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_u7 trim2_drain mirror_gate trim2_s7 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim2_switch ramp_source trim_slope2_n trim2_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trim bit 3
+xtrim3_inv_n trim_slope3_n trim_slope3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim3_inv_p trim_slope3_n trim_slope3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim3_u0 trim3_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim3_u1 trim3_s2 mirror_gate trim3_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim3_u2 trim3_s3 mirror_gate trim3_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim3_u3 trim3_drain mirror_gate trim3_s3 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim3_switch ramp_source trim_slope3_n trim3_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trim bit 4
+xtrim4_inv_n trim_slope4_n trim_slope4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim4_inv_p trim_slope4_n trim_slope4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim4_u0 trim4_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim4_u1 trim4_drain mirror_gate trim4_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim4_switch ramp_source trim_slope4_n trim4_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trim bit 5
+xtrim5_inv_n trim_slope5_n trim_slope5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim5_inv_p trim_slope5_n trim_slope5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim5_u0 trim5_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xtrim5_switch ramp_source trim_slope5_n trim5_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ramp cascode and steering
+xramp_cascode ramp_cascode cascode_gate ramp_source vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, about 0.1 V of saturation
+xreset_inv_n ramp_reset_n ramp_reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xreset_inv_p ramp_reset_n ramp_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsteer_ramp vramp ramp_reset ramp_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsteer_dump vreset ramp_reset_n ramp_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ dumps into vreset, which is the level the node returns to
+Ccascode_wire ramp_cascode vssa 5f $ wire load estimate
+
+* ramp capacitor and reset
+Xramp_cap0 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap1 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap2 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap3 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap4 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap5 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap6 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap7 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap8 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap9 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap10 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap11 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap12 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap13 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap14 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap15 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap16 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap17 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap18 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap19 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap20 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap21 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap22 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap23 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap24 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap25 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap26 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap27 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap28 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap29 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap30 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap31 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap32 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap33 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap34 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap35 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap36 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap37 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap38 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap39 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap40 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap41 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap42 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap43 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap44 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap45 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap46 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap47 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap48 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap49 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap50 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap51 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap52 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap53 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap54 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap55 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap56 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap57 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap58 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap59 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xreset vramp ramp_reset vreset vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 2 pF within 0.1 mV in the 225 ns reset
+Cramp_wire vramp vssa 20f $ wire load estimate
+
+* bias outputs, 10 uA each
+xbias_sink0 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink1 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink2 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink3 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink4 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink5 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink6 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink7 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink8 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_sink9 bias_source_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA in all
+xbias_diode0 bias_source_gate bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_diode1 bias_source_gate bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xibias_comparator0 ibias_comparator bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+xibias_comparator1 ibias_comparator bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+xibias_comparator2 ibias_comparator bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+xibias_comparator3 ibias_comparator bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+xibias_buffer0 ibias_buffer bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+xibias_buffer1 ibias_buffer bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+xibias_buffer2 ibias_buffer bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+xibias_buffer3 ibias_buffer bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
+
+.ends ramp
