@@ -7,7 +7,6 @@ Vssa  vssa  0 0
 Vddd  vddd  0 {vdd}
 Vssd  vssd  0 0
 Vhalf half  0 {vdd/2}
-Vbias load_sd 0 0.8
 
 * controls through kit buffers, about 100 ps edges
 Vtrack track_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
@@ -18,8 +17,8 @@ Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
 
 * table taps through the ladder impedance, stepped after the opening
-Vtab_low  tab_low_src  0 pwl(0 0.8 166n 0.8 167n 1.2)
-Vtab_high tab_high_src 0 pwl(0 1.2 166n 1.2 167n 0.8)
+Vtab_low  tab_low_src  0 pwl(0 0.8 180n 0.8 181n 1.2)
+Vtab_high tab_high_src 0 pwl(0 1.2 180n 1.2 181n 0.8)
 Rtab_low  tab_low_src  vtable_low  1k
 Rtab_high tab_high_src vtable_high 1k
 
@@ -27,12 +26,12 @@ Rtab_high tab_high_src vtable_high 1k
 Xlow  vdda vssa vtable_low  trip_n track arm vhold_low  hold_low  sampler
 Xhigh vdda vssa vtable_high trip_n track arm vhold_high hold_high sampler
 
-* buffer input stand-in
-Xload_low  load_sd vhold_low  load_sd vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xload_high load_sd vhold_high load_sd vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* buffer input estimate until spice/buffer.spice exists
+Cload_low  vhold_low  vssa 30f
+Cload_high vhold_high vssa 30f
 
 .save v(half) v(trip_n) v(vtable_low) v(vtable_high) v(vhold_low) v(vhold_high) v(xlow.gate_n) v(xhigh.gate_n)
-.tran 0.05n 2.2u
+.tran 0.05n 2.25u
 
 .control
 set num_threads=1
@@ -41,6 +40,8 @@ let vh = v(half)[0]
 let failed = 0
 
 * opening, trip_n and gate_n at half supply
+let t_trip = 0
+let t_open = 0
 meas tran t_trip when v(trip_n)=$&vh fall=1
 if t_trip < 100n
   let failed = failed + 1
@@ -49,12 +50,20 @@ meas tran t_open when v(xlow.gate_n)=$&vh fall=1
 if t_open < t_trip
   let failed = failed + 1
 end
-let t_start = t_open + 20n
+let t_start = t_open + 45n
 let t_stop = t_start + 2u
 let t_before = t_trip - 1n
 let t_settled = t_open + 15n
 
-* injection before the table step, droop over 2 us after it
+* injection before the table step at 180 ns, droop over 2 us after it
+let tab_low_before = 0
+let tab_high_before = 0
+let low_after = 0
+let high_after = 0
+let low_start = 0
+let low_stop = 0
+let high_start = 0
+let high_stop = 0
 meas tran tab_low_before find v(vtable_low) at=$&t_before
 meas tran tab_high_before find v(vtable_high) at=$&t_before
 meas tran low_after find v(vhold_low) at=$&t_settled
@@ -64,6 +73,12 @@ meas tran low_stop find v(vhold_low) at=$&t_stop
 meas tran high_start find v(vhold_high) at=$&t_start
 meas tran high_stop find v(vhold_high) at=$&t_stop
 
+if tab_low_before = 0 or tab_high_before = 0 or low_after = 0 or high_after = 0
+  let failed = failed + 1
+end
+if low_start = 0 or low_stop = 0 or high_start = 0 or high_stop = 0
+  let failed = failed + 1
+end
 let injection_low = 1000*(low_after - tab_low_before)
 let injection_high = 1000*(high_after - tab_high_before)
 let droop_low = abs(1000*(low_stop - low_start))
@@ -76,7 +91,7 @@ end
 let opening_ns = 1e9*(t_open - t_trip)
 
 if failed > 0
-  echo "sampler did not open after trip_n"
+  echo "sampler did not open after trip_n, or a measure failed"
   quit 1
 end
 echo "injection_low_mv = $&injection_low"

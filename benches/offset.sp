@@ -52,8 +52,14 @@ if t_fall < t_release
   echo "trip_n did not fall on the ramp"
   quit 1
 end
+let ramp_at_fall = 0
+let supply_current = 0
 meas tran ramp_at_fall find v(ramp_ideal) at=$&t_fall
 meas tran supply_current avg i(Vdda) from=50n to=1200n
+if ramp_at_fall = 0 or supply_current = 0
+  echo "ramp or supply measure failed"
+  quit 1
+end
 let offset_mv = 1000*(ramp_at_fall - vin_value)
 let delay_ns = 1e9*(t_fall - t_ideal)
 let current_ua = -1e6*supply_current

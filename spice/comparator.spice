@@ -31,23 +31,19 @@ Xsw3_n   vramp  ramp     n1 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 
 Xsw3_p   vramp  ramp_b   n1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 kohm at 1.0 V slow_cold
 
 * C1, bottom plate (c1) on the driven node N1
-Xc1      n2     n1     sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
+Xc1      n2     n1     sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, halves the SW2 residue
 
 * SW2 and its half-size dummy on N2
 Xsw2     n2     zero   n3 vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ longer l for less leakage at fast_hot
 Xsw2_d   n2     zero_dummy n2 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of SW2
 
-* U1, current-starved LVT inverter
-Xu1_ps   u1_ps  pbias  vdda   vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA mirror
-Xu1_p    n3     n2     u1_ps  u1_ps sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own well, no body effect
-Xu1_n    n3     n2     u1_ns  vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain over 30 at 10 uA
-Xu1_ns   u1_ns  ibias  vssa   vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA mirror
+* U1, LVT gain stage on a PMOS source
+Xu1_ps   n3     pbias  vdda   vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA mirror, the only current limit
+Xu1_n    n3     n2     vssa   vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain about 30, lag about 4 ns
 
-* U2, current-starved LVT inverter
-Xu2_ps   u2_ps  pbias  vdda   vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA mirror
-Xu2_p    n4     n3     u2_ps  u2_ps sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches U1 trip point
-Xu2_n    n4     n3     u2_ns  vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches U1 trip point
-Xu2_ns   u2_ns  ibias  vssa   vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA mirror
+* U2, copy of U1
+Xu2_ps   n4     pbias  vdda   vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same current as U1
+Xu2_n    n4     n3     vssa   vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trip point tracks the U1 auto-zero level
 
 * U3 and output buffer
 Xu3_p    n5     n4     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light load on U2

@@ -4,7 +4,7 @@
 + trim_offset3 trim_offset2 trim_offset1 trim_offset0 vtable vreset
 
 * tap string
-xr0a vref_bottom tap1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5 ; two 214 ohm strips in parallel give 107 ohm and 120 uA
+xr0a vref_bottom tap1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5 $ two 214 ohm strips in parallel give 107 ohm and 120 uA
 xr0b vref_bottom tap1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
 xr1a tap1 tap2 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
 xr1b tap1 tap2 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
@@ -103,7 +103,7 @@ xgroupnand3 code1 code0 vssa vssa vdda vdda group_b3 sky130_fd_sc_hd__nand2_2
 xgroupinv3 group_b3 vssa vssa vdda vdda group3 sky130_fd_sc_hd__inv_2
 
 * tap level, tap 4j+g onto group g
-xntap0 vref_bottom row0 node_group0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; sized for the tau budget at slow_cold
+xntap0 vref_bottom row0 node_group0 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sized for the tau budget at slow_cold
 xptap0 vref_bottom row_b0 node_group0 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xntap1 tap1 row0 node_group1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xptap1 tap1 row_b0 node_group1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -169,7 +169,7 @@ xntap31 vref_top row7 node_group3 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad
 xptap31 vref_top row_b7 node_group3 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * group level
-xngroup0 node_group0 group0 vtable vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wider than the tap level, it carries every step
+xngroup0 node_group0 group0 vtable vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wider than the tap level, it carries every step
 xpgroup0 node_group0 group_b0 vtable vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xngroup1 node_group1 group1 vtable vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpgroup1 node_group1 group_b1 vtable vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -186,7 +186,7 @@ cwire_group3 node_group3 vssa 10f
 cwire_vtable vtable vssa 20f
 
 * offset segment
-xrtrim0 vref_trim level1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5 ; one strip, 214 ohm, 9.3 uA
+xrtrim0 vref_trim level1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5 $ one strip, 214 ohm, 9.3 uA
 xrtrim1 level1 level2 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
 xrtrim2 level2 level3 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
 xrtrim3 level3 level4 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
@@ -209,7 +209,7 @@ xtriminv2 trim_offset2 vssa vssa vdda vdda trim_b2 sky130_fd_sc_hd__inv_1
 xtriminv3 trim_offset3 vssa vssa vdda vdda trim_b3 sky130_fd_sc_hd__inv_1
 
 * trim tree, LSB first
-xntrim0_0a vref_trim trim_b0 trim0_0 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.77 to 0.8 V needs LVT, static so small
+xntrim0_0a vref_trim trim_b0 trim0_0 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.77 to 0.8 V needs LVT, static so small
 xptrim0_0a vref_trim trim_offset0 trim0_0 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xntrim0_0b level1 trim_offset0 trim0_0 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptrim0_0b level1 trim_b0 trim0_0 vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,5 +1,5 @@
-* ramp: switched-capacitor slope reference, trimmed mirror, reset and bias outputs
-.subckt ramp vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_slope5 trim_slope4 trim_slope3 trim_slope2 trim_slope1 trim_slope0 vramp ibias_comparator ibias_buffer
+* Ramp generator
+.subckt ramp_core vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_slope5 trim_slope4 trim_slope3 trim_slope2 trim_slope1 trim_slope0 vramp ibias_comparator ibias_buffer sum amp_sense
 
 * clock complement
 xclk_inv_n clk_n clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -44,13 +44,13 @@ Csum_wire sum vssa 10f $ wire load estimate
 Csc_wire sc_a vssa 5f $ wire load estimate
 
 * loop amplifier, tail from a resistor so it always conducts
-xamp_in_sum amp_load sum amp_tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 15 uS at 0.5 uA
+xamp_in_sum amp_load amp_sense amp_tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 15 uS at 0.5 uA
 xamp_in_ref amp_out vref_bottom amp_tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xamp_load_diode0 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ same density as the reference, so the output rests at the mirror gate
+xamp_load_diode0 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ output rests within 10 mV of the mirror gate
 xamp_load_out0 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
-xamp_load_diode1 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ same density as the reference, so the output rests at the mirror gate
+xamp_load_diode1 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ output rests within 10 mV of the mirror gate
 xamp_load_out1 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
-xamp_load_diode2 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ same density as the reference, so the output rests at the mirror gate
+xamp_load_diode2 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ output rests within 10 mV of the mirror gate
 xamp_load_out2 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
 Xamp_tail amp_tail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=390 $ about 1 uA
 
@@ -63,29 +63,83 @@ Xfilter amp_out mirror_gate vssa sky130_fd_pr__res_high_po w=0.35 l=20
 Cgate_wire mirror_gate vssa 20f $ wire load estimate
 
 * bias tap and cascode gate
-xtap0 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 12 units, 0.5 uA
-xtap1 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 12 units, 0.5 uA
-xtap2 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 12 units, 0.5 uA
+xtap0 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 12 units, 0.5 uA; same unit as the reference, because wider devices do not scale with width here
+xtap1 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap2 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap3 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap4 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap5 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap6 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap7 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap8 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap9 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap10 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xtap11 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xsink_diode bias_sink_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_cascode cascode_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcascode_diode cascode_gate cascode_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak device leaves about 0.15 V on the mirror
 
 * reference branch into the summing node
-xreference0 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference1 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference2 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference3 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference4 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference5 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference6 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference7 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference8 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference9 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference10 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference11 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference12 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference13 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
-xreference14 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ 4 units
+xreference0 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 60 units of the ramp mirror cell, 2.5 uA
+xreference1 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference2 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference3 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference4 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference5 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference6 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference7 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference8 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference9 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference10 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference11 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference12 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference13 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference14 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference15 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference16 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference17 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference18 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference19 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference20 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference21 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference22 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference23 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference24 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference25 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference26 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference27 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference28 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference29 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference30 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference31 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference32 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference33 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference34 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference35 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference36 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference37 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference38 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference39 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference40 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference41 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference42 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference43 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference44 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference45 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference46 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference47 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference48 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference49 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference50 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference51 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference52 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference53 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference54 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference55 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference56 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference57 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference58 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xreference59 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xreference_cascode0 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
 xreference_cascode1 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
 xreference_cascode2 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
@@ -203,7 +257,7 @@ xsteer_dump vreset ramp_reset_n ramp_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=
 Ccascode_wire ramp_cascode vssa 5f $ wire load estimate
 
 * ramp capacitor and reset
-Xramp_cap0 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap0 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 62 units, two over the 12:60 mirror ratio to absorb the switch and wire load
 Xramp_cap1 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap2 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap3 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
@@ -263,6 +317,8 @@ Xramp_cap56 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap57 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap58 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap59 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap60 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+Xramp_cap61 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xreset vramp ramp_reset vreset vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 2 pF within 0.1 mV in the 225 ns reset
 Cramp_wire vramp vssa 20f $ wire load estimate
 
@@ -288,4 +344,8 @@ xibias_buffer1 ibias_buffer bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w
 xibias_buffer2 ibias_buffer bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
 xibias_buffer3 ibias_buffer bias_source_gate vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode
 
+.ends ramp_core
+
+.subckt ramp vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_slope5 trim_slope4 trim_slope3 trim_slope2 trim_slope1 trim_slope0 vramp ibias_comparator ibias_buffer
+xcore vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_slope5 trim_slope4 trim_slope3 trim_slope2 trim_slope1 trim_slope0 vramp ibias_comparator ibias_buffer sum sum ramp_core $ amp input tied to the summing node, split only for the loop-gain bench
 .ends ramp

@@ -84,12 +84,19 @@ EARLY_MARGIN = 5e-9
 def read_opening(time, gate, half_supply, t0, vin):
     """Classify the switch opening of the conversion whose clock 0 is t0."""
     period = frame.CLOCK_PERIOD
-    t_track_fall = t0 - (frame.FRAME_CLOCKS - frame.TRACK_FALL) * period
     t_track_rise = t0 - (frame.FRAME_CLOCKS - frame.TRACK_RISE) * period
     t_arm_fall = t0 + frame.ARM_FALL * period
     t_open = first_crossing(time, gate, half_supply, -1, t_track_rise, t_arm_fall + 10e-9)
+    return classify_opening(t_open, t0, vin, record_end=float(time[-1]))
+
+
+def classify_opening(t_open, t0, vin, record_end):
+    """Reading of a switch opening at t_open (None where the gate never fell) in the conversion at t0."""
+    period = frame.CLOCK_PERIOD
+    t_track_fall = t0 - (frame.FRAME_CLOCKS - frame.TRACK_FALL) * period
+    t_arm_fall = t0 + frame.ARM_FALL * period
     if t_open is None:
-        if time[-1] < t_arm_fall + 10e-9:
+        if record_end < t_arm_fall + 10e-9:
             raise MeasureError("the record ends before the switch opened or the window closed")
         raise MeasureError("the switch never opened, not even when arm fell")
     if t_open >= t_arm_fall:

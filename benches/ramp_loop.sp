@@ -1,0 +1,83 @@
+* Ramp reference loop gain
+* The clock is held low, so phi1 keeps the SC unit off the summing node. Its average load, a
+* conductance of C f = 156 fF x 40 MHz to 2 vref_bottom - vref_top, is put back as a 160 kohm poly resistor.
+* The loop is broken at the amplifier input gate, which loads the summing node by under 5 % of its capacitance.
+
+* supplies
+Vdda  vdda  0 {vdd}
+Vssa  vssa  0 0
+Vddd  vddd  0 {vdd}
+Vssd  vssd  0 0
+
+* references through 5 ohm with 100 pF
+Vtop_src    top_src    0 {vref_top}
+Vbottom_src bottom_src 0 {vref_bottom}
+Vreset_src  reset_src  0 {vref_trim + 0.01}
+Rtop    top_src    vref_top    5
+Rbottom bottom_src vref_bottom 5
+Rreset  reset_src  vreset      5
+Ctop    vref_top    0 100p
+Cbottom vref_bottom 0 100p
+Creset  vreset      0 100p
+
+* static controls, clock low, ramp in reset with its current dumped, code 32
+Xbclk   vssd vssd vssd vddd vddd clk        sky130_fd_sc_hd__buf_2
+Xbreset vddd vssd vssd vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
+Xbhigh  vddd vssd vssd vddd vddd trim_high  sky130_fd_sc_hd__buf_2
+Xblow   vssd vssd vssd vddd vddd trim_low   sky130_fd_sc_hd__buf_2
+
+* averaged SC unit
+Vsc_level sc_level 0 {2*vref_bottom - vref_top}
+Xsc_average sum sc_level vssa sky130_fd_pr__res_high_po w=0.35 l=159
+
+* ramp with its loop broken, the inductor closes it at DC and the capacitor injects
+Xramp vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_high trim_low trim_low trim_low trim_low trim_low vramp icomp ibuf sum sense ramp_core
+Lbreak sum sense 1G $ 1 H would still short the 160 kohm summing node at 100 Hz
+Cinject sense inject 1
+Vinject inject 0 dc 0 ac 1
+
+* closed-loop copy, to check that the break keeps the operating point
+Xclosed vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_high trim_low trim_low trim_low trim_low trim_low vramp_closed icomp_closed ibuf_closed ramp
+Xsc_average_closed xclosed.sum sc_level vssa sky130_fd_pr__res_high_po w=0.35 l=159
+Cload_closed vramp_closed 0 50f
+Xdcomp_closed icomp_closed icomp_closed vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdbuf_closed  ibuf_closed  ibuf_closed  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+
+* loads
+Cload vramp 0 50f
+Xdcomp icomp icomp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdbuf  ibuf  ibuf  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.save v(sum) v(sense) v(xclosed.sum) v(xramp.mirror_gate) v(xclosed.xcore.mirror_gate)
+
+.control
+set num_threads=1
+
+* operating point against the closed copy
+op
+let operating_point_mv = 1000*(v(sum) - v(xclosed.sum))
+let mirror_gate_mv = 1000*(v(xramp.mirror_gate) - v(xclosed.xcore.mirror_gate))
+echo "operating_point_mv = $&operating_point_mv"
+echo "mirror_gate_offset_mv = $&mirror_gate_mv"
+
+* loop gain
+ac dec 40 100 100Meg
+let loop = -v(sum)/v(sense)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let unity = 0
+meas ac unity when loop_db=0 fall=1
+if unity <= 0
+  echo "loop gain never fell through 0 dB"
+  quit 1
+end
+meas ac phase_at_unity find loop_phase at=$&unity
+meas ac gain_dc find loop_db at=100
+let phase_margin_deg = 180 + phase_at_unity
+let unity_khz = unity/1000
+echo "dc_gain_db = $&gain_dc"
+echo "unity_khz = $&unity_khz"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

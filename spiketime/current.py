@@ -1,0 +1,139 @@
+"""Supply current bench"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import frame, rawfile, tables
+from .session import SimulationError
+from .unit import (COSIM, FIRST_CLEAN_T0_EDGE, LOAD_FIRST_EDGE, ROOT, TABLE, BenchError, Conditions,
+                   deck_text, edge_time, kit_cells, logic_wave)
+
+NETLIST = ROOT / "build" / "logic" / "sequencer_netlist.v"
+ACTIVITY_BENCH = ROOT / "tb" / "sequencer_activity_tb.sv"
+POWER_SCRIPT = ROOT / "flow" / "logic_power.tcl"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+_integrate = getattr(np, "trapezoid", None) or np.trapz
+SOURCES = ["Vdda", "Vddd", "Vref_trim", "Vref_bottom", "Vref_top"]
+
+
+def mean_sourced(time_axis, current, start, stop):
+    """Mean current that a source delivers over [start, stop], in A (ngspice counts it negative)."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time_axis.shape != current.shape or time_axis.size < 2:
+        raise BenchError("time and current must be equal arrays of two points or more")
+    if not time_axis[0] <= start < stop <= time_axis[-1]:
+        raise BenchError(f"window {start:.4g}..{stop:.4g} s is outside the record")
+    grid = np.linspace(start, stop, 20001)
+    return -float(_integrate(np.interp(grid, time_axis, current), grid) / (stop - start))
+
+
+def parse_total_power(text):
+    """Total power in W from OpenSTA's report_power."""
+    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if not match:
+        raise BenchError("report_power has no Total line")
+    try:
+        return float(match.group(4))
+    except ValueError as error:
+        raise BenchError(f"cannot read the total power {match.group(4)!r}") from error
+
+
+def logic_power(folder, entries, log):
+    """Power of the synthesised sequencer over one frame after the load, from Icarus activity."""
+    for needed in (NETLIST, ACTIVITY_BENCH, POWER_SCRIPT, LIBERTY):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing; run make first")
+    table = folder / "table.hex"
+    table.write_text("".join(f"{entry:02x}\n" for entry in entries))
+    program = folder / "activity.vvp"
+    vcd = folder / "frame.vcd"
+    verilog = KIT / "verilog"
+    steps = [
+        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program), "-s",
+         "sequencer_activity_tb", str(ACTIVITY_BENCH), str(NETLIST), str(verilog / "primitives.v"),
+         str(verilog / "sky130_fd_sc_hd.v")],
+        ["vvp", "-n", str(program), f"+table={table}", f"+vcd={vcd}"],
+    ]
+    for step in steps:
+        result = subprocess.run(step, cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"{step[0]} failed: {result.stderr.strip() or result.stdout.strip()}")
+    log("  activity of one frame recorded in Icarus")
+    script = folder / "logic_power.tcl"
+    script.write_text(POWER_SCRIPT.read_text().replace("build/logic/frame.vcd", str(vcd))
+                      .replace("build/logic/sequencer_netlist.v", str(NETLIST)))
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=ROOT, capture_output=True, text=True,
+                            env={**os.environ, "LIBERTY": str(LIBERTY)})
+    (folder / "logic_power.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"sta failed: {result.stderr.strip()}")
+    if "Annotated" not in result.stdout:
+        raise BenchError("sta annotated no activity from the frame")
+    return parse_total_power(result.stdout)
+
+
+def main():
+    def log(text):
+        print(text, flush=True)
+
+    started = time.monotonic()
+    conditions = Conditions()
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is missing; run make rtl first")
+    entries = tables.read_table(TABLE)
+    kit = kit_cells(conditions.folder)
+    supply = conditions.vdd
+
+    # Load the table, then hold a mid-range input for one frame
+    load_bits = tables.table_bits(entries)
+    load_edges = list(range(LOAD_FIRST_EDGE, LOAD_FIRST_EDGE + len(load_bits) + 1))
+    t0 = edge_time(FIRST_CLEAN_T0_EDGE)
+    start = t0 - (frame.FRAME_CLOCKS - frame.TRACK_RISE) * frame.CLOCK_PERIOD
+    stop = start + frame.FRAME_CLOCKS * frame.CLOCK_PERIOD
+    deck = conditions.folder / "current.sp"
+    raw = conditions.folder / "current.raw"
+    deck.write_text(deck_text(conditions, kit, supply, 8, 32, f"dc {frame.step_centre(16):g}",
+                              logic_wave([1] * len(load_bits) + [0], load_edges, supply),
+                              logic_wave(load_bits + [0], load_edges, supply), stop + 5e-9,
+                              [f"i({name})" for name in SOURCES]))
+    log(f"current run at {conditions.corner}: frame mean from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
+                            capture_output=True, text=True)
+    (conditions.folder / "current.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
+        raise SimulationError(f"current run failed, see {conditions.folder / 'current.log'}")
+    data = rawfile.read_raw(raw)
+
+    total = 0.0
+    for name in SOURCES:
+        key = f"i({name.lower()})"
+        if key not in data:
+            raise BenchError(f"{key} is not in the raw file")
+        value = mean_sourced(data["time"], data[key], start, stop)
+        log(f"  {name:12s} {value * 1e6:8.2f} uA")
+        if name.startswith("Vref") and value < 0:
+            continue
+        total += value
+    power = logic_power(conditions.folder, entries, log)
+    logic = power / supply
+    log(f"  logic estimate {logic * 1e6:8.2f} uA ({power * 1e6:.1f} uW at {supply:g} V, OpenSTA report_power)")
+    print(f"analog_current_ua = {total * 1e6:.2f}")
+    print(f"logic_current_ua = {logic * 1e6:.2f}")
+    print(f"supply_current_ua = {(total + logic) * 1e6:.2f}")
+    log(f"current bench took {time.monotonic() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, rawfile.RawFileError) as error:
+        print(f"current bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

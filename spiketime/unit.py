@@ -1,0 +1,430 @@
+"""Whole-unit bench"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import frame, measure, rawfile, tables, trim
+from .session import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+COSIM = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
+UNIT_NETLIST = ROOT / "spice" / "spiketime.spice"
+TABLE = ROOT / "tests" / "cases" / "logistic.txt"
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
+GATE = "v(xunit.xsampler.gate_n)"
+
+# Five step centres, both steep ends included
+POINTS = (0, 8, 16, 23, 31)
+
+# Largest time step; the switch edge itself is resolved by the truncation error control
+STEP = "0.5n"
+
+# Start-up and reset
+SUPPLY_RISE = 200e-9
+RESET_RELEASE = 1.0e-6 + 2e-9
+FIRST_T0_EDGE = 13
+LOAD_FIRST_EDGE = 2
+FIRST_CLEAN_T0_EDGE = 173
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def edge_time(edge):
+    """Rising clock edge number edge after the reset release (edge 1 is the first)."""
+    first = np.ceil((RESET_RELEASE - 12.55e-9) / frame.CLOCK_PERIOD)
+    return 12.55e-9 + (first + edge - 1) * frame.CLOCK_PERIOD
+
+
+class Conditions:
+    """Corner, trim conditions and files, from the signoff environment."""
+
+    def __init__(self, environ=os.environ):
+        def number(key):
+            try:
+                return float(environ[key])
+            except KeyError as error:
+                raise BenchError(f"{key} is not set") from error
+            except ValueError as error:
+                raise BenchError(f"{key} is not a number: {environ[key]!r}") from error
+
+        def path(key):
+            if key not in environ:
+                raise BenchError(f"{key} is not set")
+            value = Path(environ[key])
+            if not value.exists():
+                raise BenchError(f"{key} names {value}, which does not exist")
+            return value
+
+        self.header = path("SIGNOFF_HEADER")
+        self.netlist = path("SIGNOFF_NETLIST")
+        self.folder = path("SIGNOFF_DIR")
+        self.corner = environ.get("SIGNOFF_CORNER", "unknown")
+        self.vdd = number("SIGNOFF_VDD")
+        self.temp = number("SIGNOFF_TEMP")
+        self.trim_vdd = number("SIGNOFF_TRIM_VDD")
+        self.trim_temp = number("SIGNOFF_TRIM_TEMP")
+        self.vref_trim = number("SIGNOFF_VREF_TRIM")
+        self.vref_bottom = number("SIGNOFF_VREF_BOTTOM")
+        self.vref_top = number("SIGNOFF_VREF_TOP")
+
+
+def kit_cells(folder):
+    """Copy the kit cells that the unit netlist uses into the run folder."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.exists():
+        raise BenchError(f"kit cell library {library} is missing")
+    text = library.read_text()
+    pieces = []
+    for cell in KIT_CELLS:
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"{cell} is not in {library}")
+        pieces.append(match.group(0))
+    target = folder / "kit_cells.spice"
+    target.write_text("* kit cells used by the unit netlist\n" + "\n".join(pieces) + "\n")
+    return target
+
+
+def bits(code, width):
+    """Binary digits of code, MSB first."""
+    if not 0 <= code < (1 << width):
+        raise BenchError(f"code {code} does not fit in {width} bits")
+    return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def logic_wave(levels, edges, supply, start=0.0):
+    """PWL of a logic input that takes levels[i] from the falling clock edge before edges[i]."""
+    points = [(start, 0.0)]
+    previous = 0
+    for level, edge in zip(levels, edges):
+        if level == previous:
+            continue
+        change = edge_time(edge) - frame.CLOCK_PERIOD / 2
+        points.append((change, previous * supply))
+        points.append((change + 100e-12, level * supply))
+        previous = level
+    return pwl(points)
+
+
+def deck_text(conditions, kit, supply, offset_code, slope_code, vin_source, load_source, data_source,
+              stop, saves, reset_source=None):
+    """One unit deck; the sources of vin, load_en, load_data and rst_n are given whole."""
+    if reset_source is None:
+        reset_source = f"pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 100e-12:.6e} {supply:g})"
+    offset_bits = bits(offset_code, 4)
+    slope_bits = bits(slope_code, 6)
+    lines = [
+        "* spiketime unit run",
+        f".include {conditions.header}",
+        f".include {conditions.netlist}",
+        f".include {kit}",
+        f".include {UNIT_NETLIST}",
+        f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM}\"]",
+        "",
+        "* supplies",
+        f"Vdda vdda 0 pwl(0 0 {SUPPLY_RISE:g} {supply:g})",
+        f"Vddd vddd 0 pwl(0 0 {SUPPLY_RISE:g} {supply:g})",
+        "Vssa vssa 0 0",
+        "Vssd vssd 0 0",
+        f"Vhalf half 0 {supply / 2:g}",
+        "",
+        "* references through 5 ohm with 100 pF",
+    ]
+    for name, value in (("trim", conditions.vref_trim), ("bottom", conditions.vref_bottom),
+                        ("top", conditions.vref_top)):
+        lines += [
+            f"Vref_{name} ref_{name}_source 0 {value:g}",
+            f"Rref_{name} ref_{name}_source vref_{name} 5",
+            f"Cref_{name} vref_{name} 0 100p",
+        ]
+    lines += [
+        "",
+        "* clock and control through kit buffers",
+        f"Vclk clk_source 0 pulse(0 {supply:g} 12.5n 100p 100p 12.4n 25n)",
+        f"Vrst rst_source 0 {reset_source}",
+        f"Vload load_source 0 {load_source}",
+        f"Vdata data_source 0 {data_source}",
+        "Xclk clk_source vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2",
+        "Xrst rst_source vssd vssd vddd vddd rst_n sky130_fd_sc_hd__buf_2",
+        "Xload load_source vssd vssd vddd vddd load_en sky130_fd_sc_hd__buf_2",
+        "Xdata data_source vssd vssd vddd vddd load_data sky130_fd_sc_hd__buf_2",
+        "",
+        "* static trim pins",
+    ]
+    for index, bit in zip(range(5, -1, -1), slope_bits):
+        lines.append(f"Vtrim_slope{index} trim_slope{index} 0 {bit * supply:g}")
+    for index, bit in zip(range(3, -1, -1), offset_bits):
+        lines.append(f"Vtrim_offset{index} trim_offset{index} 0 {bit * supply:g}")
+    lines += [
+        "",
+        "* input through 5 kohm",
+        f"Vin vin_source 0 {vin_source}",
+        "Rin vin_source vin 5k",
+        "",
+        "* unit and its load",
+        "Xunit vdda vssa vddd vssd clk rst_n load_en load_data vin vref_trim vref_bottom vref_top",
+        "+ trim_slope5 trim_slope4 trim_slope3 trim_slope2 trim_slope1 trim_slope0",
+        f"+ trim_offset3 trim_offset2 trim_offset1 trim_offset0 vout out_valid spiketime vlogic={supply:g}",
+        "Cout vout 0 2p",
+        "",
+        ".option klu",
+        ".save " + " ".join(saves),
+        f".tran {STEP} {stop:.6e}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def next_falling(when):
+    """Middle of the first falling clock edge after when."""
+    first = 25.05e-9
+    return first + np.ceil((when - first) / frame.CLOCK_PERIOD + 1e-9) * frame.CLOCK_PERIOD
+
+
+class TrimSession:
+    """Readings at the trim conditions in one running simulation.
+
+    After each opening the sequencer is reset in a low clock phase, so the next
+    conversion starts at clock 68 at once instead of after the rest of the frame.
+    The ramp's reference runs on undisturbed, and the reset, sampling and
+    auto-zero phases of every conversion keep their full length.
+    """
+
+    def __init__(self, conditions, kit, log):
+        self.conditions = conditions
+        self.supply = conditions.trim_vdd
+        self.codes = (8, 32)
+        self.vin = conditions.vref_bottom
+        self.readings = 0
+        self.measures = 0
+        self.log = log
+        deck = conditions.folder / "trim.sp"
+        deck.write_text(deck_text(conditions, kit, self.supply, *self.codes, f"dc {self.vin:g}", "dc 0", "dc 0",
+                                  1e-3, [GATE], reset_source="dc 0"))
+        self.session = Session(deck, conditions.folder / "trim.log")
+
+        # Run at the trim temperature; the header's .temp holds the corner's
+        self.session.command(f"option temp={conditions.trim_temp:g}")
+
+        # Release the reset after start-up, then let one conversion go by unread
+        self.session.run_until(RESET_RELEASE, f"tran {STEP} 1e-3")
+        self.session.command(f"alter vrst dc={self.supply:g}")
+        self.t0 = edge_time(FIRST_T0_EDGE)
+        self.now = RESET_RELEASE
+        self._convert(self.vin)
+
+    def _run(self, when):
+        self.session.run_until(when, "")
+        self.now = when
+
+    def _convert(self, vin):
+        """Run one conversion from its change point; return the opening or None."""
+        period = frame.CLOCK_PERIOD
+        t0 = self.t0
+        track_rise = t0 - (frame.FRAME_CLOCKS - frame.TRACK_RISE) * period
+        arm_fall = t0 + frame.ARM_FALL * period
+        window_end = arm_fall + 10e-9
+
+        # Look shortly after the ideal opening first, then up to the end of the window
+        t_open = None
+        for when in (min(frame.ideal_opening(t0, vin) + 60e-9, window_end), window_end):
+            if when > self.now:
+                self._run(when)
+            t_open = self._opening(track_rise, self.now)
+            if t_open is not None:
+                break
+        self.record_end = self.now
+
+        # Restart at clock 68 in the next low clock phase
+        if self.now < arm_fall - period:
+            falling = next_falling(self.now + 1e-9)
+            self._run(falling + 1e-9)
+            self.session.command("alter vrst dc=0")
+            self._run(falling + 5e-9)
+            self.session.command(f"alter vrst dc={self.supply:g}")
+            clock_68 = falling + period / 2
+        else:
+            clock_68 = t0 + frame.ARM_FALL * period
+        self._run(clock_68 + period / 2)
+        self.t0 = clock_68 + (frame.FRAME_CLOCKS - frame.ARM_FALL) * period
+        return t_open, t0
+
+    def _set(self, offset_code, slope_code, vin):
+        supply = self.supply
+        if self.codes != (offset_code, slope_code):
+            for index, bit in zip(range(5, -1, -1), bits(slope_code, 6)):
+                self.session.command(f"alter vtrim_slope{index} dc={bit * supply:g}")
+            for index, bit in zip(range(3, -1, -1), bits(offset_code, 4)):
+                self.session.command(f"alter vtrim_offset{index} dc={bit * supply:g}")
+            self.codes = (offset_code, slope_code)
+        if self.vin != vin:
+            self.session.command(f"alter vin dc={vin:g}")
+            self.vin = vin
+
+    def read(self, offset_code, slope_code, vin):
+        """Signed crossing error of one conversion with these codes and this input."""
+        self._set(offset_code, slope_code, vin)
+        t_open, t0 = self._convert(vin)
+        self.readings += 1
+        reading = measure.classify_opening(t_open, t0, vin, record_end=self.record_end)
+        self.log(f"  trim reading {self.readings}: offset {offset_code:2d} slope {slope_code:2d} "
+                 f"vin {vin:.4f} V -> {reading!r} at {self.now * 1e6:.2f} us")
+        return reading
+
+    def _opening(self, start, stop):
+        """First fall of the switch gate through half supply in [start, stop), or None."""
+        # A failed measure keeps an old vector's value, so each measure gets a new name
+        self.measures += 1
+        name = f"topen{self.measures}"
+        self.session.command(
+            f"meas tran {name} when {GATE}={self.supply / 2:g} fall=1 from={start:.6e} to={stop:.6e}",
+            allow_errors=True)
+        output = self.session.command(f"print {name}", allow_errors=True)
+        return parse_print(output, name)
+
+    def close(self):
+        self.session.close()
+
+
+def parse_print(lines, name):
+    """Value of 'name = number' in ngspice print output; None where the measure failed."""
+    for line in lines:
+        match = re.match(rf"^\s*{name}\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                return float(match.group(1))
+            except ValueError as error:
+                raise BenchError(f"cannot read {name} from {line!r}") from error
+    text = " ".join(lines)
+    if re.search(rf"{name} is not available|no such vector", text, re.I):
+        return None
+    raise BenchError(f"no value of {name} in {lines!r}")
+
+
+def run_trim(conditions, kit, log, low_check=8):
+    session = TrimSession(conditions, kit, log)
+    try:
+        low = conditions.vref_bottom
+        high = conditions.vref_top
+        offset, slope, history = trim.trim_die(
+            lambda offset, slope: session.read(offset, slope, low),
+            lambda offset, slope: session.read(offset, slope, high),
+        )
+        low_reading = session.read(offset, max(slope - low_check, 0), high) if low_check else None
+        return offset, slope, history, session.readings, low_reading
+    finally:
+        session.close()
+
+
+def run_points(conditions, kit, offset_code, slope_code, entries, points, log):
+    """Load the table, then one conversion for each point, at the corner."""
+    supply = conditions.vdd
+    load_bits = tables.table_bits(entries)
+    load_edges = list(range(LOAD_FIRST_EDGE, LOAD_FIRST_EDGE + len(load_bits) + 1))
+    load_source = logic_wave([1] * len(load_bits) + [0], load_edges, supply)
+    data_source = logic_wave(load_bits + [0], load_edges, supply)
+
+    # Change vin after each sampling phase, ahead of the next one
+    inputs = [frame.step_centre(point) for point in points]
+    vin_points = [(0.0, inputs[0])]
+    for index, value in enumerate(inputs[1:], 1):
+        change = edge_time(FIRST_CLEAN_T0_EDGE + 80 * (index - 1) - 2) + 5e-9
+        vin_points += [(change, inputs[index - 1]), (change + 1e-9, value)]
+    t0s = [edge_time(FIRST_CLEAN_T0_EDGE + 80 * index) for index in range(len(points))]
+    stop = t0s[-1] + frame.PHI_RAMP_RISE * frame.CLOCK_PERIOD + 10e-9
+
+    deck = conditions.folder / "points.sp"
+    raw = conditions.folder / "points.raw"
+    deck.write_text(deck_text(conditions, kit, supply, offset_code, slope_code,
+                              pwl(vin_points), load_source, data_source, stop,
+                              [GATE, "v(vout)", "v(out_valid)"]))
+    log(f"  points run at {conditions.corner}: {len(points)} conversions, {stop * 1e6:.1f} us")
+    result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
+                            capture_output=True, text=True)
+    (conditions.folder / "points.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
+        raise SimulationError(f"points run failed, see {conditions.folder / 'points.log'}")
+    data = rawfile.read_raw(raw)
+    time_axis = data["time"]
+    gate = data[GATE]
+    vout = data["v(vout)"]
+
+    results = []
+    for point, vin, t0 in zip(points, inputs, t0s):
+        reading = measure.read_opening(time_axis, gate, supply / 2, t0, vin)
+        entry = entries[frame.step_of_input(vin)]
+        sample_time = t0 + frame.PHI_RAMP_RISE * frame.CLOCK_PERIOD
+        held = measure.value_at(time_axis, vout, sample_time)
+        error = measure.held_error_mv(held, entry, conditions.vref_bottom, conditions.vref_top)
+        results.append((point, vin, reading, entry, held, error))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--offset-code", type=int, help="skip the trim and use this offset code")
+    parser.add_argument("--slope-code", type=int, help="skip the trim and use this slope code")
+    arguments = parser.parse_args(argv)
+
+    def log(text):
+        print(text, flush=True)
+
+    started = time.monotonic()
+    conditions = Conditions()
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is missing; run make rtl first")
+    entries = tables.read_table(arguments.table)
+    kit = kit_cells(conditions.folder)
+
+    # Trim at the trim conditions
+    if arguments.offset_code is None or arguments.slope_code is None:
+        log(f"trim at {conditions.trim_vdd:g} V, {conditions.trim_temp:g} C, {conditions.corner} process")
+        offset, slope, history, count, low_reading = run_trim(conditions, kit, log)
+        log(f"trim done: offset {offset}, slope {slope}, {count} readings, {time.monotonic() - started:.0f} s")
+        print(f"trim_readings = {count}")
+        if low_reading is not None:
+            log(f"slope code {max(slope - 8, 0)} (8 below the trim) reads {low_reading!r} at 1.2 V")
+            if not low_reading.clipped:
+                print(f"slope_low8_error_mv = {low_reading.error_mv:.3f}")
+    else:
+        offset, slope = arguments.offset_code, arguments.slope_code
+        log(f"codes given: offset {offset}, slope {slope}")
+    print(f"offset_code = {offset}")
+    print(f"slope_code = {slope}")
+
+    # Five conversions at the corner
+    results = run_points(conditions, kit, offset, slope, entries, POINTS, log)
+    log("point  vin (V)   opening        entry  held (V)  tap error (mV)")
+    for point, vin, reading, entry, held, error in results:
+        log(f"{point:5d}  {vin:.5f}  {reading!r:>14}  {entry:5d}  {held:.5f}  {error:+8.3f}")
+    held_errors = [error for *_, error in results]
+    crossing = [reading.signed for _, _, reading, *_ in results]
+    print(f"taps_correct = {measure.taps_correct(held_errors, conditions.vref_bottom, conditions.vref_top)}")
+    print(f"held_error_mv = {measure.worst_abs(held_errors):.3f}")
+    if any(reading.clipped for _, _, reading, *_ in results):
+        log("crossing_error_mv is not printed: a point opened at a window edge")
+    else:
+        print(f"crossing_error_mv = {measure.worst_abs(crossing):.3f}")
+    log(f"unit bench took {time.monotonic() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, trim.TrimError, measure.MeasureError, rawfile.RawFileError) as error:
+        print(f"unit bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,93 @@
+import numpy as np
+import pytest
+
+from spiketime import current, frame, measure, unit
+
+
+def test_edges_are_one_clock_apart_and_on_rising_clock():
+    first = unit.edge_time(1)
+    assert first > unit.RESET_RELEASE
+    assert first - unit.RESET_RELEASE < frame.CLOCK_PERIOD
+    assert unit.edge_time(81) - first == pytest.approx(80 * frame.CLOCK_PERIOD)
+    assert (first - 12.55e-9) / frame.CLOCK_PERIOD == pytest.approx(round((first - 12.55e-9) / frame.CLOCK_PERIOD))
+
+
+def test_next_falling_edge_follows_a_rising_one_by_half_a_clock():
+    rising = unit.edge_time(5)
+    assert unit.next_falling(rising) == pytest.approx(rising + frame.CLOCK_PERIOD / 2)
+    assert unit.next_falling(rising + 13e-9) == pytest.approx(rising + 1.5 * frame.CLOCK_PERIOD)
+
+
+def test_bits_are_msb_first_and_range_checked():
+    assert unit.bits(5, 4) == [0, 1, 0, 1]
+    assert unit.bits(32, 6) == [1, 0, 0, 0, 0, 0]
+    with pytest.raises(unit.BenchError):
+        unit.bits(16, 4)
+
+
+def test_logic_wave_changes_half_a_clock_before_its_edge():
+    text = unit.logic_wave([1, 0], [2, 4], 1.8)
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [0, 0, 1.8, 1.8, 0]
+    assert times[1] == pytest.approx(unit.edge_time(2) - frame.CLOCK_PERIOD / 2)
+    assert times[3] == pytest.approx(unit.edge_time(4) - frame.CLOCK_PERIOD / 2)
+
+
+def test_print_value_is_read_and_a_failed_measure_is_none():
+    assert unit.parse_print(["print topen3", "topen3 = 1.250000e-06"], "topen3") == pytest.approx(1.25e-6)
+    missing = ["Warning from checkvalid: vector topen4 is not available or has zero length."]
+    assert unit.parse_print(missing, "topen4") is None
+
+
+def test_garbled_print_fails():
+    with pytest.raises(unit.BenchError):
+        unit.parse_print(["topen5 = 1.2.5e-06"], "topen5")
+    with pytest.raises(unit.BenchError):
+        unit.parse_print(["something else"], "topen6")
+
+
+def test_opening_classes_at_the_window_edges():
+    t0 = 5e-6
+    period = frame.CLOCK_PERIOD
+    late = measure.classify_opening(t0 + 68.2 * period, t0, 1.2, record_end=t0 + 70 * period)
+    early = measure.classify_opening(t0 - 2 * period + 1e-9, t0, 0.8, record_end=t0 + 70 * period)
+    fine = measure.classify_opening(t0 + 4e-9, t0, 0.8, record_end=t0 + 70 * period)
+    assert late.kind == "late" and late.signed == float("inf")
+    assert early.kind == "early" and early.signed == float("-inf")
+    assert fine.error_mv == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.classify_opening(None, t0, 1.0, record_end=t0 + 10 * period)
+
+
+def test_mean_current_is_positive_when_sourced():
+    time = np.linspace(0, 2e-6, 2001)
+    drawn = np.where(time < 1e-6, -100e-6, -300e-6)
+    assert current.mean_sourced(time, drawn, 0.5e-6, 1.5e-6) == pytest.approx(200e-6, rel=1e-3)
+    assert current.mean_sourced(time, -drawn, 0, 1e-6) == pytest.approx(-100e-6, rel=1e-3)
+
+
+def test_mean_current_window_must_lie_in_the_record():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(unit.BenchError):
+        current.mean_sourced(time, np.zeros(11), 0.5e-6, 2e-6)
+
+
+REPORT = """Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           5.369169e-05 2.944565e-06 1.696385e-09 5.663795e-05  23.3%
+------------------------------------------------------------------------
+Total                1.583194e-04 8.500004e-05 3.762747e-09 2.433232e-04 100.0%
+"""
+
+
+def test_total_power_is_the_last_column_of_the_total_line():
+    assert current.parse_total_power(REPORT) == pytest.approx(2.433232e-04)
+
+
+def test_power_report_without_total_fails():
+    with pytest.raises(unit.BenchError):
+        current.parse_total_power(REPORT.replace("Total ", "Sum "))
+    with pytest.raises(unit.BenchError):
+        current.parse_total_power(REPORT.replace("2.433232e-04", "n/a"))
