@@ -5,9 +5,13 @@ CONFIG := signoff/spiketime.toml
 CORNER ?= typical
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl logic test unit bench signoff pending table clean
+.PHONY: all install rtl logic test check unit bench signoff pending table clean
 
 all: rtl logic
+
+# Python packages of the measurement code
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Sequencer for d_cosim (Icarus)
 rtl: build/rtl/sequencer_cosim.vvp
@@ -26,6 +30,10 @@ build/logic/sequencer_netlist.v: rtl/sequencer.sv flow/synth_power.tcl
 # Measurement and trim code
 test:
 	$(PYTHON) -m pytest -v tests
+
+# Tests, then the whole sign-off
+check: all test
+	signoff run $(CONFIG)
 
 # Whole circuit at one corner, five held outputs against their taps
 unit: all

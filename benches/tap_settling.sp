@@ -12,7 +12,7 @@ Vhalf half  0 {vdd/2}
 * controls through kit buffers
 Vtrack track_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
 Varm   arm_src   0 pwl(0 0 50n 0 50.1n {vdd})
-Vtrip  trip_src  0 pwl(0 {vdd} 359n {vdd} 359.1n 0)
+Vtrip  trip_src  0 pwl(0 {vdd} 358.6n {vdd} 358.7n 0)
 Xbtrack track_src vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
 Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
@@ -164,19 +164,20 @@ if t_open < t_code
 end
 let open_after_code_ns = 1e9*(t_open - t_code)
 
-* tap at the opening, held value once the buffer has settled, final tap at the end
+* tap just before the opening, held value once the buffer has settled, final tap at the end
+let t_before = t_open - 0.5n
 let t_held = t_open + 100n
 let t_final = 495n
-meas tran vtable_open_rise find v(vtable_rise) at=$&t_open
+meas tran vtable_open_rise find v(vtable_rise) at=$&t_before
 meas tran held_rise find v(vhold_rise) at=$&t_held
 meas tran final_rise find v(vtable_rise) at=$&t_final
-meas tran vtable_open_fall find v(vtable_fall) at=$&t_open
+meas tran vtable_open_fall find v(vtable_fall) at=$&t_before
 meas tran held_fall find v(vhold_fall) at=$&t_held
 meas tran final_fall find v(vtable_fall) at=$&t_final
-meas tran vtable_open_rise_ref find v(vtable_rise_ref) at=$&t_open
+meas tran vtable_open_rise_ref find v(vtable_rise_ref) at=$&t_before
 meas tran held_rise_ref find v(vhold_rise_ref) at=$&t_held
 meas tran final_rise_ref find v(vtable_rise_ref) at=$&t_final
-meas tran vtable_open_fall_ref find v(vtable_fall_ref) at=$&t_open
+meas tran vtable_open_fall_ref find v(vtable_fall_ref) at=$&t_before
 meas tran held_fall_ref find v(vhold_fall_ref) at=$&t_held
 meas tran final_fall_ref find v(vtable_fall_ref) at=$&t_final
 

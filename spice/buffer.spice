@@ -8,19 +8,19 @@ Xtail   tail   ibias  vssa   vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.3
 Xsink   vout   ibias  vssa   vssa sky130_fd_pr__nfet_01v8 w=44 l=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ about 110 uA, sized for 150 uA in all
 
 * input pair
-Xinn    mirror vinn   tail   vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 144 um2 for 0.5 mV offset sigma, weak inversion
-Xinp    stage1 vinp   tail   vssa sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 144 um2 for 0.5 mV offset sigma, weak inversion
+Xinn    mirror vinn   tail   vssa sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.5 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ small gate charge, the open hold node sees it
+Xinp    stage1 vinp   tail   vssa sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.5 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ small gate charge, the open hold node sees it
 
 * mirror load
-Xload_d mirror mirror vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ LVT keeps stage1 high for a 1.2 V input, long for offset and gain
-Xload   stage1 mirror vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the diode
+Xload_d mirror mirror vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ LVT and wide, so stage1 sits high enough for a 1.2 V input
+Xload   stage1 mirror vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches the diode
 
 * output stage
-Xdrive  vout   stage1 vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=54 l=1.5 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ shorter than the load to keep stage1 light, offset under 0.3 mV
+Xdrive  vout   stage1 vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=144 l=1.5 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 12x the load current, shorter than the load to keep stage1 light
 
 * compensation
 Xzero   stage1 comp   vssa sky130_fd_pr__res_high_po_0p35 l=5.5 $ about 6 kohm, zero placed near the output pole
-Xcomp   vout   comp   sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF, bottom plate on the compensation node
+Xcomp   comp   vout   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.3 pF, bottom plate on the output
 
 * wire load estimate
 Cw_stage1 stage1 vssa 5f

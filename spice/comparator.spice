@@ -38,6 +38,8 @@ Xsw2     n2     zero   n3 vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.3 ad=0.24 
 Xsw2_d   n2     zero_dummy n2 vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ half of SW2
 
 * U1, LVT gain stage on a PMOS source
+* Keep a single current limit per stage. With a source at each rail, one of them ends up in triode and the stage
+* idles at whichever mirror is weaker, which moved the U2 trip point by tens of mV from sample to sample.
 Xu1_ps   n3     pbias  vdda   vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA mirror, the only current limit
 Xu1_n    n3     n2     vssa   vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain about 30, lag about 4 ns
 
@@ -54,9 +56,9 @@ Xo2_p    trip_n n6     vdda   vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 Xo2_n    trip_n n6     vssa   vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the hold latch and wiring
 
 * wire load estimate
-Cw_n1    n1     vssa 3f
-Cw_n2    n2     vssa 1f
-Cw_n3    n3     vssa 2f
-Cw_n4    n4     vssa 2f
-Cw_trip  trip_n vssa 5f
+Cw_n1    n1     vssa 3f $ wire load estimate
+Cw_n2    n2     vssa 1f $ wire load estimate
+Cw_n3    n3     vssa 2f $ wire load estimate
+Cw_n4    n4     vssa 2f $ wire load estimate
+Cw_trip  trip_n vssa 5f $ wire load estimate
 .ends comparator

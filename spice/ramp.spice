@@ -31,14 +31,18 @@ Xsc1 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with th
 Xsc2 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
 Xsc3 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
 Xsc4 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
-xs1 sc_a phi1 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ tau about 0.5 ns on the unit array
-xs1_dummy sc_a phi1_n sc_a vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy takes back the channel charge
-xs3 sc_a phi2 sum vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as s1
-xs3_dummy sum phi2_n sum vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half-size dummy
+xs1_n sc_a phi1 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body effect leaves either device alone near 20 kohm per um at ss and 0.8 V
+xs1_p sc_a phi1_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair settles the unit array in about 1 ns at ss
+xs1_dummy_n sc_a phi1_n sc_a vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummies take back the channel charge
+xs1_dummy_p sc_a phi1 sc_a vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3_n sc_a phi2 sum vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as s1
+xs3_p sc_a phi2_n sum vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs3_dummy_n sum phi2_n sum vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3_dummy_p sum phi2 sum vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_n sc_b phi1 vref_top vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xs2_p sc_b phi1_n vref_top vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ carries the 1.2 V side where the nfet is weak
-xs4_n sc_b phi2 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xs4_p sc_b phi2_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xs2_p sc_b phi1_n vref_top vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the 1.2 V side where the nfet is weak
+xs4_n sc_b phi2 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs4_p sc_b phi2_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsum_cap sum vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds the charge-sharing ripple near 30 mV
 Csum_wire sum vssa 10f $ wire load estimate
 Csc_wire sc_a vssa 5f $ wire load estimate
@@ -52,10 +56,10 @@ xamp_load_diode1 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 
 xamp_load_out1 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
 xamp_load_diode2 amp_load amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82 $ output rests within 10 mV of the mirror gate
 xamp_load_out2 amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0.615 as=0.615 pd=4.82 ps=4.82
-Xamp_tail amp_tail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=390 $ about 1 uA
+Xamp_tail amp_tail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=130 $ about 2 uA, sets the slew out of a start-up overshoot
 
 * miller compensation with nulling resistor
-Xcomp_res amp_out comp_mid vssa sky130_fd_pr__res_high_po w=0.35 l=20
+Xcomp_res amp_out comp_mid vssa sky130_fd_pr__res_high_po w=0.35 l=40
 Xcomp_cap comp_mid sum sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ripple filter into the mirror gate
@@ -319,7 +323,8 @@ Xramp_cap58 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap59 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap60 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 Xramp_cap61 vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xreset vramp ramp_reset vreset vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 2 pF within 0.1 mV in the 225 ns reset
+xreset_n vramp ramp_reset vreset vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at ss and 1.62 V body effect leaves the nfet alone too weak to settle 2 pF in the reset
+xreset_p vramp ramp_reset_n vreset vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair settles within 0.1 mV in the 225 ns reset
 Cramp_wire vramp vssa 20f $ wire load estimate
 
 * bias outputs, 10 uA each

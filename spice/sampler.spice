@@ -27,8 +27,8 @@ Xho_n    hold   latch_qb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 
 * switch gates, gate_p from qb so both turn off within one stage
 Xgn_p    gate_n latch_q vdda  vdda sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closing edge, not critical
-Xgn_n    gate_n latch_q vssa  vssa sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opening edge into about 25 fF
-Xgp_p    gate_p latch_qb vdda vdda sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ opening edge into about 70 fF
+Xgn_n    gate_n latch_q vssa  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ opening edge about 0.3 ns, so the charge split holds over corners
+Xgp_p    gate_p latch_qb vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ opening edge about 0.3 ns, so the charge split holds over corners
 Xgp_n    gate_p latch_qb vssa vssa sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ closing edge, not critical
 
 * dummy gates, one stage behind the switch gates
@@ -42,8 +42,8 @@ Xsw_n    vtable gate_n vhold  vssa sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.15 ad=1
 Xsw_p    vtable gate_p vhold  vdda sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.4 kohm at 0.9 V slow_cold, minimum l
 
 * dummies on both sides
-Xdmy_nh  vhold  dummy_n vhold vssa sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ below half, trimmed on the injection run
-Xdmy_ph  vhold  dummy_p vhold vdda sky130_fd_pr__pfet_01v8_lvt w=10.2 l=0.35 ad=2.96 as=2.96 pd=20.98 ps=20.98 $ above half, more than half the charge reaches vhold
+Xdmy_nh  vhold  dummy_n vhold vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ below half, fitted on injection runs at four corners
+Xdmy_ph  vhold  dummy_p vhold vdda sky130_fd_pr__pfet_01v8_lvt w=9.68 l=0.35 ad=2.81 as=2.81 pd=19.94 ps=19.94 $ above half, fitted on injection runs at four corners
 Xdmy_nt  vtable dummy_n vtable vssa sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the switch
 Xdmy_pt  vtable dummy_p vtable vdda sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the switch
 
@@ -51,9 +51,9 @@ Xdmy_pt  vtable dummy_p vtable vdda sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=
 Xhold    vhold  vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ about 0.4 pF
 
 * wire load estimate
-Cw_hold  vhold  vssa 5f
-Cw_gn    gate_n vssa 2f
-Cw_gp    gate_p vssa 2f
-Cw_q     latch_q vssa 1f
-Cw_qb    latch_qb vssa 1f
+Cw_hold  vhold  vssa 5f $ wire load estimate
+Cw_gn    gate_n vssa 2f $ wire load estimate
+Cw_gp    gate_p vssa 2f $ wire load estimate
+Cw_q     latch_q vssa 1f $ wire load estimate
+Cw_qb    latch_qb vssa 1f $ wire load estimate
 .ends sampler

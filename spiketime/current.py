@@ -89,7 +89,7 @@ def main():
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make rtl first")
     entries = tables.read_table(TABLE)
-    kit = kit_cells(conditions.folder)
+    kit = kit_cells(conditions.folder, conditions.netlist)
     supply = conditions.vdd
 
     # Load the table, then hold a mid-range input for one frame

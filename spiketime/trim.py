@@ -28,24 +28,47 @@ def _best(reader, candidates):
     return min(readings)[1]
 
 
-def bisect(read, bits):
+def search(read, bits, lsb_mv, start=None):
     """Find the code whose crossing error is nearest zero.
 
-    The error must fall as the code rises. A clipped reading counts as late
-    (no trip) or early (trip at arm) and the search goes on; the trim fails
-    only if the chosen code itself reads at a window edge.
+    The error must fall as the code rises, by about lsb_mv a code. Each reading
+    moves the next trial by its error over the code step, as measured between
+    the last two in-range readings, and every trial stays strictly between the
+    highest code known to read late and the lowest known to read early. A
+    clipped reading counts as late (no trip) or early (trip at arm), and the
+    next trial then halves the remaining bracket. The trim fails only if the
+    chosen code itself reads at a window edge.
     """
     reader = CachedReader(read, 1 << bits)
-    code = 0
+    late, early = -1, reader.codes
+    code = reader.codes // 2 if start is None else start
+    sensitivity = lsb_mv
+    previous = None
 
-    # Approximate from the top bit down
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if reader(trial).signed > 0:
-            code = trial
+    while True:
+        reading = reader(code)
+        if reading.signed > 0:
+            late = code
+        elif reading.signed < 0:
+            early = code
+        else:
+            return code, reader.readings
+        if early - late <= 1:
+            break
 
-    # Settle between the last late code and the next one
-    candidates = [code] + ([code + 1] if code + 1 < reader.codes else [])
+        # Step by the measured error, else halve the bracket
+        if reading.clipped:
+            trial = (late + early) // 2
+        else:
+            if previous is not None and previous[0] != code:
+                measured = (previous[1] - reading.signed) / (code - previous[0])
+                if measured > 0:
+                    sensitivity = measured
+            previous = (code, reading.signed)
+            trial = code + round(reading.signed / sensitivity)
+        code = min(max(trial, late + 1), early - 1)
+
+    candidates = [c for c in (late, early) if 0 <= c < reader.codes]
     code = _best(reader, candidates)
     if reader(code).clipped:
         raise TrimError(f"code {code} still reads {reader(code).kind} at the edge of its range")
@@ -71,7 +94,7 @@ def refine(read, code, bits):
     return current, reader.readings
 
 
-def trim_die(read_offset, read_slope, offset_bits=4, slope_bits=6):
+def trim_die(read_offset, read_slope, offset_bits=4, slope_bits=6, offset_lsb_mv=2.0, slope_lsb_mv=1.0):
     """Offset at the low end, slope at the high end, then both again locally.
 
     read_offset(offset, slope) and read_slope(offset, slope) return Readings.
@@ -86,8 +109,9 @@ def trim_die(read_offset, read_slope, offset_bits=4, slope_bits=6):
             return result
         return reading
 
-    offset, _ = bisect(logged("offset", lambda code: read_offset(code, 1 << (slope_bits - 1))), offset_bits)
-    slope, _ = bisect(logged("slope", lambda code: read_slope(offset, code)), slope_bits)
+    offset, _ = search(logged("offset", lambda code: read_offset(code, 1 << (slope_bits - 1))), offset_bits,
+                       offset_lsb_mv)
+    slope, _ = search(logged("slope", lambda code: read_slope(offset, code)), slope_bits, slope_lsb_mv)
     # A slope step moves the ramp at t0, so the offset is found once more.
     offset, _ = refine(logged("offset_again", lambda code: read_offset(code, slope)), offset, offset_bits)
     # The offset step moves the 1.2 V crossing by up to a code, so the slope is checked once more.

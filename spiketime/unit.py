@@ -77,14 +77,17 @@ class Conditions:
         self.vref_top = number("SIGNOFF_VREF_TOP")
 
 
-def kit_cells(folder):
-    """Copy the kit cells that the unit netlist uses into the run folder."""
+def kit_cells(folder, netlist=None):
+    """Copy the kit cells that the unit netlist uses, and the cell netlist lacks, into the run folder."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not library.exists():
         raise BenchError(f"kit cell library {library} is missing")
     text = library.read_text()
+    defined = netlist.read_text().lower() if netlist else ""
     pieces = []
     for cell in KIT_CELLS:
+        if f".subckt {cell} " in defined:
+            continue
         match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
         if not match:
             raise BenchError(f"{cell} is not in {library}")
@@ -388,7 +391,7 @@ def main(argv=None):
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make rtl first")
     entries = tables.read_table(arguments.table)
-    kit = kit_cells(conditions.folder)
+    kit = kit_cells(conditions.folder, conditions.netlist)
 
     # Trim at the trim conditions
     if arguments.offset_code is None or arguments.slope_code is None:

@@ -1,7 +1,7 @@
 import pytest
 
 from spiketime.measure import Reading
-from spiketime.trim import TrimError, bisect, refine, trim_die
+from spiketime.trim import TrimError, refine, search, trim_die
 
 
 def linear_reader(zero_code, lsb_mv, window_mv=None, calls=None):
@@ -19,39 +19,53 @@ def linear_reader(zero_code, lsb_mv, window_mv=None, calls=None):
 
 
 @pytest.mark.parametrize("zero_code", [0.2, 3.6, 7.4, 8.0, 11.5, 14.9])
-def test_bisect_finds_the_nearest_code(zero_code):
-    code, readings = bisect(linear_reader(zero_code, 2.0), 4)
-    assert code == round(zero_code) or abs(code - zero_code) <= 0.5
-    assert len(readings) <= 5
+def test_search_finds_the_nearest_code(zero_code):
+    code, readings = search(linear_reader(zero_code, 2.0), 4, 2.0)
+    assert abs(code - zero_code) <= 0.5
+    assert len(readings) <= 3
 
 
-def test_bisect_goes_on_past_a_late_reading():
+@pytest.mark.parametrize("estimate", [0.3, 3.0])
+def test_search_recovers_from_a_wrong_sensitivity(estimate):
+    # The estimate is a factor of about 3 off either way.
+    code, readings = search(linear_reader(41.4, 1.0), 6, estimate)
+    assert code == 41
+    assert len(readings) <= 7
+
+
+def test_search_of_a_curved_error_still_brackets_zero():
+    def read(code):
+        return Reading("ok", error_mv=(20.6 - code) * (1.0 + 0.03 * code))
+    assert search(read, 6, 1.0)[0] == 21
+
+
+def test_search_goes_on_past_a_late_reading():
     # A slow die: the mid code reads no trip, yet a higher code is in range.
-    code, readings = bisect(linear_reader(52.3, 1.0, window_mv=8.0), 6)
+    code, readings = search(linear_reader(52.3, 1.0, window_mv=8.0), 6, 1.0)
     assert code == 52
     assert readings[32].kind == "late"
 
 
-def test_bisect_goes_on_past_an_early_reading():
-    code, _ = bisect(linear_reader(9.2, 1.0, window_mv=8.0), 6)
+def test_search_goes_on_past_an_early_reading():
+    code, _ = search(linear_reader(9.2, 1.0, window_mv=8.0), 6, 1.0)
     assert code == 9
 
 
-def test_bisect_fails_when_every_code_reads_late():
+def test_search_fails_when_every_code_reads_late():
     with pytest.raises(TrimError):
-        bisect(linear_reader(90.0, 1.0, window_mv=8.0), 6)
+        search(linear_reader(90.0, 1.0, window_mv=8.0), 6, 1.0)
 
 
-def test_bisect_fails_when_every_code_reads_early():
+def test_search_fails_when_every_code_reads_early():
     with pytest.raises(TrimError):
-        bisect(linear_reader(-30.0, 1.0, window_mv=8.0), 6)
+        search(linear_reader(-30.0, 1.0, window_mv=8.0), 6, 1.0)
 
 
-def test_bisect_fails_when_the_trip_comes_at_arm():
+def test_search_fails_when_the_trip_comes_at_arm():
     def read(code):
         return Reading("early")
     with pytest.raises(TrimError):
-        bisect(read, 4)
+        search(read, 4, 2.0)
 
 
 def test_refine_walks_both_ways():
@@ -77,4 +91,6 @@ def test_trim_die_meets_both_ends():
     offset, slope, log = trim_die(read_offset, read_slope)
     assert abs(read_offset(offset, slope).error_mv) <= 1.0
     assert abs(read_slope(offset, slope).error_mv) <= 1.0
-    assert [stage for stage, _, _ in log][:4] == ["offset"] * 4
+    stages = [stage for stage, _, _ in log]
+    assert stages.index("slope") < stages.index("offset_again") < stages.index("slope_again")
+    assert len(log) <= 12

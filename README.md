@@ -1,0 +1,69 @@
+# spiketime-activator
+
+spiketime-activator is a pulse-phase-modulated activation unit for analog in-memory compute, drawn at transistor level in SKY130. It maps a held input voltage `vin` (0.8 to 1.2 V) onto any stored 32-entry function, also a non-monotone one, at 500 kS/s.
+
+An auto-zeroed comparator times the input against a linear ramp. While the ramp rises, the sequencer steps the stored table every two clocks and a string DAC turns each entry into a tap voltage. A transmission-gate switch tracks that staircase onto a hold capacitor and opens at the comparator edge, so the held output is f(vin). One comparator serves any function shape, because the table holds the function itself. The technique follows the pulse-phase-modulation function generators of the first reference paper (Sec. 2 and Fig. 4).
+
+```
+ vin ──► comparator ──trip_n──► sampler ──vhold──► buffer ──► vout (2 pF)
+            ▲ vramp  ▲ ibias      ▲ vtable           ▲ ibias
+ clk ─► ramp: SC reference, bias outputs, trim_slope[5:0]
+            ▲ vreset          ladder: 32-tap string, two-level switch tree ◄── code[4:0]
+            └──────────────── ladder: 16-level offset segment ◄── trim_offset[3:0]
+ sequencer (SystemVerilog): clk, rst_n, load_en, load_data ─► phases, code[4:0], out_valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools of the `chip` machine on your PATH (ngspice 45, Icarus Verilog, Yosys with `read_slang`, OpenSTA), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still on the list in `signoff/pending`.
+
+Run the whole circuit at the typical corner (trim at 27 C and 1.8 V, then the five held outputs against their taps):
+
+```
+make install unit
+```
+
+Run the tests and the whole sign-off:
+
+```
+make install check
+```
+
+`make check` runs the pytest suite of the measurement and trim code, then `signoff run signoff/spiketime.toml`, which runs every bench at every corner of the specification and holds each figure to its limit. `.ci/run` does the same on a fresh machine and prints `signoff/pending`. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`.
+
+## Interface
+
+| port | direction | description |
+|---|---|---|
+| `vdda`, `vssa` | supply | analog supply, 1.62 to 1.98 V |
+| `vddd`, `vssd` | supply | logic and driver supply, same voltage as `vdda` |
+| `clk` | input | 40 MHz clock, 80 clocks a conversion |
+| `rst_n` | input | asynchronous reset of the sequencer, active low |
+| `load_en`, `load_data` | input | serial table load, 160 clocks, entry 0 and MSB first |
+| `vin` | input | held input, 0.8 to 1.2 V, sampled at clocks 69 to 73 |
+| `vref_trim`, `vref_bottom`, `vref_top` | input | references, 0.77, 0.8 and 1.2 V |
+| `trim_slope[5:0]`, `trim_offset[3:0]` | input | static trim codes, held by the system |
+| `vout` | output | held output into 2 pF, valid from clock 68 to clock 74 |
+| `out_valid` | output | high while `vout` holds a valid conversion |
+
+## Trim
+
+Trim is found once per die at 27 C and 1.8 V. The offset code comes from the crossing at 0.8 V, the slope code from the crossing at 1.2 V, and each is then searched once more around its value, because each moves the other's crossing. The search is a bisection on the signed crossing error, read from the switch opening. A reading with no trip before clock 68 counts as late and one that trips at the end of `track` counts as early, so the search continues past both. The trim fails only if its final code still reads at a window edge.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one block a file, and `spiketime.spice` for the unit |
+| `rtl/` | sequencer and its d_cosim wrapper |
+| `benches/` | ngspice testbenches |
+| `spiketime/` | measurement, trim search and the command benches (Python) |
+| `tb/` | Icarus testbench for the logic activity |
+| `flow/` | synthesis and power scripts of the sequencer |
+| `tests/` | pytest, `tests/cases/` for the stored tables, `tests/faults/` for planted faults |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design failures, datasheet |
