@@ -1,5 +1,4 @@
 * Buffer kick onto the open hold node
-* A 0.4 V table step 10 ns or 25 ns before the opening is compared with one 200 ns before.
 
 * supplies
 Vdda  vdda  0 {vdd}
@@ -16,7 +15,7 @@ Xbtrack track_src vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
 Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
 
-* table steps through the ladder impedance
+* table steps 10, 25 and 200 ns before trip_n, through the ladder impedance
 Vrise10  rise10_src  0 pwl(0 0.8 490n 0.8 491n 1.2)
 Vrise25  rise25_src  0 pwl(0 0.8 475n 0.8 476n 1.2)
 Vrise200 rise200_src 0 pwl(0 0.8 300n 0.8 301n 1.2)

@@ -26,9 +26,13 @@ Rtab_high tab_high_src vtable_high 1k
 Xlow  vdda vssa vtable_low  trip_n track arm vhold_low  hold_low  sampler
 Xhigh vdda vssa vtable_high trip_n track arm vhold_high hold_high sampler
 
-* buffer input estimate until spice/buffer.spice exists
-Cload_low  vhold_low  vssa 30f
-Cload_high vhold_high vssa 30f
+* output buffers, 10 uA bias each, 2 pF load
+Ibias_low  vdda ibias_low  10u
+Ibias_high vdda ibias_high 10u
+Xbuf_low  vdda vssa vhold_low  vout_low  ibias_low  buffer
+Xbuf_high vdda vssa vhold_high vout_high ibias_high buffer
+Cout_low  vout_low  vssa 2p
+Cout_high vout_high vssa 2p
 
 .save v(half) v(trip_n) v(vtable_low) v(vtable_high) v(vhold_low) v(vhold_high) v(xlow.gate_n) v(xhigh.gate_n)
 .tran 0.05n 2.25u

@@ -131,13 +131,20 @@ if t63_top < t63_low
   echo "code 63 did not reach 1.22 V"
   quit 1
 end
+* Centre time and voltage before averaging the products. Uncentred products cancel to about one
+* part in seventy, which magnifies the endpoint error of meas avg into most of a millivolt.
 let tm = (t63_low + t63_top)/2
-let tspan = t63_top - t63_low
-let tv = time*v(vramp63)
-meas tran vm avg v(vramp63) from=$&t63_low to=$&t63_top
-meas tran tvm avg tv from=$&t63_low to=$&t63_top
-let fit_slope = (tvm - tm*vm)/(tspan*tspan/12)
-let deviation = v(vramp63) - vm - fit_slope*(time - tm)
+let tc = time - tm
+let vc = v(vramp63) - 1.01
+let tcvc = tc*vc
+let tc2 = tc*tc
+meas tran tc_avg avg tc from=$&t63_low to=$&t63_top
+meas tran vc_avg avg vc from=$&t63_low to=$&t63_top
+meas tran tcvc_avg avg tcvc from=$&t63_low to=$&t63_top
+meas tran tc2_avg avg tc2 from=$&t63_low to=$&t63_top
+let fit_slope = (tcvc_avg - tc_avg*vc_avg)/(tc2_avg - tc_avg*tc_avg)
+let fit_offset = vc_avg - fit_slope*tc_avg
+let deviation = vc - fit_offset - fit_slope*tc
 meas tran deviation_max max deviation from=$&t63_low to=$&t63_top
 meas tran deviation_min min deviation from=$&t63_low to=$&t63_top
 let nonlinearity_mv = 1000*max(abs(deviation_max), abs(deviation_min))

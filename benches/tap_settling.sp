@@ -1,6 +1,4 @@
 * Tap settling into the hold capacitor
-* Full-scale code steps, 0 to 31 and 31 to 0, with the switch opened 9 ns after the code edge.
-* Copies stepped 250 ns before the opening give the injection-only reference.
 
 * supplies
 Vdda  vdda  0 {vdd}
@@ -9,7 +7,7 @@ Vddd  vddd  0 {vdd}
 Vssd  vssd  0 0
 Vhalf half  0 {vdd/2}
 
-* controls through kit buffers
+* controls through kit buffers, trip_n 9 ns after the code edge at the ladder
 Vtrack track_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
 Varm   arm_src   0 pwl(0 0 50n 0 50.1n {vdd})
 Vtrip  trip_src  0 pwl(0 {vdd} 358.6n {vdd} 358.7n 0)
@@ -18,7 +16,7 @@ Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
 Cw_trip trip_n vssa 5f
 
-* code edges
+* code edges, the ref copies 250 ns ahead so they hold injection alone
 Vcode_rise     code_rise_src     0 pwl(0 0 350n 0 350.1n {vdd})
 Vcode_fall     code_fall_src     0 pwl(0 {vdd} 350n {vdd} 350.1n 0)
 Vcode_rise_ref code_rise_ref_src 0 pwl(0 0 109n 0 109.1n {vdd})

@@ -31,14 +31,14 @@ Xsc1 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with th
 Xsc2 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
 Xsc3 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
 Xsc4 sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ unit cell shared with the ramp capacitor
-xs1_n sc_a phi1 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ body effect leaves either device alone near 20 kohm per um at ss and 0.8 V
-xs1_p sc_a phi1_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair settles the unit array in about 1 ns at ss
-xs1_dummy_n sc_a phi1_n sc_a vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummies take back the channel charge
-xs1_dummy_p sc_a phi1 sc_a vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3_n sc_a phi2 sum vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as s1
-xs3_p sc_a phi2_n sum vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3_dummy_n sum phi2_n sum vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3_dummy_p sum phi2 sum vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1_n sc_a phi1 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body effect leaves either device near 20 kohm per um at ss and 0.8 V
+xs1_p sc_a phi1_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ channel charge matched to the nfet, because the split of an unmatched charge sets the slope at ff
+xs1_dummy_n sc_a phi1_n sc_a vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummies take back the channel charge
+xs1_dummy_p sc_a phi1 sc_a vdda sky130_fd_pr__pfet_01v8_lvt w=0.85 l=0.35 ad=0.247 as=0.247 pd=2.28 ps=2.28
+xs3_n sc_a phi2 sum vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as s1
+xs3_p sc_a phi2_n sum vdda sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xs3_dummy_n sum phi2_n sum vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3_dummy_p sum phi2 sum vdda sky130_fd_pr__pfet_01v8_lvt w=0.85 l=0.35 ad=0.247 as=0.247 pd=2.28 ps=2.28
 xs2_n sc_b phi1 vref_top vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xs2_p sc_b phi1_n vref_top vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the 1.2 V side where the nfet is weak
 xs4_n sc_b phi2 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,7 +67,7 @@ Xfilter amp_out mirror_gate vssa sky130_fd_pr__res_high_po w=0.35 l=20
 Cgate_wire mirror_gate vssa 20f $ wire load estimate
 
 * bias tap and cascode gate
-xtap0 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 12 units, 0.5 uA; same unit as the reference, because wider devices do not scale with width here
+xtap0 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 11 units, 0.48 uA; one unit under the ramp current centres the bias outputs over the MIM spread
 xtap1 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xtap2 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xtap3 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
@@ -78,13 +78,12 @@ xtap7 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad
 xtap8 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xtap9 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xtap10 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
-xtap11 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xsink_diode bias_sink_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_cascode cascode_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode_diode cascode_gate cascode_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak device leaves about 0.15 V on the mirror
+xcascode_diode cascode_gate cascode_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.24 V above the cascode at equal current, so the mirror keeps 0.19 to 0.24 V
 
 * reference branch into the summing node
-xreference0 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 60 units of the ramp mirror cell, 2.5 uA
+xreference0 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 57 units against 11.5 in the ramp at code 32
 xreference1 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xreference2 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xreference3 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
@@ -141,9 +140,6 @@ xreference53 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.5
 xreference54 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xreference55 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xreference56 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
-xreference57 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
-xreference58 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
-xreference59 reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xreference_cascode0 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
 xreference_cascode1 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
 xreference_cascode2 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
@@ -151,22 +147,26 @@ xreference_cascode3 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v
 xreference_cascode4 sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the ramp cascode
 
 * ramp mirror base
-xbase0 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase1 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase2 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase3 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase4 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase5 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase6 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase7 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase8 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase9 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xbase10 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xbase0 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 10.5 units, so code 63 reaches +8.4 %
+xbase1 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase2 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase3 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase4 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase5 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase6 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase7 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase8 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase9 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xbase_half0 base_half mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ half unit as two in series
+xbase_half1 ramp_source mirror_gate base_half vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 
 * slope trim, bit k is a stack of 2^(5-k) units in series
+* An off bit is steered into the dump node instead of being opened, because an open stack drifts to the rail and takes tens of microseconds to recover at nanoamps.
 * trim bit 0
 xtrim0_inv_n trim_slope0_n trim_slope0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim0_inv_p trim_slope0_n trim_slope0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim0_buf_n trim_slope0_local trim_slope0_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim0_buf_p trim_slope0_local trim_slope0_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim0_u0 trim0_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim0_u1 trim0_s2 mirror_gate trim0_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim0_u2 trim0_s3 mirror_gate trim0_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
@@ -199,10 +199,13 @@ xtrim0_u28 trim0_s29 mirror_gate trim0_s28 vdda sky130_fd_pr__pfet_01v8 w=0.53 l
 xtrim0_u29 trim0_s30 mirror_gate trim0_s29 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim0_u30 trim0_s31 mirror_gate trim0_s30 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim0_u31 trim0_drain mirror_gate trim0_s31 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_switch ramp_source trim_slope0_n trim0_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim0_on ramp_source trim_slope0_n trim0_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim0_off dump_source trim_slope0_local trim0_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * trim bit 1
 xtrim1_inv_n trim_slope1_n trim_slope1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim1_inv_p trim_slope1_n trim_slope1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim1_buf_n trim_slope1_local trim_slope1_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim1_buf_p trim_slope1_local trim_slope1_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim1_u0 trim1_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim1_u1 trim1_s2 mirror_gate trim1_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim1_u2 trim1_s3 mirror_gate trim1_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
@@ -219,10 +222,13 @@ xtrim1_u12 trim1_s13 mirror_gate trim1_s12 vdda sky130_fd_pr__pfet_01v8 w=0.53 l
 xtrim1_u13 trim1_s14 mirror_gate trim1_s13 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim1_u14 trim1_s15 mirror_gate trim1_s14 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim1_u15 trim1_drain mirror_gate trim1_s15 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_switch ramp_source trim_slope1_n trim1_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim1_on ramp_source trim_slope1_n trim1_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim1_off dump_source trim_slope1_local trim1_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * trim bit 2
 xtrim2_inv_n trim_slope2_n trim_slope2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim2_inv_p trim_slope2_n trim_slope2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim2_buf_n trim_slope2_local trim_slope2_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim2_buf_p trim_slope2_local trim_slope2_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim2_u0 trim2_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim2_u1 trim2_s2 mirror_gate trim2_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim2_u2 trim2_s3 mirror_gate trim2_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
@@ -231,26 +237,52 @@ xtrim2_u4 trim2_s5 mirror_gate trim2_s4 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 
 xtrim2_u5 trim2_s6 mirror_gate trim2_s5 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim2_u6 trim2_s7 mirror_gate trim2_s6 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim2_u7 trim2_drain mirror_gate trim2_s7 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim2_switch ramp_source trim_slope2_n trim2_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim2_on ramp_source trim_slope2_n trim2_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim2_off dump_source trim_slope2_local trim2_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * trim bit 3
 xtrim3_inv_n trim_slope3_n trim_slope3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim3_inv_p trim_slope3_n trim_slope3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim3_buf_n trim_slope3_local trim_slope3_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim3_buf_p trim_slope3_local trim_slope3_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim3_u0 trim3_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim3_u1 trim3_s2 mirror_gate trim3_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim3_u2 trim3_s3 mirror_gate trim3_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim3_u3 trim3_drain mirror_gate trim3_s3 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim3_switch ramp_source trim_slope3_n trim3_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim3_on ramp_source trim_slope3_n trim3_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim3_off dump_source trim_slope3_local trim3_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * trim bit 4
 xtrim4_inv_n trim_slope4_n trim_slope4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim4_inv_p trim_slope4_n trim_slope4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim4_buf_n trim_slope4_local trim_slope4_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim4_buf_p trim_slope4_local trim_slope4_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim4_u0 trim4_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim4_u1 trim4_drain mirror_gate trim4_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim4_switch ramp_source trim_slope4_n trim4_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim4_on ramp_source trim_slope4_n trim4_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim4_off dump_source trim_slope4_local trim4_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * trim bit 5
 xtrim5_inv_n trim_slope5_n trim_slope5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim5_inv_p trim_slope5_n trim_slope5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtrim5_buf_n trim_slope5_local trim_slope5_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim5_buf_p trim_slope5_local trim_slope5_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim5_u0 trim5_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim5_switch ramp_source trim_slope5_n trim5_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim5_on ramp_source trim_slope5_n trim5_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtrim5_off dump_source trim_slope5_local trim5_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* dump branch, a copy of the ramp branch
+xdump_keep0 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 10.5 units, so the dump carries what the ramp does at code 32
+xdump_keep1 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep2 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep3 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep4 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep5 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep6 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep7 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep8 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_keep9 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_half0 dump_half mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_half1 dump_source mirror_gate dump_half vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xdump_cascode vssa cascode_gate dump_source vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the ramp cascode, so a switched stack sees its drain move by a few millivolts only
+Cdump_wire dump_source vssa 5f $ wire load estimate
 
 * ramp cascode and steering
 xramp_cascode ramp_cascode cascode_gate ramp_source vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 uA, about 0.1 V of saturation

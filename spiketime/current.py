@@ -11,8 +11,8 @@ import numpy as np
 
 from . import frame, rawfile, tables
 from .session import SimulationError
-from .unit import (COSIM, FIRST_CLEAN_T0_EDGE, LOAD_FIRST_EDGE, ROOT, TABLE, BenchError, Conditions,
-                   deck_text, edge_time, kit_cells, logic_wave)
+from .unit import (COSIM, LOAD_FIRST_EDGE, ROOT, TABLE, BenchError, Conditions,
+                   deck_text, edge_time, kit_cells, logic_wave, schedule)
 
 NETLIST = ROOT / "build" / "logic" / "sequencer_netlist.v"
 ACTIVITY_BENCH = ROOT / "tb" / "sequencer_activity_tb.sv"
@@ -95,7 +95,7 @@ def main():
     # Load the table, then hold a mid-range input for one frame
     load_bits = tables.table_bits(entries)
     load_edges = list(range(LOAD_FIRST_EDGE, LOAD_FIRST_EDGE + len(load_bits) + 1))
-    t0 = edge_time(FIRST_CLEAN_T0_EDGE)
+    t0 = edge_time(schedule([1])[0][1][0])
     start = t0 - (frame.FRAME_CLOCKS - frame.TRACK_RISE) * frame.CLOCK_PERIOD
     stop = start + frame.FRAME_CLOCKS * frame.CLOCK_PERIOD
     deck = conditions.folder / "current.sp"

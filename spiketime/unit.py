@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
 UNIT_NETLIST = ROOT / "spice" / "spiketime.spice"
 TABLE = ROOT / "tests" / "cases" / "logistic.txt"
+STRESS_TABLE = ROOT / "tests" / "cases" / "fullscale.txt"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 GATE = "v(xunit.xsampler.gate_n)"
 
@@ -26,12 +27,14 @@ POINTS = (0, 8, 16, 23, 31)
 # Largest time step; the switch edge itself is resolved by the truncation error control
 STEP = "0.5n"
 
+# The slope mirror settles for this long after a slope code change
+SLOPE_SETTLE = 1.0e-6
+
 # Start-up and reset
 SUPPLY_RISE = 200e-9
 RESET_RELEASE = 1.0e-6 + 2e-9
 FIRST_T0_EDGE = 13
 LOAD_FIRST_EDGE = 2
-FIRST_CLEAN_T0_EDGE = 173
 
 
 class BenchError(RuntimeError):
@@ -213,6 +216,7 @@ class TrimSession:
         self.vin = conditions.vref_bottom
         self.readings = 0
         self.measures = 0
+        self.settle = False
         self.log = log
         deck = conditions.folder / "trim.sp"
         deck.write_text(deck_text(conditions, kit, self.supply, *self.codes, f"dc {self.vin:g}", "dc 0", "dc 0",
@@ -233,9 +237,23 @@ class TrimSession:
         self.session.run_until(when, "")
         self.now = when
 
+    def _hold(self, duration):
+        """Hold the sequencer in reset for a while, then restart it at clock 68."""
+        period = frame.CLOCK_PERIOD
+        self.session.command("alter vrst dc=0")
+        falling = next_falling(self.now + duration)
+        self._run(falling + 1e-9)
+        self.session.command(f"alter vrst dc={self.supply:g}")
+        clock_68 = falling + period / 2
+        self._run(clock_68 + period / 2)
+        self.t0 = clock_68 + (frame.FRAME_CLOCKS - frame.ARM_FALL) * period
+
     def _convert(self, vin):
         """Run one conversion from its change point; return the opening or None."""
         period = frame.CLOCK_PERIOD
+        if self.settle:
+            self._hold(SLOPE_SETTLE)
+            self.settle = False
         t0 = self.t0
         track_rise = t0 - (frame.FRAME_CLOCKS - frame.TRACK_RISE) * period
         arm_fall = t0 + frame.ARM_FALL * period
@@ -267,6 +285,8 @@ class TrimSession:
 
     def _set(self, offset_code, slope_code, vin):
         supply = self.supply
+        if self.codes[1] != slope_code:
+            self.settle = True
         if self.codes != (offset_code, slope_code):
             for index, bit in zip(range(5, -1, -1), bits(slope_code, 6)):
                 self.session.command(f"alter vtrim_slope{index} dc={bit * supply:g}")
@@ -332,29 +352,61 @@ def run_trim(conditions, kit, log, low_check=8):
         session.close()
 
 
-def run_points(conditions, kit, offset_code, slope_code, entries, points, log):
-    """Load the table, then one conversion for each point, at the corner."""
+def frame_count(edge):
+    """Frame count after rising edge number edge; the reset leaves 67, so edge 1 gives 68."""
+    return (frame.ARM_FALL - 1 + edge) % frame.FRAME_CLOCKS
+
+
+def schedule(segments):
+    """Load start edges and conversion t0 edges for a list of point counts, one table each."""
+    plan = []
+    start = LOAD_FIRST_EDGE
+    for count in segments:
+        edge = start + frame.ENTRIES * 5 + 1
+        while frame_count(edge) != frame.TRACK_RISE:
+            edge += 1
+        first = edge + frame.FRAME_CLOCKS - frame.TRACK_RISE
+        t0_edges = [first + frame.FRAME_CLOCKS * index for index in range(count)]
+        plan.append((start, t0_edges))
+        start = t0_edges[-1] + frame.TRACK_RISE
+    return plan
+
+
+def run_points(conditions, kit, offset_code, slope_code, segments, log):
+    """Load each table in turn and convert its points, at the corner.
+
+    segments is a list of (entries, points); the result lists, for every point,
+    (point, vin, reading, entry, held, error, valid).
+    """
     supply = conditions.vdd
-    load_bits = tables.table_bits(entries)
-    load_edges = list(range(LOAD_FIRST_EDGE, LOAD_FIRST_EDGE + len(load_bits) + 1))
-    load_source = logic_wave([1] * len(load_bits) + [0], load_edges, supply)
-    data_source = logic_wave(load_bits + [0], load_edges, supply)
+    plan = schedule([len(points) for _, points in segments])
+
+    # Serial loads, one a table
+    load_levels, data_levels, edges = [], [], []
+    for (entries, _), (start, _) in zip(segments, plan):
+        load_bits = tables.table_bits(entries)
+        edges += list(range(start, start + len(load_bits) + 1))
+        load_levels += [1] * len(load_bits) + [0]
+        data_levels += load_bits + [0]
+    load_source = logic_wave(load_levels, edges, supply)
+    data_source = logic_wave(data_levels, edges, supply)
 
     # Change vin after each sampling phase, ahead of the next one
-    inputs = [frame.step_centre(point) for point in points]
+    conversions = [(entries, point, t0_edge) for (entries, points), (_, t0_edges) in zip(segments, plan)
+                   for point, t0_edge in zip(points, t0_edges)]
+    inputs = [frame.step_centre(point) for _, point, _ in conversions]
     vin_points = [(0.0, inputs[0])]
-    for index, value in enumerate(inputs[1:], 1):
-        change = edge_time(FIRST_CLEAN_T0_EDGE + 80 * (index - 1) - 2) + 5e-9
-        vin_points += [(change, inputs[index - 1]), (change + 1e-9, value)]
-    t0s = [edge_time(FIRST_CLEAN_T0_EDGE + 80 * index) for index in range(len(points))]
-    stop = t0s[-1] + frame.PHI_RAMP_RISE * frame.CLOCK_PERIOD + 10e-9
+    for index in range(1, len(conversions)):
+        change = edge_time(conversions[index - 1][2] - 2) + 5e-9
+        vin_points += [(change, inputs[index - 1]), (change + 1e-9, inputs[index])]
+    stop = edge_time(conversions[-1][2] + frame.PHI_RAMP_RISE) + 10e-9
 
     deck = conditions.folder / "points.sp"
     raw = conditions.folder / "points.raw"
     deck.write_text(deck_text(conditions, kit, supply, offset_code, slope_code,
                               pwl(vin_points), load_source, data_source, stop,
                               [GATE, "v(vout)", "v(out_valid)"]))
-    log(f"  points run at {conditions.corner}: {len(points)} conversions, {stop * 1e6:.1f} us")
+    log(f"points run at {conditions.corner}: {len(conversions)} conversions, {stop * 1e6:.1f} us")
     result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
                             capture_output=True, text=True)
     (conditions.folder / "points.log").write_text(result.stdout + result.stderr)
@@ -362,23 +414,41 @@ def run_points(conditions, kit, offset_code, slope_code, entries, points, log):
         raise SimulationError(f"points run failed, see {conditions.folder / 'points.log'}")
     data = rawfile.read_raw(raw)
     time_axis = data["time"]
-    gate = data[GATE]
-    vout = data["v(vout)"]
 
     results = []
-    for point, vin, t0 in zip(points, inputs, t0s):
-        reading = measure.read_opening(time_axis, gate, supply / 2, t0, vin)
+    for (entries, point, t0_edge), vin in zip(conversions, inputs):
+        t0 = edge_time(t0_edge)
+        reading = measure.read_opening(time_axis, data[GATE], supply / 2, t0, vin)
         entry = entries[frame.step_of_input(vin)]
-        sample_time = t0 + frame.PHI_RAMP_RISE * frame.CLOCK_PERIOD
-        held = measure.value_at(time_axis, vout, sample_time)
+        sample_time = edge_time(t0_edge + frame.PHI_RAMP_RISE)
+        held = measure.value_at(time_axis, data["v(vout)"], sample_time)
+        valid = measure.value_at(time_axis, data["v(out_valid)"], sample_time - frame.CLOCK_PERIOD / 2) > supply / 2
         error = measure.held_error_mv(held, entry, conditions.vref_bottom, conditions.vref_top)
-        results.append((point, vin, reading, entry, held, error))
+        results.append((point, vin, reading, entry, held, error, valid))
     return results
+
+
+def report(name, results, conditions, log):
+    """Print one table's figures; name is empty for the main table."""
+    prefix = f"{name}_" if name else ""
+    log(f"{name or 'main'} table: point  vin (V)  opening  entry  held (V)  error (mV)  out_valid")
+    for point, vin, reading, entry, held, error, valid in results:
+        log(f"  {point:5d}  {vin:.5f}  {reading!r:>18}  {entry:5d}  {held:.5f}  {error:+8.3f}  {int(valid)}")
+    held_errors = [error for *_, error, _ in results]
+    correct = measure.taps_correct([error if valid else float("inf") for *_, error, valid in results],
+                                   conditions.vref_bottom, conditions.vref_top)
+    print(f"{prefix}taps_correct = {correct}")
+    print(f"{prefix}held_error_mv = {measure.worst_abs(held_errors):.3f}")
+    if any(reading.clipped for _, _, reading, *_ in results):
+        log(f"{prefix}crossing_error_mv is not printed: a point opened at a window edge")
+    else:
+        print(f"{prefix}crossing_error_mv = {measure.worst_abs([r.signed for _, _, r, *_ in results]):.3f}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--stress-table", default=str(STRESS_TABLE))
     parser.add_argument("--offset-code", type=int, help="skip the trim and use this offset code")
     parser.add_argument("--slope-code", type=int, help="skip the trim and use this slope code")
     arguments = parser.parse_args(argv)
@@ -409,19 +479,11 @@ def main(argv=None):
     print(f"offset_code = {offset}")
     print(f"slope_code = {slope}")
 
-    # Five conversions at the corner
-    results = run_points(conditions, kit, offset, slope, entries, POINTS, log)
-    log("point  vin (V)   opening        entry  held (V)  tap error (mV)")
-    for point, vin, reading, entry, held, error in results:
-        log(f"{point:5d}  {vin:.5f}  {reading!r:>14}  {entry:5d}  {held:.5f}  {error:+8.3f}")
-    held_errors = [error for *_, error in results]
-    crossing = [reading.signed for _, _, reading, *_ in results]
-    print(f"taps_correct = {measure.taps_correct(held_errors, conditions.vref_bottom, conditions.vref_top)}")
-    print(f"held_error_mv = {measure.worst_abs(held_errors):.3f}")
-    if any(reading.clipped for _, _, reading, *_ in results):
-        log("crossing_error_mv is not printed: a point opened at a window edge")
-    else:
-        print(f"crossing_error_mv = {measure.worst_abs(crossing):.3f}")
+    # Five conversions a table at the corner
+    stress = tables.read_table(arguments.stress_table)
+    results = run_points(conditions, kit, offset, slope, [(entries, POINTS), (stress, POINTS)], log)
+    report("", results[:len(POINTS)], conditions, log)
+    report("fullscale", results[len(POINTS):], conditions, log)
     log(f"unit bench took {time.monotonic() - started:.0f} s")
 
 
