@@ -16,23 +16,69 @@ Xbtrack track_src vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
 Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
 
-* table taps through the ladder impedance, stepped after the opening
-Vtab_low  tab_low_src  0 pwl(0 0.8 180n 0.8 181n 1.2)
-Vtab_high tab_high_src 0 pwl(0 1.2 180n 1.2 181n 0.8)
-Rtab_low  tab_low_src  vtable_low  1k
-Rtab_high tab_high_src vtable_high 1k
+* table code, stepped to the other end after the opening
+Vcode_low  code_low_src  0 pwl(0 0 180n 0 180.1n {vdd})
+Vcode_high code_high_src 0 pwl(0 {vdd} 180n {vdd} 180.1n 0)
 
-* samplers
-Xlow  vdda vssa vtable_low  trip_n track arm vhold_low  hold_low  sampler
+* offset trim held at mid code
+Vtrim_high trim_high 0 {vdd}
+Vtrim_low  trim_low  0 0
+
+* case low, real ladder on vtable so the switch charge splits as in the unit
+Vtop_low     top_src_low     0 {vref_top}
+Vbottom_low  bottom_src_low  0 {vref_bottom}
+Vtrimref_low trimref_src_low 0 {vref_trim}
+Rtop_low     top_src_low     top_low     5
+Rbottom_low  bottom_src_low  bottom_low  5
+Rtrimref_low trimref_src_low trimref_low 5
+Ctop_low     top_low     vssa 100p
+Cbottom_low  bottom_low  vssa 100p
+Ctrimref_low trimref_low vssa 100p
+Xdrv_low_4 code_low_src vssd vssd vddd vddd code4_low sky130_fd_sc_hd__buf_2
+Cw_low_4 code4_low vssd 10f
+Xdrv_low_3 code_low_src vssd vssd vddd vddd code3_low sky130_fd_sc_hd__buf_2
+Cw_low_3 code3_low vssd 10f
+Xdrv_low_2 code_low_src vssd vssd vddd vddd code2_low sky130_fd_sc_hd__buf_2
+Cw_low_2 code2_low vssd 10f
+Xdrv_low_1 code_low_src vssd vssd vddd vddd code1_low sky130_fd_sc_hd__buf_2
+Cw_low_1 code1_low vssd 10f
+Xdrv_low_0 code_low_src vssd vssd vddd vddd code0_low sky130_fd_sc_hd__buf_2
+Cw_low_0 code0_low vssd 10f
+Xladder_low vdda vssa trimref_low bottom_low top_low code4_low code3_low code2_low code1_low code0_low
++ trim_high trim_low trim_low trim_low vtable_low vreset_low ladder
+Cw_vtable_low vtable_low vssa 10f
+Xlow vdda vssa vtable_low trip_n track arm vhold_low hold_low sampler
+Ibias_low vdda ibias_low 10u
+Xbuf_low  vdda vssa vhold_low vout_low ibias_low buffer
+Cout_low  vout_low vssa 2p
+
+* case high, real ladder on vtable so the switch charge splits as in the unit
+Vtop_high     top_src_high     0 {vref_top}
+Vbottom_high  bottom_src_high  0 {vref_bottom}
+Vtrimref_high trimref_src_high 0 {vref_trim}
+Rtop_high     top_src_high     top_high     5
+Rbottom_high  bottom_src_high  bottom_high  5
+Rtrimref_high trimref_src_high trimref_high 5
+Ctop_high     top_high     vssa 100p
+Cbottom_high  bottom_high  vssa 100p
+Ctrimref_high trimref_high vssa 100p
+Xdrv_high_4 code_high_src vssd vssd vddd vddd code4_high sky130_fd_sc_hd__buf_2
+Cw_high_4 code4_high vssd 10f
+Xdrv_high_3 code_high_src vssd vssd vddd vddd code3_high sky130_fd_sc_hd__buf_2
+Cw_high_3 code3_high vssd 10f
+Xdrv_high_2 code_high_src vssd vssd vddd vddd code2_high sky130_fd_sc_hd__buf_2
+Cw_high_2 code2_high vssd 10f
+Xdrv_high_1 code_high_src vssd vssd vddd vddd code1_high sky130_fd_sc_hd__buf_2
+Cw_high_1 code1_high vssd 10f
+Xdrv_high_0 code_high_src vssd vssd vddd vddd code0_high sky130_fd_sc_hd__buf_2
+Cw_high_0 code0_high vssd 10f
+Xladder_high vdda vssa trimref_high bottom_high top_high code4_high code3_high code2_high code1_high code0_high
++ trim_high trim_low trim_low trim_low vtable_high vreset_high ladder
+Cw_vtable_high vtable_high vssa 10f
 Xhigh vdda vssa vtable_high trip_n track arm vhold_high hold_high sampler
-
-* output buffers, 10 uA bias each, 2 pF load
-Ibias_low  vdda ibias_low  10u
 Ibias_high vdda ibias_high 10u
-Xbuf_low  vdda vssa vhold_low  vout_low  ibias_low  buffer
-Xbuf_high vdda vssa vhold_high vout_high ibias_high buffer
-Cout_low  vout_low  vssa 2p
-Cout_high vout_high vssa 2p
+Xbuf_high  vdda vssa vhold_high vout_high ibias_high buffer
+Cout_high  vout_high vssa 2p
 
 .save v(half) v(trip_n) v(vtable_low) v(vtable_high) v(vhold_low) v(vhold_high) v(xlow.gate_n) v(xhigh.gate_n)
 .tran 0.05n 2.25u

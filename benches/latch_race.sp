@@ -22,7 +22,9 @@ Xbarm1   arm_src1   vssd vssd vddd vddd arm1   sky130_fd_sc_hd__buf_2
 Xbtrip1  trip_src     vssd vssd vddd vddd trip_n1 sky130_fd_sc_hd__buf_2
 Rtab1    tab_src vtable1 1k
 Xcase1   vdda vssa vtable1 trip_n1 track1 arm1 vhold1 hold1 sampler
-Cload1   vhold1 vssa 30f $ buffer input estimate
+Ibias1   vdda ibias1 10u
+Xbuf1    vdda vssa vhold1 vout1 ibias1 buffer
+Cout1    vout1 vssa 2p
 
 * case 2: track skew -200 ps, arm skew 0 ps
 Vtrack2 track_src2 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 224.8n 0 224.9n {vdd} 299.8n {vdd} 299.9n 0)
@@ -32,7 +34,9 @@ Xbarm2   arm_src2   vssd vssd vddd vddd arm2   sky130_fd_sc_hd__buf_2
 Xbtrip2  trip_src     vssd vssd vddd vddd trip_n2 sky130_fd_sc_hd__buf_2
 Rtab2    tab_src vtable2 1k
 Xcase2   vdda vssa vtable2 trip_n2 track2 arm2 vhold2 hold2 sampler
-Cload2   vhold2 vssa 30f $ buffer input estimate
+Ibias2   vdda ibias2 10u
+Xbuf2    vdda vssa vhold2 vout2 ibias2 buffer
+Cout2    vout2 vssa 2p
 
 * case 3: track skew -200 ps, arm skew 200 ps
 Vtrack3 track_src3 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 224.8n 0 224.9n {vdd} 299.8n {vdd} 299.9n 0)
@@ -42,7 +46,9 @@ Xbarm3   arm_src3   vssd vssd vddd vddd arm3   sky130_fd_sc_hd__buf_2
 Xbtrip3  trip_src     vssd vssd vddd vddd trip_n3 sky130_fd_sc_hd__buf_2
 Rtab3    tab_src vtable3 1k
 Xcase3   vdda vssa vtable3 trip_n3 track3 arm3 vhold3 hold3 sampler
-Cload3   vhold3 vssa 30f $ buffer input estimate
+Ibias3   vdda ibias3 10u
+Xbuf3    vdda vssa vhold3 vout3 ibias3 buffer
+Cout3    vout3 vssa 2p
 
 * case 4: track skew 0 ps, arm skew -200 ps
 Vtrack4 track_src4 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 225n 0 225.1n {vdd} 300n {vdd} 300.1n 0)
@@ -52,7 +58,9 @@ Xbarm4   arm_src4   vssd vssd vddd vddd arm4   sky130_fd_sc_hd__buf_2
 Xbtrip4  trip_src     vssd vssd vddd vddd trip_n4 sky130_fd_sc_hd__buf_2
 Rtab4    tab_src vtable4 1k
 Xcase4   vdda vssa vtable4 trip_n4 track4 arm4 vhold4 hold4 sampler
-Cload4   vhold4 vssa 30f $ buffer input estimate
+Ibias4   vdda ibias4 10u
+Xbuf4    vdda vssa vhold4 vout4 ibias4 buffer
+Cout4    vout4 vssa 2p
 
 * case 5: track skew 0 ps, arm skew 0 ps
 Vtrack5 track_src5 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 225n 0 225.1n {vdd} 300n {vdd} 300.1n 0)
@@ -62,7 +70,9 @@ Xbarm5   arm_src5   vssd vssd vddd vddd arm5   sky130_fd_sc_hd__buf_2
 Xbtrip5  trip_src     vssd vssd vddd vddd trip_n5 sky130_fd_sc_hd__buf_2
 Rtab5    tab_src vtable5 1k
 Xcase5   vdda vssa vtable5 trip_n5 track5 arm5 vhold5 hold5 sampler
-Cload5   vhold5 vssa 30f $ buffer input estimate
+Ibias5   vdda ibias5 10u
+Xbuf5    vdda vssa vhold5 vout5 ibias5 buffer
+Cout5    vout5 vssa 2p
 
 * case 6: track skew 0 ps, arm skew 200 ps
 Vtrack6 track_src6 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 225n 0 225.1n {vdd} 300n {vdd} 300.1n 0)
@@ -72,7 +82,9 @@ Xbarm6   arm_src6   vssd vssd vddd vddd arm6   sky130_fd_sc_hd__buf_2
 Xbtrip6  trip_src     vssd vssd vddd vddd trip_n6 sky130_fd_sc_hd__buf_2
 Rtab6    tab_src vtable6 1k
 Xcase6   vdda vssa vtable6 trip_n6 track6 arm6 vhold6 hold6 sampler
-Cload6   vhold6 vssa 30f $ buffer input estimate
+Ibias6   vdda ibias6 10u
+Xbuf6    vdda vssa vhold6 vout6 ibias6 buffer
+Cout6    vout6 vssa 2p
 
 * case 7: track skew 200 ps, arm skew -200 ps
 Vtrack7 track_src7 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 225.2n 0 225.3n {vdd} 300.2n {vdd} 300.3n 0)
@@ -82,7 +94,9 @@ Xbarm7   arm_src7   vssd vssd vddd vddd arm7   sky130_fd_sc_hd__buf_2
 Xbtrip7  trip_src     vssd vssd vddd vddd trip_n7 sky130_fd_sc_hd__buf_2
 Rtab7    tab_src vtable7 1k
 Xcase7   vdda vssa vtable7 trip_n7 track7 arm7 vhold7 hold7 sampler
-Cload7   vhold7 vssa 30f $ buffer input estimate
+Ibias7   vdda ibias7 10u
+Xbuf7    vdda vssa vhold7 vout7 ibias7 buffer
+Cout7    vout7 vssa 2p
 
 * case 8: track skew 200 ps, arm skew 0 ps
 Vtrack8 track_src8 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 225.2n 0 225.3n {vdd} 300.2n {vdd} 300.3n 0)
@@ -92,7 +106,9 @@ Xbarm8   arm_src8   vssd vssd vddd vddd arm8   sky130_fd_sc_hd__buf_2
 Xbtrip8  trip_src     vssd vssd vddd vddd trip_n8 sky130_fd_sc_hd__buf_2
 Rtab8    tab_src vtable8 1k
 Xcase8   vdda vssa vtable8 trip_n8 track8 arm8 vhold8 hold8 sampler
-Cload8   vhold8 vssa 30f $ buffer input estimate
+Ibias8   vdda ibias8 10u
+Xbuf8    vdda vssa vhold8 vout8 ibias8 buffer
+Cout8    vout8 vssa 2p
 
 * case 9: track skew 200 ps, arm skew 200 ps
 Vtrack9 track_src9 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 225.2n 0 225.3n {vdd} 300.2n {vdd} 300.3n 0)
@@ -102,7 +118,9 @@ Xbarm9   arm_src9   vssd vssd vddd vddd arm9   sky130_fd_sc_hd__buf_2
 Xbtrip9  trip_src     vssd vssd vddd vddd trip_n9 sky130_fd_sc_hd__buf_2
 Rtab9    tab_src vtable9 1k
 Xcase9   vdda vssa vtable9 trip_n9 track9 arm9 vhold9 hold9 sampler
-Cload9   vhold9 vssa 30f $ buffer input estimate
+Ibias9   vdda ibias9 10u
+Xbuf9    vdda vssa vhold9 vout9 ibias9 buffer
+Cout9    vout9 vssa 2p
 
 .save v(half) v(trip_n1) v(xcase1.gate_n) v(trip_n2) v(xcase2.gate_n) v(trip_n3) v(xcase3.gate_n) v(trip_n4) v(xcase4.gate_n) v(trip_n5) v(xcase5.gate_n) v(trip_n6) v(xcase6.gate_n) v(trip_n7) v(xcase7.gate_n) v(trip_n8) v(xcase8.gate_n) v(trip_n9) v(xcase9.gate_n)
 .tran 0.05n 1.2u

@@ -67,14 +67,23 @@ let loop = -v(sum)/v(sense)
 let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 let unity = 0
-meas ac unity when loop_db=0 fall=1
+meas ac unity when loop_db=0 fall=last
 if unity <= 0
   echo "loop gain never fell through 0 dB"
   quit 1
 end
 meas ac phase_at_unity find loop_phase at=$&unity
 meas ac gain_dc find loop_db at=100
-let phase_margin_deg = 180 + phase_at_unity
+
+* Wrap the phase into one turn of lag, so a lead past zero reads as lag
+let lag = phase_at_unity
+while lag > 0
+  let lag = lag - 360
+end
+while lag <= -360
+  let lag = lag + 360
+end
+let phase_margin_deg = 180 + lag
 let unity_khz = unity/1000
 echo "dc_gain_db = $&gain_dc"
 echo "unity_khz = $&unity_khz"

@@ -1,8 +1,9 @@
 * Ramp trim step
 * Two ramp blocks run side by side, each with its own supply source. One steps its slope code
-* from 32 to 23 and the other from 23 to 41, both at clock 68 of the frame whose t0 is at 3 us.
-* Supplies rise over the first 200 ns and t0 of frame k is at 1 us + k x 2 us. The ramps after
-* the step start at 4.925, 6.925 and 8.925 us, and the first is compared with the third.
+* from 32 to 23 and the other from 23 to 41, both at clock 68 of the frame whose t0 is at 7 us.
+* Supplies rise over the first 200 ns and t0 of frame k is at 1 us + k x 2 us. Start-up takes
+* about 6 us at slow_cold, so the step waits for it. The ramps after the step start at 8.925,
+* 10.925 and 12.925 us, and the first is compared with the third.
 
 * supplies
 Vdda_down vdda_down 0 pwl(0 0 200n {vdd})
@@ -33,12 +34,14 @@ Vreset_ctl reset_ctl_src 0 pwl(0 {vdd} 925.3n {vdd} 925.4n 0
 + 4700.3n 0 4700.4n {vdd} 4925.3n {vdd} 4925.4n 0
 + 6700.3n 0 6700.4n {vdd} 6925.3n {vdd} 6925.4n 0
 + 8700.3n 0 8700.4n {vdd} 8925.3n {vdd} 8925.4n 0
-+ 10700.3n 0 10700.4n {vdd})
++ 10700.3n 0 10700.4n {vdd} 10925.3n {vdd} 10925.4n 0
++ 12700.3n 0 12700.4n {vdd} 12925.3n {vdd} 12925.4n 0
++ 14700.3n 0 14700.4n {vdd})
 Xbreset reset_ctl_src vssd vssd vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
 
-* trim levels, static and stepped at clock 68 of the frame at 3 us
-Vstep_rise step_rise_src 0 pwl(0 0 4700.3n 0 4700.4n {vdd})
-Vstep_fall step_fall_src 0 pwl(0 {vdd} 4700.3n {vdd} 4700.4n 0)
+* trim levels, static and stepped at clock 68 of the frame at 7 us
+Vstep_rise step_rise_src 0 pwl(0 0 8700.3n 0 8700.4n {vdd})
+Vstep_fall step_fall_src 0 pwl(0 {vdd} 8700.3n {vdd} 8700.4n 0)
 Xbrise step_rise_src vssd vssd vddd vddd step_rise sky130_fd_sc_hd__buf_2
 Xbfall step_fall_src vssd vssd vddd vddd step_fall sky130_fd_sc_hd__buf_2
 Xbhigh vddd vssd vssd vddd vddd trim_high sky130_fd_sc_hd__buf_2
@@ -63,7 +66,7 @@ Xdcomp_up   icomp_up   icomp_up   vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0
 Xdbuf_up    ibuf_up    ibuf_up    vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .save v(vramp_down) v(vramp_up)
-.tran 0.5n 10.75u
+.tran 0.5n 14.75u
 
 .control
 set num_threads=1
@@ -73,10 +76,10 @@ let failed = 0
 
 * crossings of 0.8 and 1.15 V in the frame before the step and the three after it
 let frame_start = vector(4)
-let frame_start[0] = 2.9u
-let frame_start[1] = 4.9u
-let frame_start[2] = 6.9u
-let frame_start[3] = 8.9u
+let frame_start[0] = 6.9u
+let frame_start[1] = 8.9u
+let frame_start[2] = 10.9u
+let frame_start[3] = 12.9u
 let slope_down = vector(4)
 let slope_up = vector(4)
 let k = 0

@@ -67,7 +67,7 @@ Xfilter amp_out mirror_gate vssa sky130_fd_pr__res_high_po w=0.35 l=20
 Cgate_wire mirror_gate vssa 20f $ wire load estimate
 
 * bias tap and cascode gate
-xtap0 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 11 units, 0.48 uA; one unit under the ramp current centres the bias outputs over the MIM spread
+xtap0 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 11 units (0.48 uA), which centres the bias outputs over the MIM spread
 xtap1 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xtap2 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xtap3 bias_sink_gate mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
@@ -160,45 +160,48 @@ xbase9 ramp_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0
 xbase_half0 base_half mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ half unit as two in series
 xbase_half1 ramp_source mirror_gate base_half vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 
-* slope trim, bit k is a stack of 2^(5-k) units in series
+* slope trim, bits 5 to 2 are stacks of 1 to 8 units in series
 * An off bit is steered into the dump node instead of being opened, because an open stack drifts to the rail and takes tens of microseconds to recover at nanoamps.
+* bits 1 and 0 split one unit in 32 equal parts
+* A 32-unit stack at 1.3 nA needs about 25 us after power-up, so the two low bits share one unit split by 32 short devices that settle in well under a microsecond.
+xsplit_feed split_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
+xsplit0 trim0_drain mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal drains at the ramp and dump sources give an equal split
+xsplit1 trim1_drain mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit2 trim1_drain mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit3 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit4 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit5 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit6 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit7 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit8 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit9 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit10 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit11 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit12 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit13 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit14 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit15 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit16 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit17 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit18 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit19 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit20 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit21 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit22 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit23 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit24 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit25 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit26 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit27 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit28 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit29 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit30 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsplit31 dump_source mirror_gate split_source vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * trim bit 0
 xtrim0_inv_n trim_slope0_n trim_slope0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim0_inv_p trim_slope0_n trim_slope0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim0_buf_n trim_slope0_local trim_slope0_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim0_buf_p trim_slope0_local trim_slope0_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtrim0_u0 trim0_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u1 trim0_s2 mirror_gate trim0_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u2 trim0_s3 mirror_gate trim0_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u3 trim0_s4 mirror_gate trim0_s3 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u4 trim0_s5 mirror_gate trim0_s4 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u5 trim0_s6 mirror_gate trim0_s5 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u6 trim0_s7 mirror_gate trim0_s6 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u7 trim0_s8 mirror_gate trim0_s7 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u8 trim0_s9 mirror_gate trim0_s8 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u9 trim0_s10 mirror_gate trim0_s9 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u10 trim0_s11 mirror_gate trim0_s10 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u11 trim0_s12 mirror_gate trim0_s11 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u12 trim0_s13 mirror_gate trim0_s12 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u13 trim0_s14 mirror_gate trim0_s13 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u14 trim0_s15 mirror_gate trim0_s14 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u15 trim0_s16 mirror_gate trim0_s15 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u16 trim0_s17 mirror_gate trim0_s16 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u17 trim0_s18 mirror_gate trim0_s17 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u18 trim0_s19 mirror_gate trim0_s18 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u19 trim0_s20 mirror_gate trim0_s19 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u20 trim0_s21 mirror_gate trim0_s20 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u21 trim0_s22 mirror_gate trim0_s21 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u22 trim0_s23 mirror_gate trim0_s22 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u23 trim0_s24 mirror_gate trim0_s23 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u24 trim0_s25 mirror_gate trim0_s24 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u25 trim0_s26 mirror_gate trim0_s25 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u26 trim0_s27 mirror_gate trim0_s26 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u27 trim0_s28 mirror_gate trim0_s27 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u28 trim0_s29 mirror_gate trim0_s28 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u29 trim0_s30 mirror_gate trim0_s29 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u30 trim0_s31 mirror_gate trim0_s30 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim0_u31 trim0_drain mirror_gate trim0_s31 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim0_on ramp_source trim_slope0_n trim0_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim0_off dump_source trim_slope0_local trim0_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * trim bit 1
@@ -206,24 +209,9 @@ xtrim1_inv_n trim_slope1_n trim_slope1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 
 xtrim1_inv_p trim_slope1_n trim_slope1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtrim1_buf_n trim_slope1_local trim_slope1_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim1_buf_p trim_slope1_local trim_slope1_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtrim1_u0 trim1_s1 mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u1 trim1_s2 mirror_gate trim1_s1 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u2 trim1_s3 mirror_gate trim1_s2 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u3 trim1_s4 mirror_gate trim1_s3 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u4 trim1_s5 mirror_gate trim1_s4 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u5 trim1_s6 mirror_gate trim1_s5 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u6 trim1_s7 mirror_gate trim1_s6 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u7 trim1_s8 mirror_gate trim1_s7 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u8 trim1_s9 mirror_gate trim1_s8 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u9 trim1_s10 mirror_gate trim1_s9 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u10 trim1_s11 mirror_gate trim1_s10 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u11 trim1_s12 mirror_gate trim1_s11 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u12 trim1_s13 mirror_gate trim1_s12 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u13 trim1_s14 mirror_gate trim1_s13 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u14 trim1_s15 mirror_gate trim1_s14 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
-xtrim1_u15 trim1_drain mirror_gate trim1_s15 vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ unit
 xtrim1_on ramp_source trim_slope1_n trim1_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim1_off dump_source trim_slope1_local trim1_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Csplit_wire split_source vssa 5f $ wire load estimate
 * trim bit 2
 xtrim2_inv_n trim_slope2_n trim_slope2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtrim2_inv_p trim_slope2_n trim_slope2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -269,7 +257,7 @@ xtrim5_on ramp_source trim_slope5_n trim5_drain vdda sky130_fd_pr__pfet_01v8 w=0
 xtrim5_off dump_source trim_slope5_local trim5_drain vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * dump branch, a copy of the ramp branch
-xdump_keep0 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 10.5 units, so the dump carries what the ramp does at code 32
+xdump_keep0 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ 9.5 units with the 29 spare split parts, so the dump carries what the ramp does at code 32
 xdump_keep1 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xdump_keep2 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xdump_keep3 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
@@ -278,7 +266,6 @@ xdump_keep5 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4
 xdump_keep6 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xdump_keep7 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xdump_keep8 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
-xdump_keep9 dump_source mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xdump_half0 dump_half mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xdump_half1 dump_source mirror_gate dump_half vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xdump_cascode vssa cascode_gate dump_source vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the ramp cascode, so a switched stack sees its drain move by a few millivolts only

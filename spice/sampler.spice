@@ -42,8 +42,8 @@ Xsw_n    vtable gate_n vhold  vssa sky130_fd_pr__nfet_01v8_lvt w=6.0 l=0.15 ad=1
 Xsw_p    vtable gate_p vhold  vdda sky130_fd_pr__pfet_01v8_lvt w=16.0 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.4 kohm at 0.9 V slow_cold, minimum l
 
 * dummies on both sides
-Xdmy_nh  vhold  dummy_n vhold vssa sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18 $ below half, fitted on injection runs at four corners
-Xdmy_ph  vhold  dummy_p vhold vdda sky130_fd_pr__pfet_01v8_lvt w=9.68 l=0.35 ad=2.81 as=2.81 pd=19.94 ps=19.94 $ above half, fitted on injection runs at four corners
+Xdmy_nh  vhold  dummy_n vhold vssa sky130_fd_pr__nfet_01v8_lvt w=3.7 l=0.15 ad=1.07 as=1.07 pd=7.98 ps=7.98 $ fitted with the ladder driving vtable, slow_cold and fast_hot
+Xdmy_ph  vhold  dummy_p vhold vdda sky130_fd_pr__pfet_01v8_lvt w=8.54 l=0.35 ad=2.48 as=2.48 pd=17.66 ps=17.66 $ fitted with the ladder driving vtable, slow_cold and fast_hot
 Xdmy_nt  vtable dummy_n vtable vssa sky130_fd_pr__nfet_01v8_lvt w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the switch
 Xdmy_pt  vtable dummy_p vtable vdda sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the switch
 

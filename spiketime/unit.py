@@ -27,9 +27,6 @@ POINTS = (0, 8, 16, 23, 31)
 # Largest time step; the switch edge itself is resolved by the truncation error control
 STEP = "0.5n"
 
-# The slope mirror settles for this long after a slope code change
-SLOPE_SETTLE = 1.0e-6
-
 # Start-up and reset
 SUPPLY_RISE = 200e-9
 RESET_RELEASE = 1.0e-6 + 2e-9
@@ -216,7 +213,6 @@ class TrimSession:
         self.vin = conditions.vref_bottom
         self.readings = 0
         self.measures = 0
-        self.settle = False
         self.log = log
         deck = conditions.folder / "trim.sp"
         deck.write_text(deck_text(conditions, kit, self.supply, *self.codes, f"dc {self.vin:g}", "dc 0", "dc 0",
@@ -237,23 +233,9 @@ class TrimSession:
         self.session.run_until(when, "")
         self.now = when
 
-    def _hold(self, duration):
-        """Hold the sequencer in reset for a while, then restart it at clock 68."""
-        period = frame.CLOCK_PERIOD
-        self.session.command("alter vrst dc=0")
-        falling = next_falling(self.now + duration)
-        self._run(falling + 1e-9)
-        self.session.command(f"alter vrst dc={self.supply:g}")
-        clock_68 = falling + period / 2
-        self._run(clock_68 + period / 2)
-        self.t0 = clock_68 + (frame.FRAME_CLOCKS - frame.ARM_FALL) * period
-
     def _convert(self, vin):
         """Run one conversion from its change point; return the opening or None."""
         period = frame.CLOCK_PERIOD
-        if self.settle:
-            self._hold(SLOPE_SETTLE)
-            self.settle = False
         t0 = self.t0
         track_rise = t0 - (frame.FRAME_CLOCKS - frame.TRACK_RISE) * period
         arm_fall = t0 + frame.ARM_FALL * period
@@ -285,8 +267,6 @@ class TrimSession:
 
     def _set(self, offset_code, slope_code, vin):
         supply = self.supply
-        if self.codes[1] != slope_code:
-            self.settle = True
         if self.codes != (offset_code, slope_code):
             for index, bit in zip(range(5, -1, -1), bits(slope_code, 6)):
                 self.session.command(f"alter vtrim_slope{index} dc={bit * supply:g}")

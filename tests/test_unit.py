@@ -91,3 +91,22 @@ def test_power_report_without_total_fails():
         current.parse_total_power(REPORT.replace("Total ", "Sum "))
     with pytest.raises(unit.BenchError):
         current.parse_total_power(REPORT.replace("2.433232e-04", "n/a"))
+
+
+def test_first_edge_after_reset_is_clock_68():
+    assert unit.frame_count(1) == frame.ARM_FALL
+    assert unit.frame_count(13) == 0
+
+
+def test_schedule_starts_each_table_after_its_load():
+    plan = unit.schedule([5, 5])
+    (first_load, first_t0s), (second_load, second_t0s) = plan
+    assert first_load == unit.LOAD_FIRST_EDGE
+    assert first_t0s[0] == 173
+    assert [b - a for a, b in zip(first_t0s, first_t0s[1:])] == [80] * 4
+    # The second load begins at clock 75, after the last sample of the first table.
+    assert second_load == first_t0s[-1] + frame.TRACK_RISE
+    # Its first clean conversion starts at the first clock 75 after the load.
+    assert all(unit.frame_count(t0) == 0 for t0 in first_t0s + second_t0s)
+    assert second_t0s[0] - frame.FRAME_CLOCKS + frame.TRACK_RISE > second_load + 160
+    assert second_t0s[0] - frame.FRAME_CLOCKS * 2 + frame.TRACK_RISE <= second_load + 160

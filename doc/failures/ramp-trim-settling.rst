@@ -17,4 +17,4 @@ microseconds to return when the bit is turned on again.
 Fix
 ---
 
-FIX_TEXT
+Each bit is now steered either into the ramp or into a dump branch that copies the ramp branch, so every bit always conducts and its drain moves by only a few millivolts. Bits 1 and 0 share one unit split 32 ways by w = 0.42, l = 1 um devices. A step from code 32 to 23 and from 23 to 41 now settles within 0.0004 % in the first frame (``ramp_trim_step`` bench at typical and slow_cold, schematic), and the trim no longer waits after a code change.
