@@ -352,59 +352,68 @@ def schedule(segments):
     return plan
 
 
-def run_points(conditions, kit, offset_code, slope_code, segments, log):
-    """Load each table in turn and convert its points, at the corner.
-
-    segments is a list of (entries, points); the result lists, for every point,
-    (point, vin, reading, entry, held, error, valid).
-    """
+def points_deck(conditions, kit, offset_code, slope_code, entries, points, name):
+    """Deck that loads one table after power-up and converts its points; returns the deck and its plan."""
     supply = conditions.vdd
-    plan = schedule([len(points) for _, points in segments])
+    (start, t0_edges), = schedule([len(points)])
 
-    # Serial loads, one a table
-    load_levels, data_levels, edges = [], [], []
-    for (entries, _), (start, _) in zip(segments, plan):
-        load_bits = tables.table_bits(entries)
-        edges += list(range(start, start + len(load_bits) + 1))
-        load_levels += [1] * len(load_bits) + [0]
-        data_levels += load_bits + [0]
-    load_source = logic_wave(load_levels, edges, supply)
-    data_source = logic_wave(data_levels, edges, supply)
+    # Serial load, entry 0 and MSB first
+    load_bits = tables.table_bits(entries)
+    edges = list(range(start, start + len(load_bits) + 1))
+    load_source = logic_wave([1] * len(load_bits) + [0], edges, supply)
+    data_source = logic_wave(load_bits + [0], edges, supply)
 
     # Change vin after each sampling phase, ahead of the next one
-    conversions = [(entries, point, t0_edge) for (entries, points), (_, t0_edges) in zip(segments, plan)
-                   for point, t0_edge in zip(points, t0_edges)]
-    inputs = [frame.step_centre(point) for _, point, _ in conversions]
+    inputs = [frame.step_centre(point) for point in points]
     vin_points = [(0.0, inputs[0])]
-    for index in range(1, len(conversions)):
-        change = edge_time(conversions[index - 1][2] - 2) + 5e-9
+    for index in range(1, len(points)):
+        change = edge_time(t0_edges[index - 1] - 2) + 5e-9
         vin_points += [(change, inputs[index - 1]), (change + 1e-9, inputs[index])]
-    stop = edge_time(conversions[-1][2] + frame.PHI_RAMP_RISE) + 10e-9
+    stop = edge_time(t0_edges[-1] + frame.PHI_RAMP_RISE) + 10e-9
 
-    deck = conditions.folder / "points.sp"
-    raw = conditions.folder / "points.raw"
-    deck.write_text(deck_text(conditions, kit, supply, offset_code, slope_code,
-                              pwl(vin_points), load_source, data_source, stop,
-                              [GATE, "v(vout)", "v(out_valid)"]))
-    log(f"points run at {conditions.corner}: {len(conversions)} conversions, {stop * 1e6:.1f} us")
-    result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
-                            capture_output=True, text=True)
-    (conditions.folder / "points.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise SimulationError(f"points run failed, see {conditions.folder / 'points.log'}")
-    data = rawfile.read_raw(raw)
-    time_axis = data["time"]
+    deck = conditions.folder / f"{name}.sp"
+    deck.write_text(deck_text(conditions, kit, supply, offset_code, slope_code, pwl(vin_points), load_source,
+                              data_source, stop, [GATE, "v(vout)", "v(out_valid)"]))
+    return deck, list(zip(points, inputs, t0_edges)), stop
 
-    results = []
-    for (entries, point, t0_edge), vin in zip(conversions, inputs):
-        t0 = edge_time(t0_edge)
-        reading = measure.read_opening(time_axis, data[GATE], supply / 2, t0, vin)
-        entry = entries[frame.step_of_input(vin)]
-        sample_time = edge_time(t0_edge + frame.PHI_RAMP_RISE)
-        held = measure.value_at(time_axis, data["v(vout)"], sample_time)
-        valid = measure.value_at(time_axis, data["v(out_valid)"], sample_time - frame.CLOCK_PERIOD / 2) > supply / 2
-        error = measure.held_error_mv(held, entry, conditions.vref_bottom, conditions.vref_top)
-        results.append((point, vin, reading, entry, held, error, valid))
+
+def run_points(conditions, kit, offset_code, slope_code, segments, log):
+    """Convert the points of each table at the corner, one simulation a table, side by side.
+
+    segments is a list of (name, entries, points); the result maps each name to a list
+    of (point, vin, reading, entry, held, error, valid).
+    """
+    supply = conditions.vdd
+    runs = []
+    for name, entries, points in segments:
+        deck, plan, stop = points_deck(conditions, kit, offset_code, slope_code, entries, points, name)
+        raw = conditions.folder / f"{name}.raw"
+        log_file = open(conditions.folder / f"{name}.log", "w")
+        process = subprocess.Popen(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
+                                   stdout=log_file, stderr=subprocess.STDOUT, text=True)
+        runs.append((name, entries, plan, raw, log_file, process))
+        log(f"{name} run at {conditions.corner}: {len(points)} conversions, {stop * 1e6:.1f} us")
+
+    results = {}
+    for name, entries, plan, raw, log_file, process in runs:
+        code = process.wait()
+        log_file.close()
+        text = (conditions.folder / f"{name}.log").read_text()
+        if code != 0 or re.search(r"^\s*Error", text, re.M):
+            raise SimulationError(f"{name} run failed, see {conditions.folder / (name + '.log')}")
+        data = rawfile.read_raw(raw)
+        time_axis = data["time"]
+        results[name] = []
+        for point, vin, t0_edge in plan:
+            t0 = edge_time(t0_edge)
+            reading = measure.read_opening(time_axis, data[GATE], supply / 2, t0, vin)
+            entry = entries[frame.step_of_input(vin)]
+            sample_time = edge_time(t0_edge + frame.PHI_RAMP_RISE)
+            held = measure.value_at(time_axis, data["v(vout)"], sample_time)
+            valid = measure.value_at(time_axis, data["v(out_valid)"],
+                                     sample_time - frame.CLOCK_PERIOD / 2) > supply / 2
+            error = measure.held_error_mv(held, entry, conditions.vref_bottom, conditions.vref_top)
+            results[name].append((point, vin, reading, entry, held, error, valid))
     return results
 
 
@@ -461,9 +470,10 @@ def main(argv=None):
 
     # Five conversions a table at the corner
     stress = tables.read_table(arguments.stress_table)
-    results = run_points(conditions, kit, offset, slope, [(entries, POINTS), (stress, POINTS)], log)
-    report("", results[:len(POINTS)], conditions, log)
-    report("fullscale", results[len(POINTS):], conditions, log)
+    results = run_points(conditions, kit, offset, slope,
+                         [("points", entries, POINTS), ("fullscale", stress, POINTS)], log)
+    report("", results["points"], conditions, log)
+    report("fullscale", results["fullscale"], conditions, log)
     log(f"unit bench took {time.monotonic() - started:.0f} s")
 
 
