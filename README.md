@@ -15,7 +15,29 @@ An auto-zeroed comparator times the input against a linear ramp. While the ramp 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (kit devices with junction areas and marked wire-load estimates), run by `signoff run signoff/spiketime.toml` in CI on a clean clone. Nothing is extracted yet, and the real-number model is not built, so no figure comes from either. A row is given as its worst over the corners typical, slow_cold, slow_hot and fast_hot unless it names a corner.
+
+| row | limit | result | status |
+|---|---|---|---|
+| held output on the intended tap, five logistic points, typical | 5 of 5 | 5 of 5 | met |
+| the same at every corner | 5 of 5 | 5 of 5 | met |
+| crossing error after trim, five points | at most 5 mV | 0.67 (typical) to 2.71 mV (slow_cold) | met |
+| crossing error after trim, typical (stretch) | at most 3 mV | 0.67 mV | met |
+| held error after trim, five points | at most 5 mV | 0.28 (slow_cold) to 1.24 mV (fast_hot) | met |
+| comparator offset sigma after auto-zero, 40 samples, typical | at most 1.5 mV | 0.25 mV | met |
+| buffer phase margin into 2 pF, inputs 0.8, 1.0 and 1.2 V | at least 55 deg | 65.1 deg (fast_hot) | met |
+| ramp reference loop phase margin | at least 55 deg | 63.4 deg (fast_hot) | met |
+| hold droop over 2 us, fast_hot | at most 2 mV | 0.027 mV | met |
+| supply current at typical, ladder and logic included | at most 600 uA | 502 uA (logic 135 uA of it, an OpenSTA estimate) | met |
+| supply current (stretch) | at most 350 uA | 502 uA | missed |
+| model agreement and model yield | 2 mV; 38 of 40 | model not built | pending |
+| sequencer bench, reset test and flow | | not built | pending |
+
+The unit bench also holds an alternating full-scale table, in which every point is reached by a 0.4 V table step and entry 0 is 31 in the first conversion after its load. It lands on its taps at every corner, with a held error of at most 1.25 mV (fast_hot). After trim at 27 C and 1.8 V the offset code is 6 at every corner and the slope code 27 (typical), 29 (slow_cold and slow_hot) and 24 (fast_hot). The review benches and their figures are in the design review, and the open items in `signoff/pending`.
+
+![vout of the unit at typical for the logistic and the full-scale tables](doc/unit_typical.png)
+
+The plot is drawn by `python3 -m spiketime.plots` from the raw files of the unit bench at typical (schematic).
 
 ## Getting started
 
