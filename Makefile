@@ -38,6 +38,7 @@ check: all test
 # Whole circuit at one corner, five held outputs against their taps
 unit: all
 	signoff sim $(CONFIG) unit --corner $(CORNER)
+	grep -A5 'table: point' build/signoff/spiketime.sim.unit/spec/unit/$(CORNER)/command.log
 
 # One bench at one corner: make bench BENCH=offset CORNER=slow_cold
 bench: all

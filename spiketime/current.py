@@ -11,8 +11,8 @@ import numpy as np
 
 from . import frame, rawfile, tables
 from .session import SimulationError
-from .unit import (COSIM, LOAD_FIRST_EDGE, ROOT, TABLE, BenchError, Conditions,
-                   deck_text, edge_time, kit_cells, logic_wave, schedule)
+from .unit import (LOAD_FIRST_EDGE, ROOT, TABLE, BenchError, deck_text, edge_time, log, logic_wave, prepare,
+                   schedule)
 
 NETLIST = ROOT / "build" / "logic" / "sequencer_netlist.v"
 ACTIVITY_BENCH = ROOT / "tb" / "sequencer_activity_tb.sv"
@@ -81,15 +81,9 @@ def logic_power(folder, entries, log):
 
 
 def main():
-    def log(text):
-        print(text, flush=True)
-
     started = time.monotonic()
-    conditions = Conditions()
-    if not COSIM.exists():
-        raise BenchError(f"{COSIM} is missing; run make rtl first")
+    conditions, kit = prepare()
     entries = tables.read_table(TABLE)
-    kit = kit_cells(conditions.folder, conditions.netlist)
     supply = conditions.vdd
 
     # Load the table, then hold a mid-range input for one frame

@@ -97,6 +97,18 @@ def kit_cells(folder, netlist=None):
     return target
 
 
+def log(text):
+    print(text, flush=True)
+
+
+def prepare():
+    """Conditions and kit cells of a whole-unit bench, after checking the built sequencer."""
+    conditions = Conditions()
+    if not COSIM.exists():
+        raise BenchError(f"{COSIM} is missing; run make rtl first")
+    return conditions, kit_cells(conditions.folder, conditions.netlist)
+
+
 def bits(code, width):
     """Binary digits of code, MSB first."""
     if not 0 <= code < (1 << width):
@@ -442,15 +454,9 @@ def main(argv=None):
     parser.add_argument("--slope-code", type=int, help="skip the trim and use this slope code")
     arguments = parser.parse_args(argv)
 
-    def log(text):
-        print(text, flush=True)
-
     started = time.monotonic()
-    conditions = Conditions()
-    if not COSIM.exists():
-        raise BenchError(f"{COSIM} is missing; run make rtl first")
+    conditions, kit = prepare()
     entries = tables.read_table(arguments.table)
-    kit = kit_cells(conditions.folder, conditions.netlist)
 
     # Trim at the trim conditions
     if arguments.offset_code is None or arguments.slope_code is None:

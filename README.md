@@ -74,7 +74,7 @@ make install check
 
 ## Trim
 
-Trim is found once per die at 27 C and 1.8 V. The offset code comes from the crossing at 0.8 V, the slope code from the crossing at 1.2 V, and each is then searched once more around its value, because each moves the other's crossing. The search is a bisection on the signed crossing error, read from the switch opening. A reading with no trip before clock 68 counts as late and one that trips at the end of `track` counts as early, so the search continues past both. The trim fails only if its final code still reads at a window edge.
+Trim is found once per die at 27 C and 1.8 V. The offset code comes from the crossing at 0.8 V, the slope code from the crossing at 1.2 V, and each is then searched once more around its value, because each moves the other's crossing. Each search reads the signed crossing error from the switch opening and steps the code by that error over the measured sensitivity, always strictly inside the bracket of codes known to read late and early, so it needs about three readings a code. A reading with no trip before clock 68 counts as late and one that trips at the end of `track` counts as early, and the next trial then halves the bracket. The trim fails only if its final code still reads at a window edge. In the unit bench the trim takes 11 or 12 readings, and the sequencer is reset after each opening so that the next reading starts at once.
 
 ## Layout of the repository
 
