@@ -11,7 +11,7 @@ import numpy as np
 
 from . import frame, rawfile, tables
 from .session import SimulationError
-from .unit import (LOAD_FIRST_EDGE, ROOT, TABLE, BenchError, deck_text, edge_time, log, logic_wave, prepare,
+from .unit import (ROOT, TABLE, BenchError, check_run, deck_text, edge_time, load_sources, log, prepare,
                    schedule)
 
 NETLIST = ROOT / "build" / "logic" / "sequencer_netlist.v"
@@ -87,23 +87,20 @@ def main():
     supply = conditions.vdd
 
     # Load the table, then hold a mid-range input for one frame
-    load_bits = tables.table_bits(entries)
-    load_edges = list(range(LOAD_FIRST_EDGE, LOAD_FIRST_EDGE + len(load_bits) + 1))
-    t0 = edge_time(schedule([1])[0][1][0])
+    (load_start, (t0_edge,)), = schedule([1])
+    t0 = edge_time(t0_edge)
     start = t0 - (frame.FRAME_CLOCKS - frame.TRACK_RISE) * frame.CLOCK_PERIOD
     stop = start + frame.FRAME_CLOCKS * frame.CLOCK_PERIOD
     deck = conditions.folder / "current.sp"
     raw = conditions.folder / "current.raw"
     deck.write_text(deck_text(conditions, kit, supply, 8, 32, f"dc {frame.step_centre(16):g}",
-                              logic_wave([1] * len(load_bits) + [0], load_edges, supply),
-                              logic_wave(load_bits + [0], load_edges, supply), stop + 5e-9,
+                              *load_sources(entries, load_start, supply), stop + 5e-9,
                               [f"i({name})" for name in SOURCES]))
     log(f"current run at {conditions.corner}: frame mean from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
     result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
                             capture_output=True, text=True)
     (conditions.folder / "current.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M):
-        raise SimulationError(f"current run failed, see {conditions.folder / 'current.log'}")
+    check_run("current", result.returncode, conditions.folder / "current.log")
     data = rawfile.read_raw(raw)
 
     total = 0.0

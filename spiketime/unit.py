@@ -33,6 +33,9 @@ RESET_RELEASE = 1.0e-6 + 2e-9
 FIRST_T0_EDGE = 13
 LOAD_FIRST_EDGE = 2
 
+# Codes below the slope trim at which the 1.2 V crossing is read once more
+LOW_CHECK = 8
+
 
 class BenchError(RuntimeError):
     pass
@@ -116,6 +119,21 @@ def bits(code, width):
     return [(code >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
+def load_sources(entries, start, supply):
+    """PWL sources of load_en and load_data for a serial load from rising edge start."""
+    load_bits = tables.table_bits(entries)
+    edges = list(range(start, start + len(load_bits) + 1))
+    return (logic_wave([1] * len(load_bits) + [0], edges, supply),
+            logic_wave(load_bits + [0], edges, supply))
+
+
+def check_run(name, code, log_path):
+    """Fail when an ngspice batch run exited badly or logged an error."""
+    text = Path(log_path).read_text()
+    if code != 0 or re.search(r"^\s*Error", text, re.M):
+        raise SimulationError(f"{name} run failed, see {log_path}")
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
@@ -154,7 +172,6 @@ def deck_text(conditions, kit, supply, offset_code, slope_code, vin_source, load
         f"Vddd vddd 0 pwl(0 0 {SUPPLY_RISE:g} {supply:g})",
         "Vssa vssa 0 0",
         "Vssd vssd 0 0",
-        f"Vhalf half 0 {supply / 2:g}",
         "",
         "* references through 5 ohm with 100 pF",
     ]
@@ -219,7 +236,6 @@ class TrimSession:
     """
 
     def __init__(self, conditions, kit, log):
-        self.conditions = conditions
         self.supply = conditions.trim_vdd
         self.codes = (8, 32)
         self.vin = conditions.vref_bottom
@@ -329,7 +345,7 @@ def parse_print(lines, name):
     raise BenchError(f"no value of {name} in {lines!r}")
 
 
-def run_trim(conditions, kit, log, low_check=8):
+def run_trim(conditions, kit, log, low_check=LOW_CHECK):
     session = TrimSession(conditions, kit, log)
     try:
         low = conditions.vref_bottom
@@ -370,10 +386,7 @@ def points_deck(conditions, kit, offset_code, slope_code, entries, points, name)
     (start, t0_edges), = schedule([len(points)])
 
     # Serial load, entry 0 and MSB first
-    load_bits = tables.table_bits(entries)
-    edges = list(range(start, start + len(load_bits) + 1))
-    load_source = logic_wave([1] * len(load_bits) + [0], edges, supply)
-    data_source = logic_wave(load_bits + [0], edges, supply)
+    load_source, data_source = load_sources(entries, start, supply)
 
     # Change vin after each sampling phase, ahead of the next one
     inputs = [frame.step_centre(point) for point in points]
@@ -410,9 +423,7 @@ def run_points(conditions, kit, offset_code, slope_code, segments, log):
     for name, entries, plan, raw, log_file, process in runs:
         code = process.wait()
         log_file.close()
-        text = (conditions.folder / f"{name}.log").read_text()
-        if code != 0 or re.search(r"^\s*Error", text, re.M):
-            raise SimulationError(f"{name} run failed, see {conditions.folder / (name + '.log')}")
+        check_run(name, code, conditions.folder / f"{name}.log")
         data = rawfile.read_raw(raw)
         time_axis = data["time"]
         results[name] = []
@@ -465,7 +476,7 @@ def main(argv=None):
         log(f"trim done: offset {offset}, slope {slope}, {count} readings, {time.monotonic() - started:.0f} s")
         print(f"trim_readings = {count}")
         if low_reading is not None:
-            log(f"slope code {max(slope - 8, 0)} (8 below the trim) reads {low_reading!r} at 1.2 V")
+            log(f"slope code {max(slope - LOW_CHECK, 0)} ({LOW_CHECK} below the trim) reads {low_reading!r} at 1.2 V")
             if not low_reading.clipped:
                 print(f"slope_low8_error_mv = {low_reading.error_mv:.3f}")
     else:

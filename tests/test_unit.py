@@ -110,3 +110,26 @@ def test_schedule_starts_each_table_after_its_load():
     assert all(unit.frame_count(t0) == 0 for t0 in first_t0s + second_t0s)
     assert second_t0s[0] - frame.FRAME_CLOCKS + frame.TRACK_RISE > second_load + 160
     assert second_t0s[0] - frame.FRAME_CLOCKS * 2 + frame.TRACK_RISE <= second_load + 160
+
+
+def test_run_check_fails_on_exit_code_or_error_line(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * deck\nNo. of Data Rows : 10\n")
+    unit.check_run("clean", 0, log)
+    with pytest.raises(unit.SimulationError):
+        unit.check_run("crashed", 1, log)
+    log.write_text("Error: unknown subckt: x1\n")
+    with pytest.raises(unit.SimulationError):
+        unit.check_run("erroneous", 0, log)
+
+
+def test_load_sources_hold_load_en_for_160_clocks():
+    load, data = unit.load_sources([31] + [0] * 31, 2, 1.8)
+    values = [float(word) for word in load[4:-1].split()]
+    times = values[0::2]
+    assert times[1] == pytest.approx(unit.edge_time(2) - frame.CLOCK_PERIOD / 2)
+    assert times[3] == pytest.approx(unit.edge_time(162) - frame.CLOCK_PERIOD / 2)
+    data_values = [float(word) for word in data[4:-1].split()]
+    # Entry 0 is 31, so load_data is high for its five bits and then falls.
+    assert data_values[1::2] == [0, 0, 1.8, 1.8, 0]
+    assert data_values[6] == pytest.approx(unit.edge_time(7) - frame.CLOCK_PERIOD / 2)
