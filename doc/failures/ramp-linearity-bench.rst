@@ -1,7 +1,7 @@
 Ramp nonlinearity overstated by the bench
 =========================================
 
-The ``ramp_slope`` bench read up to 0.854 mV of nonlinearity where the ramp
+The ``ramp_slope`` bench (schematic) read up to 0.854 mV of nonlinearity where the ramp
 deviated from its line by 0.094 mV.
 
 Cause

@@ -18,4 +18,5 @@ Fix
 The ``droop`` bench now drives vtable through the real ladder, and the dummies
 were refitted on it (NMOS dummy 1.8 to 3.7 um, PMOS dummy 9.68 to 8.54 um).
 Injection is now -0.44 to +1.26 mV at the 0.8 V end and -1.09 to +0.53 mV at
-the 1.2 V end over the four corners, still above the 0.7 mV line.
+the 1.2 V end over the four corners (``droop`` bench, schematic), still above
+the 0.7 mV line.
