@@ -54,11 +54,4 @@ Xo1_p    n6     n5     vdda   vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24
 Xo1_n    n6     n5     vssa   vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic
 Xo2_p    trip_n n6     vdda   vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the hold latch and wiring
 Xo2_n    trip_n n6     vssa   vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the hold latch and wiring
-
-* wire load estimate
-Cw_n1    n1     vssa 3f $ wire load estimate
-Cw_n2    n2     vssa 1f $ wire load estimate
-Cw_n3    n3     vssa 2f $ wire load estimate
-Cw_n4    n4     vssa 2f $ wire load estimate
-Cw_trip  trip_n vssa 5f $ wire load estimate
 .ends comparator

@@ -1,0 +1,262 @@
+# Rows and channel on SKY130
+
+import re
+from dataclasses import dataclass
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# Every figure below is in nm.
+# The two rows sit half a pitch apart, so a stub of one row never meets a stub of the other.
+PITCH = 840
+TRACK = 500
+STUB = 260
+
+
+@dataclass
+class Mos:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: int
+    l: int
+
+    @property
+    def pmos(self):
+        return "pfet" in self.model
+
+    @property
+    def lvt(self):
+        return self.model.endswith("_lvt")
+
+
+def nm(text):
+    return int(round(float(text) * 1000))
+
+
+def read_schematic(path, name):
+    """MOSFETs and other devices of one subcircuit, as written."""
+    devices, others, ports, inside = {}, {}, [], False
+    text = re.sub(r"\n\+", " ", open(path).read())
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == name
+            ports = words[2:] if inside else ports
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            sizes = dict(re.findall(r"(\w+)=([\d.]+)", " ".join(words)))
+            nets = [word for word in words[1:] if "=" not in word]
+            if "fet" in nets[-1]:
+                devices[words[0]] = Mos(words[0], *nets[:4], nets[4].split("__")[1], nm(sizes["w"]), nm(sizes["l"]))
+            else:
+                others[words[0]] = (nets[:-1], nets[-1], {key: float(value) for key, value in sizes.items()})
+    if not devices:
+        raise ValueError(f"{path} holds no MOSFET of a subcircuit {name}")
+    return devices, others, ports
+
+
+class Cell:
+    def __init__(self, name, schematic):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.devices, self.others, self.ports = read_schematic(schematic, name)
+        self.stubs = []
+        self.pins = []
+        self.tracks = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(
+            db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*LABELS[layer])).insert(db.Text(text, db.Trans(x, y)))
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 150)
+        self.box("met1", x - STUB // 2, y - 160, x + STUB // 2, y + 160)
+        self.box("met2", x - 160, y - STUB // 2, x + 160, y + STUB // 2)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 200)
+        self.box("met2", x - 185, y - 140, x + 185, y + 140)
+        self.box("met3", x - 200, y - 200, x + 200, y + 200)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 200)
+        self.box("met3", x - 200, y - 200, x + 200, y + 200)
+        self.box("met4", x - 200, y - 200, x + 200, y + 200)
+
+    def pin(self, net, x):
+        """A point that the net's track must reach."""
+        self.pins.append((x, net))
+
+    def channel(self, bottom):
+        """Give each net a track, left edge first, so that nets far apart share one."""
+        spans = {}
+        for x, net in self.pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        # keep 300 nm of metal2 between two nets on one track
+        ends = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+            free = [n for n, end in enumerate(ends) if end + 300 < low - 215]
+            track = free[0] if free else len(ends)
+            if not free:
+                ends.append(0)
+            ends[track] = high + 215
+            self.tracks[net] = bottom + 130 + track * TRACK
+            self.box("met2", low - 215, self.tracks[net] - STUB // 2, high + 215, self.tracks[net] + STUB // 2)
+        return bottom + len(ends) * TRACK
+
+    def wire_stubs(self):
+        """Run each stub from its pad to its track and drop a via there."""
+        for x, net, y, up in self.stubs:
+            track = self.tracks[net]
+            self.box("met1", x - STUB // 2, y, x + STUB // 2, track + (160 if up else -160))
+            self.via1(x, track)
+
+    def port_labels(self, rails):
+        for port in self.ports:
+            if port in rails:
+                self.label("met1", port, *rails[port])
+            else:
+                self.label("met2", port, self.spans_middle(port), self.tracks[port])
+
+    def spans_middle(self, net):
+        xs = [x for x, pin in self.pins if pin == net]
+        return (min(xs) + max(xs)) // 2
+
+    def write(self, path):
+        # leave out the GDS time stamps, so that a rebuild gives the same file
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(path, options)
+
+
+class Row:
+    """MOSFETs side by side, gates towards the channel and a tapped rail on the far side.
+
+    A row's local y is 0 at the diffusion edge that faces the channel and grows towards it.
+    """
+
+    def __init__(self, cell, names, rail, fingers=None, shift=0):
+        self.cell = cell
+        self.devices = [cell.devices[name] for name in names]
+        self.rail = rail
+        if {device.body for device in self.devices} != {rail} or len({device.pmos for device in self.devices}) > 1:
+            raise ValueError(f"a row holds one polarity, with every body on {rail}")
+        self.fingers = fingers or {}
+        self.pmos = self.devices[0].pmos
+        self.columns = []
+        x = shift
+        for device in self.devices:
+            count = self.fingers.get(device.name, 1)
+            nets = [device.source]
+            for finger in range(count):
+                nets += [device.gate, device.drain if finger % 2 == 0 else device.source]
+            self.columns.append([(x + PITCH * n, net) for n, net in enumerate(nets)])
+            x += PITCH * (len(nets) + 1)
+        for x, net in sum(self.columns, []):
+            if net != rail:
+                cell.pin(net, x)
+        self.width = max(device.w // self.fingers.get(device.name, 1) for device in self.devices)
+        self.left = self.columns[0][0][0] - 145
+        self.right = self.columns[-1][-1][0] + 145
+
+    def draw(self, y0):
+        cell, sign = self.cell, -1 if self.pmos else 1
+
+        def box(layer, x1, y1, x2, y2):
+            cell.box(layer, x1, y0 + sign * y1, x2, y0 + sign * y2)
+
+        # draw the devices
+        for device, columns in zip(self.devices, self.columns):
+            width = device.w // self.fingers.get(device.name, 1)
+            box("diff", columns[0][0] - 145, -width, columns[-1][0] + 145, 0)
+            for n, (x, net) in enumerate(columns):
+                if n % 2:
+                    self.gate(box, x, device.l, width, net, sign, y0)
+                else:
+                    self.contacts(box, x, width, net, sign, y0)
+
+        # cover them with implants, threshold and well
+        implant, opposite = ("psdm", "nsdm") if self.pmos else ("nsdm", "psdm")
+        box(implant, self.left - 125, -self.width - 125, self.right + 125, 125)
+        box("npc", self.left - 300, 150, self.right + 300, 520)
+        for left, right, width in self.lvt_groups():
+            box("lvtn", left - 180, -width - 180, right + 180, 180)
+        rail = -self.width - 700
+        if self.pmos:
+            box("nwell", self.left - 600, rail - 900, self.right + 600, 300)
+
+        # draw the tapped rail
+        box("tap", self.left - 200, rail - 500, self.right + 200, rail)
+        box(opposite, self.left - 325, rail - 625, self.right + 325, rail + 125)
+        box("li", self.left - 200, rail - 415, self.right + 200, rail - 85)
+        box("met1", self.left - 400, rail - 500, self.right + 400, rail)
+        for x in range(self.left, self.right, 680):
+            box("licon", x - 85, rail - 335, x + 85, rail - 165)
+            box("mcon", x - 85, rail - 335, x + 85, rail - 165)
+        return (self.left + self.right) // 2, y0 + sign * (rail - 250)
+
+    def lvt_groups(self):
+        """(left, right, width) of each run of LVT devices."""
+        groups, last = [], False
+        for device, columns in zip(self.devices, self.columns):
+            width = device.w // self.fingers.get(device.name, 1)
+            if device.lvt and last:
+                left, _, wide = groups[-1]
+                groups[-1] = (left, columns[-1][0] + 145, max(wide, width))
+            elif device.lvt:
+                groups.append((columns[0][0] - 145, columns[-1][0] + 145, width))
+            last = device.lvt
+        return groups
+
+    def gate(self, box, x, length, width, net, sign, y0):
+        if net == self.rail:
+            raise ValueError(f"gate on the rail {net}")
+        box("poly", x - length // 2, -width - 130, x + length // 2, 500)
+        box("poly", x - 135, 170, x + 135, 500)
+        box("licon", x - 85, 250, x + 85, 420)
+        box("li", x - 85, 170, x + 85, 500)
+        box("mcon", x - 85, 250, x + 85, 420)
+        box("met1", x - STUB // 2, 190, x + STUB // 2, 480)
+        self.cell.stubs.append((x, net, y0 + sign * 480, sign > 0))
+
+    def contacts(self, box, x, width, net, sign, y0):
+        count = max(1, (width - 120 - 170) // 340 + 1)
+        low = -width // 2 - (340 * count - 170) // 2
+        for n in range(count):
+            box("licon", x - 85, low + 340 * n, x + 85, low + 340 * n + 170)
+        bottom, top = low - 80, low + 340 * count - 170 + 80
+        if top - bottom < 340:
+            bottom, top = (bottom + top) // 2 - 170, (bottom + top) // 2 + 170
+        box("li", x - 85, bottom, x + 85, top)
+        vias = max(1, (top - bottom - 170) // 360 + 1)
+        first = (bottom + top) // 2 - (360 * vias - 190) // 2
+        for n in range(vias):
+            box("mcon", x - 85, first + 360 * n, x + 85, first + 360 * n + 170)
+        pad_low, pad_high = first - 60, first + 360 * (vias - 1) + 230
+        if net == self.rail:
+            box("met1", x - STUB // 2, -self.width - 700, x + STUB // 2, pad_high)
+        else:
+            box("met1", x - STUB // 2, pad_low, x + STUB // 2, pad_high)
+            self.cell.stubs.append((x, net, y0 + sign * pad_high, sign > 0))
