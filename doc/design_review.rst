@@ -82,31 +82,53 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-1. Buffer kick for a full-scale step. The kick was budgeted for the
-   logistic table's small steps, while any stored function must work. Fixed:
-   the buffer and its ``buffer_kick`` row now take a 0.4 V step in both
-   directions (0.31 to 0.65 mV over the corners), and the ``unit`` bench holds
-   an alternating full-scale table at every corner (rows
-   ``fullscale_function`` and ``fullscale_held_error``, at most 1.25 mV).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 40
 
-2. Final slope search after the offset. The last offset search could undo the
-   slope trim at 1.2 V by up to one offset code. Already handled: the trim
-   searches the slope once more after the offset (``tests/test_trim.py``
-   checks the order), and the unit runs at every corner end within 2.7 mV.
-
-3. Load rule per conversion. A table load that ended at clock 40 could leave
-   ``code`` at 0 through clocks 75 to 79 of the next conversion. Already
-   handled: the sequencer marks a conversion dirty from clock 75 to the next
-   clock 74 and presents table[0] from clock 75. The full-scale table, with
-   entry 0 at 31, holds 1.2 V in the first conversion after its load at every
-   corner. Its logic-bench case is not built yet.
-
-4. Model yield trimmed at the corner. Trimming each sample at the corner would
-   cancel its drift. Not built yet: the rule (block runs also at trim_temp and
-   trim_vdd with the same mismatch seed, codes found there and applied at the
-   corner) stands in the pending list as ``model_trim_conditions``.
-
-5. Slope trim past clipped readings. A die 7 % slow read no trip at the middle
-   code and was rejected. Already handled: a reading with no trip counts as
-   late and one at ``arm`` as early, and the search fails only if its final
-   code is clipped (``tests/test_trim.py``).
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - The kick was budgeted for the logistic table's small steps, while any
+       stored function must work: a full-scale table step just before the
+       opening.
+     - serious
+     - The buffer and the ``buffer_kick`` row take a 0.4 V step in both
+       directions; the ``unit`` bench also holds an alternating full-scale
+       table.
+     - ``buffer_kick`` at every corner, and the ``unit`` rows
+       ``fullscale_function`` and ``fullscale_held_error``. Figures in the
+       table of the third review below (finding 10).
+   * - 2
+     - The last offset search could undo the slope trim at 1.2 V by up to one
+       offset code.
+     - moderate
+     - The trim searches the slope once more after the offset.
+     - ``tests/test_trim.py`` checks the order of the searches; the ``unit``
+       bench trims at every corner.
+   * - 3
+     - A table load that ended at clock 40 could leave ``code`` at 0 through
+       clocks 75 to 79 of the next conversion.
+     - moderate
+     - The sequencer marks a conversion dirty from clock 75 to the next
+       clock 74 and presents table[0] from clock 75.
+     - The ``unit`` bench's full-scale table, with entry 0 at 31, must hold
+       1.2 V in the first conversion after its load (row
+       ``fullscale_function``). The logic-bench case is not built yet.
+   * - 4
+     - Trimming each model sample at the corner would cancel its drift.
+     - serious
+     - Block runs also at the trim conditions with the same mismatch draw;
+       codes found there are applied at the corner.
+     - Per-sample drift benches ``ramp_drift`` and ``offset``
+       (``delay_drift_ns``) with rows of their own. The model bench is not
+       built yet (pending row ``model_trim_conditions``).
+   * - 5
+     - A die 7 % slow read no trip at the middle code and was rejected.
+     - serious
+     - A reading with no trip counts as late and one at ``arm`` as early; the
+       search fails only if its final code is clipped.
+     - ``tests/test_trim.py`` gives the search clipped readings.

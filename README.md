@@ -41,7 +41,24 @@ The plot is drawn by `python3 -m spiketime.plots` from the raw files of the unit
 
 ## Getting started
 
-You need the tools of the `chip` machine on your PATH (ngspice 45, Icarus Verilog, Yosys with `read_slang`, OpenSTA), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still on the list in `signoff/pending`.
+You need these tools on your PATH, at these versions or later, and the SKY130 PDK (sky130A, built by open_pdks 1.0.493) under `$PDK_ROOT`:
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45 | every bench, with the sequencer in d_cosim |
+| Icarus Verilog | 13.0 | the sequencer in d_cosim and the activity of the logic power estimate |
+| Verilator | 5.046 | not needed by any target yet |
+| Yosys | 0.69, with `read_slang` built in | synthesis of the sequencer |
+| OpenSTA (`sta`) | 3.1.0 | the logic power estimate |
+| OpenROAD and its flow (`$FLOW_HOME`) | 26Q2 | the sequencer's place and route |
+| Magic | 8.3 | layout generators, extraction, DRC |
+| Netgen | 1.5 | LVS |
+| KLayout | 0.30 | DRC and the layout pictures |
+| xschem | 3.4 | viewing netlists, optional |
+| Python | 3.11, with numpy, scipy, matplotlib and pytest | measurement, trim search and command benches |
+| `signoff` | 1.6 | the project's sign-off |
+
+`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is still on the list in `signoff/pending`.
 
 Run the whole circuit at the typical corner (trim at 27 C and 1.8 V, then the five held outputs against their taps):
 
