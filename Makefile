@@ -5,9 +5,9 @@ CONFIG := signoff/spiketime.toml
 CORNER ?= typical
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all install rtl logic test check unit bench signoff pending table clean
+.PHONY: all install rtl logic test check unit bench signoff pending table crossings clean
 
-all: rtl logic
+all: rtl logic layout
 
 # Python packages of the measurement code
 install:
@@ -27,13 +27,25 @@ build/logic/sequencer_netlist.v: rtl/sequencer.sv flow/synth_power.tcl
 	mkdir -p $(@D)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c flow/synth_power.tcl
 
+# Drawn cells, one klayout.db script each
+LAYOUT_CELLS := comparator
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/drawing.py spice/%.spice
+	mkdir -p $(@D)
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
 # Measurement and trim code
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Tests, then the whole sign-off
-check: all test
-	signoff run $(CONFIG)
+# Tests, then the whole sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all test signoff
 
 # Whole circuit at one corner, five held outputs against their taps
 unit: all
@@ -46,10 +58,24 @@ bench: all
 
 # Every bench at every corner, judged against the specification
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	cat signoff/pending
+
+# Shortest bench of each block at the corner crossings, outside CI
+CROSSING_CORNERS := ff_low_supply_hot ss_high_supply_cold ss_passives_low ff_passives_high sf_cold fs_cold
+CROSSING_BENCHES := ramp_loop startup offset tap_settling latch_race buffer_ac
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -k $(CROSSING_LOGS); status=$$?; grep -h '^row ' $(CROSSING_LOGS); exit $$status
+
+# A failed run keeps its log and fails the target, after the other runs
+build/crossings/%.log:
+	mkdir -p $(@D)
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
 # Stored logistic table (generated)
 table:
