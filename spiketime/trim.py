@@ -101,6 +101,18 @@ def trim_die(read_offset, read_slope, offset_bits=4, slope_bits=6, offset_lsb_mv
     Returns the codes and a log of every reading.
     """
     log = []
+    known = {}
+
+    # Keep every reading, because the second passes often revisit codes of the first
+    def remembered(kind, read):
+        def reading(offset, slope):
+            if (kind, offset, slope) not in known:
+                known[(kind, offset, slope)] = read(offset, slope)
+            return known[(kind, offset, slope)]
+        return reading
+
+    read_offset = remembered("offset", read_offset)
+    read_slope = remembered("slope", read_slope)
 
     def logged(stage, read):
         def reading(code):

@@ -94,3 +94,20 @@ def test_trim_die_meets_both_ends():
     stages = [stage for stage, _, _ in log]
     assert stages.index("slope") < stages.index("offset_again") < stages.index("slope_again")
     assert len(log) <= 12
+
+
+def test_trim_die_reads_each_pair_of_codes_once():
+    calls = []
+
+    def read_offset(offset, slope):
+        calls.append(("offset", offset, slope))
+        return Reading("ok", error_mv=(4.3 - offset) * 2.0 - (slope - 32) * 0.05)
+
+    def read_slope(offset, slope):
+        calls.append(("slope", offset, slope))
+        return Reading("ok", error_mv=(4.3 - offset) * 2.0 + (41.4 - slope) * 1.0)
+
+    offset, slope, log = trim_die(read_offset, read_slope)
+    assert (offset, slope) == (4, 42)
+    assert len(calls) == len(set(calls))
+    assert len(calls) < len(log)
