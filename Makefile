@@ -28,7 +28,7 @@ build/logic/sequencer_netlist.v: rtl/sequencer.sv flow/synth_power.tcl
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c flow/synth_power.tcl
 
 # Drawn cells, one klayout.db script each
-LAYOUT_CELLS := comparator
+LAYOUT_CELLS := comparator sampler
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout

@@ -28,14 +28,8 @@ cell.wire_stubs()
 _, _, sizes = cell.others["Xc1"]
 width, length = int(sizes["w"] * 1000), int(sizes["l"] * 1000)
 middle = cell.tracks["n2"]
-bottom, upper = middle - length // 2, middle + length // 2
-cell.box("capm", plate, bottom, plate + width, upper)
-cell.box("met3", plate - 1000, bottom - 500, plate + width + 500, upper + 500)
+cell.mim(plate, middle, width, length)
 cell.via2(plate - 600, cell.tracks["n1"])
-cell.box("met4", plate + 300, bottom + 300, plate + width - 300, upper - 300)
-for x in range(plate + 1000, plate + width, 2000):
-    for y in range(bottom + 1000, upper, 2000):
-        cell.square("via3", x, y, 200)
 
 # strap the top plate down to the n2 track
 cell.box("met4", plate - 2500, middle - 250, plate + 300, middle + 250)

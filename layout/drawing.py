@@ -1,6 +1,7 @@
 # Rows and channel on SKY130
 
 import re
+from collections import Counter
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -70,11 +71,13 @@ def read_schematic(path, name):
 
 
 class Cell:
-    def __init__(self, name, schematic):
+    def __init__(self, name, schematic, local=()):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.devices, self.others, self.ports = read_schematic(schematic, name)
+        self.local = set(local)
+        self.pads = {net: [] for net in self.local}
         self.stubs = []
         self.pins = []
         self.tracks = {}
@@ -103,6 +106,34 @@ class Cell:
         self.square("via3", x, y, 200)
         self.box("met3", x - 200, y - 200, x + 200, y + 200)
         self.box("met4", x - 200, y - 200, x + 200, y + 200)
+
+    def stack(self, x, y, top="met4"):
+        """Vias from a metal1 pad up to metal3 or metal4, with pads large enough for the minimum areas."""
+        self.via1(x, y)
+        self.via2(x, y)
+        self.square("met3", x, y, 500)
+        if top == "met4":
+            self.via3(x, y)
+            self.square("met4", x, y, 500)
+
+    def shield(self, layer, x1, y1, x2, y2, holes=(), gap=300):
+        """A sheet of metal with a hole of gap around each (x1, y1, x2, y2) box that passes through it."""
+        sheet = db.Region(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        for hole in holes:
+            sheet -= db.Region(db.Box(*hole).enlarged(gap, gap))
+        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(sheet)
+        return sheet
+
+    def mim(self, left, middle, width, length):
+        """MIM capacitor with its bottom plate (met3) 1 um wider on the left for a via2, top plate on met4."""
+        bottom, upper = middle - length // 2, middle + length // 2
+        self.box("capm", left, bottom, left + width, upper)
+        self.box("met3", left - 1000, bottom - 500, left + width + 500, upper + 500)
+        self.box("met4", left + 300, bottom + 300, left + width - 300, upper - 300)
+        for x in range(left + 1000, left + width, 2000):
+            for y in range(bottom + 1000, upper, 2000):
+                self.square("via3", x, y, 200)
+        return bottom, upper
 
     def pin(self, net, x):
         """A point that the net's track must reach."""
@@ -133,10 +164,15 @@ class Cell:
             self.box("met1", x - STUB // 2, y, x + STUB // 2, track + (160 if up else -160))
             self.via1(x, track)
 
-    def port_labels(self, rails):
+    def port_labels(self, rails, others=None):
+        """Rails on met1, channel nets on their track, and others as (layer, x, y)."""
+        others = others or {}
         for port in self.ports:
             if port in rails:
                 self.label("met1", port, *rails[port])
+            elif port in others:
+                layer, x, y = others[port]
+                self.label(layer, port, x, y)
             else:
                 self.label("met2", port, self.spans_middle(port), self.tracks[port])
 
@@ -151,33 +187,68 @@ class Cell:
         self.layout.write(path, options)
 
 
+def chain(devices):
+    """Diffusion nets from left to right of fingers in the given order, each sharing a net with the next."""
+    for first in (devices[0].source, devices[0].drain):
+        nets = [first]
+        for device in devices:
+            if nets[-1] not in (device.source, device.drain):
+                break
+            nets.append(device.drain if nets[-1] == device.source else device.source)
+        else:
+            return nets
+    raise ValueError("fingers of " + ", ".join(device.name for device in devices) + " share no diffusion in this order")
+
+
 class Row:
     """MOSFETs side by side, gates towards the channel and a tapped rail on the far side.
 
-    A row's local y is 0 at the diffusion edge that faces the channel and grows towards it.
+    An entry is a device name, or a tuple of names whose fingers share one diffusion in that order (a device
+    named twice gets two fingers of half its width). `contacts` caps the contacts of a net's columns, which
+    shortens the li and met1 edges that face the next diffusion across a gate. A row's local y is 0 at the
+    diffusion edge that faces the channel and grows towards it.
     """
 
-    def __init__(self, cell, names, rail, fingers=None, shift=0):
+    def __init__(self, cell, entries, rail, fingers=None, shift=0, contacts=None):
         self.cell = cell
-        self.devices = [cell.devices[name] for name in names]
         self.rail = rail
+        self.fingers = fingers or {}
+        self.most = contacts or {}
+        names = [name for entry in entries for name in (entry if isinstance(entry, tuple) else [entry])]
+        self.devices = [cell.devices[name] for name in dict.fromkeys(names)]
         if {device.body for device in self.devices} != {rail} or len({device.pmos for device in self.devices}) > 1:
             raise ValueError(f"a row holds one polarity, with every body on {rail}")
-        self.fingers = fingers or {}
         self.pmos = self.devices[0].pmos
+
+        # split each entry into fingers
+        count = Counter(names)
+        self.groups = []
+        for entry in entries:
+            if isinstance(entry, tuple):
+                fingers = [cell.devices[name] for name in entry]
+                if len({device.model for device in fingers}) > 1:
+                    raise ValueError(f"one diffusion holds one model, not {entry}")
+            else:
+                fingers = [cell.devices[entry]] * self.fingers.get(entry, 1)
+                count[entry] = len(fingers)
+            self.groups.append([(device, device.w // count[device.name]) for device in fingers])
+
+        # lay out the columns, contact and gate in turn
         self.columns = []
         x = shift
-        for device in self.devices:
-            count = self.fingers.get(device.name, 1)
-            nets = [device.source]
-            for finger in range(count):
-                nets += [device.gate, device.drain if finger % 2 == 0 else device.source]
-            self.columns.append([(x + PITCH * n, net) for n, net in enumerate(nets)])
-            x += PITCH * (len(nets) + 1)
+        for fingers in self.groups:
+            nets = chain([device for device, _ in fingers])
+            columns = [nets[0]]
+            for (device, _), net in zip(fingers, nets[1:]):
+                if device.gate in cell.local:
+                    raise ValueError(f"gate of {device.name} on the local net {device.gate}")
+                columns += [device.gate, net]
+            self.columns.append([(x + PITCH * n, net) for n, net in enumerate(columns)])
+            x += PITCH * (len(columns) + 1)
         for x, net in sum(self.columns, []):
-            if net != rail:
+            if net != rail and net not in cell.local:
                 cell.pin(net, x)
-        self.width = max(device.w // self.fingers.get(device.name, 1) for device in self.devices)
+        self.width = max(width for fingers in self.groups for _, width in fingers)
         self.left = self.columns[0][0][0] - 145
         self.right = self.columns[-1][-1][0] + 145
 
@@ -187,14 +258,20 @@ class Row:
         def box(layer, x1, y1, x2, y2):
             cell.box(layer, x1, y0 + sign * y1, x2, y0 + sign * y2)
 
-        # draw the devices
-        for device, columns in zip(self.devices, self.columns):
-            width = device.w // self.fingers.get(device.name, 1)
-            box("diff", columns[0][0] - 145, -width, columns[-1][0] + 145, 0)
+        # draw the devices, a stepped diffusion where finger widths differ
+        for fingers, columns in zip(self.groups, self.columns):
+            widths = [width for _, width in fingers]
+            if len(set(widths)) == 1:
+                box("diff", columns[0][0] - 145, -widths[0], columns[-1][0] + 145, 0)
+            else:
+                for n, width in enumerate(widths):
+                    box("diff", columns[2 * n][0] - 145, -width, columns[2 * n + 2][0] + 145, 0)
             for n, (x, net) in enumerate(columns):
                 if n % 2:
+                    device, width = fingers[n // 2]
                     self.gate(box, x, device.l, width, net, sign, y0)
                 else:
+                    width = min(widths[max(n // 2 - 1, 0):n // 2 + 1])
                     self.contacts(box, x, width, net, sign, y0)
 
         # cover them with implants, threshold and well
@@ -220,14 +297,15 @@ class Row:
     def lvt_groups(self):
         """(left, right, width) of each run of LVT devices."""
         groups, last = [], False
-        for device, columns in zip(self.devices, self.columns):
-            width = device.w // self.fingers.get(device.name, 1)
-            if device.lvt and last:
+        for fingers, columns in zip(self.groups, self.columns):
+            lvt = fingers[0][0].lvt
+            width = max(width for _, width in fingers)
+            if lvt and last:
                 left, _, wide = groups[-1]
                 groups[-1] = (left, columns[-1][0] + 145, max(wide, width))
-            elif device.lvt:
+            elif lvt:
                 groups.append((columns[0][0] - 145, columns[-1][0] + 145, width))
-            last = device.lvt
+            last = lvt
         return groups
 
     def gate(self, box, x, length, width, net, sign, y0):
@@ -243,6 +321,7 @@ class Row:
 
     def contacts(self, box, x, width, net, sign, y0):
         count = max(1, (width - 120 - 170) // 340 + 1)
+        count = min(count, self.most.get(net, count))
         low = -width // 2 - (340 * count - 170) // 2
         for n in range(count):
             box("licon", x - 85, low + 340 * n, x + 85, low + 340 * n + 170)
@@ -257,6 +336,9 @@ class Row:
         pad_low, pad_high = first - 60, first + 360 * (vias - 1) + 230
         if net == self.rail:
             box("met1", x - STUB // 2, -self.width - 700, x + STUB // 2, pad_high)
+        elif net in self.cell.local:
+            box("met1", x - STUB // 2, pad_low, x + STUB // 2, pad_high)
+            self.cell.pads[net].append((x, y0 + sign * pad_low, y0 + sign * pad_high))
         else:
             box("met1", x - STUB // 2, pad_low, x + STUB // 2, pad_high)
             self.cell.stubs.append((x, net, y0 + sign * pad_high, sign > 0))

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,3 +62,110 @@ def test_track_sharing_keeps_its_gap(order):
     assert tracks["a"] != tracks["b"]
     tracks, _ = channel_of(apart[::order])
     assert tracks["a"] == tracks["b"]
+
+
+PAIR = """* switch and dummy
+.subckt pair vdda vssa a b g d
+X1 a g b vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15
+X2 b d b vssa sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15
+X3 a g vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends pair
+"""
+
+
+def pair_cell(tmp_path, local=("b",)):
+    path = tmp_path / "pair.spice"
+    path.write_text(PAIR)
+    return drawing.Cell("pair", path, local=local)
+
+
+def merged(cell, layer):
+    return db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*drawing.LAYERS[layer]))).merged()
+
+
+def test_mirror_order_shares_the_inner_net(tmp_path):
+    cell = pair_cell(tmp_path)
+    row = drawing.Row(cell, [("X1", "X2", "X1")], rail="vssa")
+    nets = [net for _, net in row.columns[0]]
+    assert nets == ["a", "g", "b", "d", "b", "g", "a"]
+    assert [width for _, width in row.groups[0]] == [1500, 1200, 1500]
+
+
+def test_fingers_that_share_no_net_fail(tmp_path):
+    cell = pair_cell(tmp_path)
+    with pytest.raises(ValueError):
+        drawing.Row(cell, [("X1", "X3")], rail="vssa")
+    with pytest.raises(ValueError):
+        drawing.chain([cell.devices["X2"], cell.devices["X3"]])
+
+
+def test_local_net_stays_off_the_channel(tmp_path):
+    cell = pair_cell(tmp_path)
+    drawing.Row(cell, [("X1", "X2", "X1"), "X3"], rail="vssa")
+    assert "b" not in {net for _, net in cell.pins}
+    assert {"a", "g", "d"} <= {net for _, net in cell.pins}
+    with pytest.raises(ValueError):
+        drawing.Row(pair_cell(tmp_path, local=("g",)), ["X1"], rail="vssa")
+
+
+@pytest.mark.parametrize("order", [("X1", "X2", "X1"), ("X2", "X1")])
+def test_stepped_diffusion_is_one_piece(tmp_path, order):
+    cell = pair_cell(tmp_path)
+    row = drawing.Row(cell, [order], rail="vssa")
+    row.draw(0)
+    diffusion = merged(cell, "diff")
+    assert diffusion.count() == 1
+    gates = diffusion & merged(cell, "poly")
+    widths = sorted(gate.bbox().height() for gate in gates.each())
+    assert widths == sorted(width for _, width in row.groups[0])
+    pads = cell.pads["b"]
+    assert len(pads) == 2
+    assert all(low < high <= 0 for _, low, high in pads)
+
+
+def test_shield_keeps_its_gap_around_holes(tmp_path):
+    cell = pair_cell(tmp_path)
+    sheet = cell.shield("met3", 0, 0, 4000, 2000, holes=[(1000, 750, 1500, 1250)], gap=300)
+    assert sheet.area() == 4000 * 2000 - 1100 * 1100
+    assert (sheet & db.Region(db.Box(701, 451, 1799, 1549))).is_empty()
+    assert not (sheet & db.Region(db.Box(699, 449, 1801, 1551))).is_empty()
+
+
+def test_stack_reaches_metal4_with_large_pads(tmp_path):
+    cell = pair_cell(tmp_path)
+    cell.stack(0, 0)
+    for layer in ("via1", "via2", "via3"):
+        assert merged(cell, layer).count() == 1
+    for layer in ("met3", "met4"):
+        assert merged(cell, layer).area() >= 240000
+    cell = pair_cell(tmp_path)
+    cell.stack(0, 0, top="met3")
+    assert merged(cell, "via3").is_empty()
+
+
+@pytest.mark.parametrize("most, expected", [(None, 8), (2, 2), (1, 1)])
+def test_contacts_of_a_net_can_be_capped(tmp_path, most, expected):
+    cell = pair_cell(tmp_path, local=())
+    row = drawing.Row(cell, ["X1"], rail="vssa", contacts={"a": most} if most else None)
+    row.draw(0)
+    contacts = merged(cell, "licon") & merged(cell, "diff")
+    per_column = {}
+    for shape in contacts.each():
+        per_column[shape.bbox().center().x] = per_column.get(shape.bbox().center().x, 0) + 1
+    columns = dict(row.columns[0])
+    assert per_column[[x for x, net in columns.items() if net == "a"][0]] == expected
+    assert per_column[[x for x, net in columns.items() if net == "b"][0]] == 8
+
+
+def test_local_port_is_labelled_where_told(tmp_path):
+    cell = pair_cell(tmp_path)
+    row = drawing.Row(cell, [("X1", "X2")], rail="vssa")
+    rails = {"vssa": row.draw(0), "vdda": (0, 5000)}
+    cell.channel(1000)
+    cell.port_labels(rails, {"b": ("met4", 123, -456)})
+    texts = {}
+    for layer, spec in drawing.LABELS.items():
+        for shape in cell.top.shapes(cell.layout.layer(*spec)).each():
+            texts[shape.text_string] = (layer, shape.text.x, shape.text.y)
+    assert texts["b"] == ("met4", 123, -456)
+    assert texts["a"][0] == "met2" and texts["vssa"][0] == "met1"
