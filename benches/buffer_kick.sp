@@ -1,4 +1,4 @@
-* Buffer kick onto the open hold node
+* Track disturbance from late table steps
 
 * supplies
 Vdda  vdda  0 {vdd}
@@ -6,6 +6,9 @@ Vssa  vssa  0 0
 Vddd  vddd  0 {vdd}
 Vssd  vssd  0 0
 Vhalf half  0 {vdd/2}
+Vcm   cm_src 0 {vref_bottom}
+Rcm   cm_src vcm 5
+Ccm   vcm vssa 100p
 
 * controls through kit buffers
 Vtrack track_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
@@ -30,26 +33,26 @@ Rfall25  fall25_src  vtable_fall25  1k
 Rfall200 fall200_src vtable_fall200 1k
 
 * samplers
-Xsrise10  vdda vssa vtable_rise10  trip_n track arm vhold_rise10  hold_rise10  sampler
-Xsrise25  vdda vssa vtable_rise25  trip_n track arm vhold_rise25  hold_rise25  sampler
-Xsrise200 vdda vssa vtable_rise200 trip_n track arm vhold_rise200 hold_rise200 sampler
-Xsfall10  vdda vssa vtable_fall10  trip_n track arm vhold_fall10  hold_fall10  sampler
-Xsfall25  vdda vssa vtable_fall25  trip_n track arm vhold_fall25  hold_fall25  sampler
-Xsfall200 vdda vssa vtable_fall200 trip_n track arm vhold_fall200 hold_fall200 sampler
+Xsrise10  vdda vssa vtable_rise10 vn_rise10 vout_rise10 trip_n track arm hold_rise10 sampler
+Xsrise25  vdda vssa vtable_rise25 vn_rise25 vout_rise25 trip_n track arm hold_rise25 sampler
+Xsrise200 vdda vssa vtable_rise200 vn_rise200 vout_rise200 trip_n track arm hold_rise200 sampler
+Xsfall10  vdda vssa vtable_fall10 vn_fall10 vout_fall10 trip_n track arm hold_fall10 sampler
+Xsfall25  vdda vssa vtable_fall25 vn_fall25 vout_fall25 trip_n track arm hold_fall25 sampler
+Xsfall200 vdda vssa vtable_fall200 vn_fall200 vout_fall200 trip_n track arm hold_fall200 sampler
 
-* buffers with their bias and 2 pF each
+* buffers with their bias and 2 pF each, vcm on the 0.8 V reference
 Ibrise10  vdda ibias_rise10  10u
 Ibrise25  vdda ibias_rise25  10u
 Ibrise200 vdda ibias_rise200 10u
 Ibfall10  vdda ibias_fall10  10u
 Ibfall25  vdda ibias_fall25  10u
 Ibfall200 vdda ibias_fall200 10u
-Xbrise10  vdda vssa vhold_rise10  vout_rise10  ibias_rise10  buffer
-Xbrise25  vdda vssa vhold_rise25  vout_rise25  ibias_rise25  buffer
-Xbrise200 vdda vssa vhold_rise200 vout_rise200 ibias_rise200 buffer
-Xbfall10  vdda vssa vhold_fall10  vout_fall10  ibias_fall10  buffer
-Xbfall25  vdda vssa vhold_fall25  vout_fall25  ibias_fall25  buffer
-Xbfall200 vdda vssa vhold_fall200 vout_fall200 ibias_fall200 buffer
+Xbrise10  vdda vssa vcm vn_rise10 vout_rise10  ibias_rise10  buffer
+Xbrise25  vdda vssa vcm vn_rise25 vout_rise25  ibias_rise25  buffer
+Xbrise200 vdda vssa vcm vn_rise200 vout_rise200 ibias_rise200 buffer
+Xbfall10  vdda vssa vcm vn_fall10 vout_fall10  ibias_fall10  buffer
+Xbfall25  vdda vssa vcm vn_fall25 vout_fall25  ibias_fall25  buffer
+Xbfall200 vdda vssa vcm vn_fall200 vout_fall200 ibias_fall200 buffer
 Clrise10  vout_rise10  vssa 2p
 Clrise25  vout_rise25  vssa 2p
 Clrise200 vout_rise200 vssa 2p
@@ -57,9 +60,8 @@ Clfall10  vout_fall10  vssa 2p
 Clfall25  vout_fall25  vssa 2p
 Clfall200 vout_fall200 vssa 2p
 
-.save v(half) v(trip_n) v(xsrise10.gate_n)
-+ v(vhold_rise10) v(vhold_rise25) v(vhold_rise200) v(vhold_fall10) v(vhold_fall25) v(vhold_fall200)
-+ v(vout_rise10) v(vout_fall10)
+.save v(half) v(trip_n) v(xsrise10.gate_s2) v(vn_rise10) v(vn_fall10)
++ v(vout_rise10) v(vout_rise25) v(vout_rise200) v(vout_fall10) v(vout_fall25) v(vout_fall200)
 .tran 0.05n 750n
 
 .control
@@ -67,9 +69,9 @@ set num_threads=1
 run
 let vh = v(half)[0]
 
-* opening, where gate_n passes half supply
+* sampling instant, where gate_s2 passes half supply
 let t_open = 0
-meas tran t_open when v(xsrise10.gate_n)=$&vh fall=1
+meas tran t_open when v(xsrise10.gate_s2)=$&vh fall=1
 if t_open < 500n
   echo "switch did not open after trip_n"
   quit 1
@@ -79,14 +81,24 @@ if t_open > 510n
   quit 1
 end
 
-* held values once every buffer has settled
+* held values at vout once the flip has settled
 let t_held = t_open + 200n
-meas tran rise10 find v(vhold_rise10) at=$&t_held
-meas tran rise25 find v(vhold_rise25) at=$&t_held
-meas tran rise200 find v(vhold_rise200) at=$&t_held
-meas tran fall10 find v(vhold_fall10) at=$&t_held
-meas tran fall25 find v(vhold_fall25) at=$&t_held
-meas tran fall200 find v(vhold_fall200) at=$&t_held
+let rise10 = 0
+let rise25 = 0
+let rise200 = 0
+let fall10 = 0
+let fall25 = 0
+let fall200 = 0
+meas tran rise10 find v(vout_rise10) at=$&t_held
+meas tran rise25 find v(vout_rise25) at=$&t_held
+meas tran rise200 find v(vout_rise200) at=$&t_held
+meas tran fall10 find v(vout_fall10) at=$&t_held
+meas tran fall25 find v(vout_fall25) at=$&t_held
+meas tran fall200 find v(vout_fall200) at=$&t_held
+if rise10 = 0 or rise25 = 0 or rise200 = 0 or fall10 = 0 or fall25 = 0 or fall200 = 0
+  echo "a held value was not read"
+  quit 1
+end
 
 let kick_rise_10_mv = 1000*(rise10 - rise200)
 let kick_rise_25_mv = 1000*(rise25 - rise200)

@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They read the specification and the plan, worked concrete cases through it by
 hand, and reported the faults below with their failing cases. A second review
-of the plan later added five cases, which follow the first table. Every figure
-names the run that made it. All figures so far come from schematics with wire
-load estimates; nothing has been extracted yet.
+of the plan added five cases. A third review covered the change from the
+first cut's follower to the offset-cancelling track-and-hold (findings 10 to
+13), and a fourth the split of the hold capacitor's top plate from the
+buffer input that the design then needed (findings R1 to R4). Every figure
+names the run that made it and whether it comes from the schematic or the
+extracted layout. The comparator and the sampler are drawn and extracted; the
+other blocks are schematics with wire load estimates.
 
 Findings of the first review
 ----------------------------
@@ -132,3 +136,129 @@ Cases of the second review
      - A reading with no trip counts as late and one at ``arm`` as early; the
        search fails only if its final code is clipped.
      - ``tests/test_trim.py`` gives the search clipped readings.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 10
+     - In track every table step reaches ``vout`` and ``vn`` through C_h. The
+       first cut's follower left 4.6 mV of a 0.4 V step at 14 ns with
+       C_h = 0.1 pF, and that residue goes one to one into the held value.
+     - serious
+     - C_h about 0.1 pF (MIM 7 um x 7 um, 93 fF extracted at fast_hot); a
+       250 uA two-stage buffer with a unity-gain frequency of 57 to 98 MHz;
+       the plate current kept off the buffer input (fourth review).
+     - ``buffer_kick``, every corner, extracted sampler: 0.065 to 0.627 mV
+       (slow_hot) against 0.8 mV (``signoff sim signoff/spiketime.toml
+       buffer_kick`` at each corner). The ``unit`` bench's full-scale table
+       holds the rows ``fullscale_function`` and ``fullscale_held_error``.
+   * - 11
+     - S2 sits in the tap path and in the buffer's track loop. A 1 um S2 at
+       slow_cold was taken as 3 kohm; the pole it makes with ``vn`` costs 18
+       to 21 deg at 75 to 90 MHz.
+     - serious
+     - S2 no longer closes the buffer loop: Sa does, and S2 joins the plate
+       to ``vout``. Measured S2 resistance at 0.8 V is about 19 kohm um at
+       slow_cold, 13 at slow_hot and 2.4 at typical.
+     - ``buffer_ac`` in track and in hold, every corner, extracted sampler:
+       worst phase margin 61.2 deg (slow_cold) against 55 deg.
+       ``tap_settling`` with S2 in place: 1.65 to 5.43 mV against 0.8 mV on
+       the schematic and 4.90 mV at slow_hot extracted, so the row is open
+       (pending list).
+   * - 12
+     - In hold C_h is the only path from ``vout`` to ``vn``, so an AC deck
+       broken with a large L has no operating point on ``vn``.
+     - moderate
+     - The hold deck breaks the loop in S3's path and biases ``vn`` through a
+       large L from ``vout`` in series with the held value minus vcm.
+     - ``buffer_ac`` hold case at held values of 0.8 and 1.2 V: 64.0 to
+       76.2 deg over the corners.
+   * - 13
+     - A coupling C_x from the hold node to a node that moves after sampling
+       gives C_x (tap - vcm)/C_h of error, 0.4 mV per 0.1 fF at the 1.2 V tap.
+     - moderate
+     - The hold node runs on a metal4 strap over a metal3 vssa shield, off
+       the routing channel, with one contact on each switch column.
+     - ``coupling`` bench on the extracted sampler, row ``hold_coupling``:
+       0.64 to 0.92 mV (fast_hot) against 0.5 mV, so the row is open. Of the
+       0.92 mV, 0.49 mV comes from 0.112 fF to ``vout`` at the gates of S2
+       and Sa, and 0.39 mV from 0.020 fF to Sb's own gate line.
+
+Findings of the fourth review
+-----------------------------
+
+With the plan's wiring, the current that charges C_h in track returned
+through S2 into the buffer's input node, and a 0.4 V code step 9 ns before
+the opening left 19.6 and 31.6 mV at slow_cold (``tap_settling``, schematic).
+The top plate (``vplate``) was therefore split from the buffer input
+(``vn``). S2 joins the plate to ``vout``, Sa joins ``vn`` to ``vout`` in
+track, and Sb joins ``vn`` to the plate in hold. After the change had been
+built, one reviewer who had no part in the design read only the specification, the plan and a
+description of the change, and worked the cases below by hand and with a
+reduced deck of its own (ideal one-pole buffer, 3 kohm tap source).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - Sb (half of Sa) is meant to take back the charge that Sa leaves on
+       ``vn``, but Sa opens between 2 pF on ``vout`` and 3 fF on ``vn``, so at
+       fast_hot most of its charge goes to ``vout`` while Sb takes its whole
+       channel charge from the hold node: -4.0 mV from Sa and Sb in the
+       reduced deck.
+     - serious
+     - Not fixed yet. The planned fix is a dummy the size of Sb that opens as
+       Sb closes and a dummy for Sa on ``vn``, fitted on the extracted
+       sampler at all four corners.
+     - ``held_error`` of the ``unit`` bench at every corner (extracted
+       sampler) and ``hold_mismatch``. With the real buffer the held value at
+       the ends reads +0.94 and -1.87 mV at fast_hot on the schematic, and the
+       ``droop`` bench reads -1.37 and -1.90 mV on the extracted sampler
+       (``signoff sim signoff/spiketime.toml droop --corner fast_hot``).
+   * - R2
+     - S2 at 2 um is about 6.8 kohm at slow_cold, so a late table step leaves
+       the voltage across C_h 4.1 mV short at the opening (reduced deck).
+     - serious
+     - Not fixed yet. A wider S2 (about 6 um, 0.8 mV in the reduced deck)
+       needs a new dummy fit, which was lost at 5 um at fast_hot in an
+       earlier trial (-5.3 mV).
+     - ``tap_settling``, open in the pending list with 1.65 to 5.43 mV;
+       ``buffer_kick`` meets 0.8 mV, because its steps are 10 and 25 ns
+       before the opening through a stiffer source.
+   * - R3
+     - The coupling line counts ``vout`` only, while Sb's gate line swings
+       the full supply after sampling: 0.02 fF x 1.98 V / 93 fF = 0.43 mV,
+       0.90 mV in all.
+     - minor
+     - The ``coupling`` bench counts every gate line that moves after S2
+       opens.
+     - Row ``hold_coupling``, open at 0.92 mV (fast_hot, extracted).
+   * - R4
+     - The mismatch line leaves out Sa and Sb: 0.19 mV from Sb's threshold
+       and 0.13 mV from Sa's charge on ``vn``, 0.46 mV per sample in all.
+     - minor
+     - The random held error is measured with every switch in place.
+     - ``hold_mismatch``, 40 samples at slow_hot on the schematic sampler:
+       sigma 0.151 mV against 0.5 mV (``signoff sim signoff/spiketime.toml
+       hold_mismatch --corner slow_hot --samples 40``).
+
+The reviewer found sound: the buffer's offset still cancels (a 5 mV offset
+moved the held value by at most 0.06 mV), the poles of Sa, Sb and S3 cost
+under 4 deg at 75 MHz, break-before-make holds at slow_cold, no junction
+forward-biases, and the leakage of S2 and Sa over the longest hold at
+fast_hot is far below 0.3 mV.

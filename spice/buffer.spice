@@ -1,32 +1,27 @@
 * Output buffer
-
-.subckt buffer_amp vdda vssa vinp vinn vout ibias
+.subckt buffer vdda vssa vcm vn vout ibias
 
 * bias diode and mirrors
-Xbias   ibias  ibias  vssa   vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA in, low vdsat for the tail
-Xtail   tail   ibias  vssa   vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA, sets the slew rate into the Miller capacitor
-Xsink   vout   ibias  vssa   vssa sky130_fd_pr__nfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ about 130 uA, falling slew into 2 pF
+Xbias    ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA in, low vdsat for the tail
+Xtail    tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 40 uA, stage 1 slews the track kick into the Miller capacitor
+Xsink    vout ibias vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 200 uA, output pole above the unity-gain frequency
 
-* input pair
-Xinn    mirror vinn   tail   vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ regular Vt for its lower mismatch, area limited by the kick
-Xinp    stage1 vinp   tail   vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ regular Vt for its lower mismatch, area limited by the kick
+* input pair, non-inverting input on vcm
+Xinn     mirror vn tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, 30 fF on vn, offset cancels
+Xinp     stage1 vcm tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, 30 fF on vn, offset cancels
 
 * mirror load
-Xload_d mirror mirror vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide LVT, so stage1 sits high enough for a 1.2 V input
-Xload   stage1 mirror vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches the diode
+Xload_d  mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long, for the first-stage gain
+Xload    stage1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the diode
 
 * output stage
-Xdrive  vout   stage1 vdda   vdda sky130_fd_pr__pfet_01v8_lvt w=117 l=1.5 ad=33.93 as=33.93 pd=234.58 ps=234.58 $ 6.5x the load current density, shorter than the load to keep stage1 light
+Xdrive   vout stage1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 1.6 mS, light gate load on stage1
 
 * compensation
-Xzero   stage1 comp   vssa sky130_fd_pr__res_high_po w=0.35 l=7 $ about 7.5 kohm, zero below the output pole for 60 deg at 0.8 V fast_hot
-Xcomp   comp   vout   sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF, bottom plate on the output
+Xzero    stage1 comp vssa sky130_fd_pr__res_high_po w=0.35 l=6 $ about 6 kohm, zero below the output pole for the phase lead
+Xcomp    comp   vout sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ about 0.5 pF, bottom plate on the output
 
 * wire load estimate
 Cw_stage1 stage1 vssa 5f
 Cw_tail   tail   vssa 3f
-.ends buffer_amp
-
-.subckt buffer vdda vssa vin vout ibias
-Xamp vdda vssa vin vout vout ibias buffer_amp
 .ends buffer

@@ -54,6 +54,6 @@ xramp vdda vssa clk vref_top vref_bottom vreset ramp_reset
 xcomparator vdda vssa vin vramp phi_sample phi_zero phi_ramp ibias_comparator trip_n comparator
 xladder vdda vssa vref_trim vref_bottom vref_top code4 code3 code2 code1 code0
 + trim_offset3 trim_offset2 trim_offset1 trim_offset0 vtable vreset ladder
-xsampler vdda vssa vtable trip_n track arm vhold hold sampler
-xbuffer vdda vssa vhold vout ibias_buffer buffer
+xsampler vdda vssa vtable vn vout trip_n track arm hold sampler
+xbuffer vdda vssa vref_bottom vn vout ibias_buffer buffer
 .ends spiketime

@@ -19,13 +19,20 @@ UNIT_NETLIST = ROOT / "spice" / "spiketime.spice"
 TABLE = ROOT / "tests" / "cases" / "logistic.txt"
 STRESS_TABLE = ROOT / "tests" / "cases" / "fullscale.txt"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
-GATE = "v(xunit.xsampler.gate_n)"
+GATE = "v(xunit.xsampler.gate_s2)"
 
 # Five step centres, both steep ends included
 POINTS = (0, 8, 16, 23, 31)
 
 # Largest time step; the switch edge itself is resolved by the truncation error control
 STEP = "0.5n"
+
+# S2's channel charge splits correctly only at steps of about 10 ps across its
+# opening, so the point runs hold that step from 16 ns before each ideal
+# opening (a 4 mV early crossing) to 6 ns after it.
+GUARD_STEP = 10e-12
+GUARD_BEFORE = 16e-9
+GUARD_AFTER = 6e-9
 
 # Start-up and reset
 SUPPLY_RISE = 200e-9
@@ -135,7 +142,7 @@ def check_run(name, code, log_path):
 
 
 def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
 
 
 def logic_wave(levels, edges, supply, start=0.0):
@@ -152,8 +159,21 @@ def logic_wave(levels, edges, supply, start=0.0):
     return pwl(points)
 
 
+def guard_source(windows, step=GUARD_STEP):
+    """Zero-valued PWL whose breakpoints hold the time step to step inside each (start, stop) window."""
+    points = [(0.0, 0.0)]
+    for start, stop in sorted(windows):
+        if not 0 < start < stop:
+            raise BenchError(f"guard window {start:.4g}..{stop:.4g} s is not a forward interval after 0")
+        if start <= points[-1][0]:
+            raise BenchError("guard windows overlap")
+        count = int(round((stop - start) / step))
+        points += [(start + index * step, 0.0) for index in range(count + 1)]
+    return pwl(points)
+
+
 def deck_text(conditions, kit, supply, offset_code, slope_code, vin_source, load_source, data_source,
-              stop, saves, reset_source=None):
+              stop, saves, reset_source=None, guard=None):
     """One unit deck; the sources of vin, load_en, load_data and rst_n are given whole."""
     if reset_source is None:
         reset_source = f"pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 100e-12:.6e} {supply:g})"
@@ -201,6 +221,9 @@ def deck_text(conditions, kit, supply, offset_code, slope_code, vin_source, load
     for index, bit in zip(range(3, -1, -1), offset_bits):
         lines.append(f"Vtrim_offset{index} trim_offset{index} 0 {bit * supply:g}")
     lines += [
+        "",
+        "* time-step guard around the openings",
+        f"Vguard guard 0 {guard or 'dc 0'}",
         "",
         "* input through 5 kohm",
         f"Vin vin_source 0 {vin_source}",
@@ -395,10 +418,12 @@ def points_deck(conditions, kit, offset_code, slope_code, entries, points, name)
         change = edge_time(t0_edges[index - 1] - 2) + 5e-9
         vin_points += [(change, inputs[index - 1]), (change + 1e-9, inputs[index])]
     stop = edge_time(t0_edges[-1] + frame.PHI_RAMP_RISE) + 10e-9
+    openings = [frame.ideal_opening(edge_time(edge), vin) for vin, edge in zip(inputs, t0_edges)]
+    guard = guard_source([(when - GUARD_BEFORE, when + GUARD_AFTER) for when in openings])
 
     deck = conditions.folder / f"{name}.sp"
     deck.write_text(deck_text(conditions, kit, supply, offset_code, slope_code, pwl(vin_points), load_source,
-                              data_source, stop, [GATE, "v(vout)", "v(out_valid)"]))
+                              data_source, stop, [GATE, "v(vout)", "v(out_valid)"], guard=guard))
     return deck, list(zip(points, inputs, t0_edges)), stop
 
 

@@ -133,3 +133,24 @@ def test_load_sources_hold_load_en_for_160_clocks():
     # Entry 0 is 31, so load_data is high for its five bits and then falls.
     assert data_values[1::2] == [0, 0, 1.8, 1.8, 0]
     assert data_values[6] == pytest.approx(unit.edge_time(7) - frame.CLOCK_PERIOD / 2)
+
+
+def test_guard_holds_breakpoints_at_its_step_inside_each_window_only():
+    text = unit.guard_source([(2e-6, 2.1e-9 + 2e-6), (1e-6, 1e-6 + 0.05e-9)], step=10e-12)
+    values = [float(word) for word in text[4:-1].split()]
+    times, levels = values[0::2], values[1::2]
+    assert set(levels) == {0.0}
+    assert times == sorted(times)
+    assert times[0] == 0.0
+    assert times[1] == pytest.approx(1e-6)
+    assert len([t for t in times if 1e-6 <= t <= 1.00005e-6 + 1e-15]) == 6
+    assert len([t for t in times if 2e-6 <= t]) == 211
+    steps = np.diff([t for t in times if t >= 2e-6])
+    assert steps == pytest.approx(np.full(210, 10e-12))
+
+
+def test_guard_refuses_backward_or_overlapping_windows():
+    with pytest.raises(unit.BenchError):
+        unit.guard_source([(2e-6, 1e-6)])
+    with pytest.raises(unit.BenchError):
+        unit.guard_source([(1e-6, 2e-6), (1.5e-6, 3e-6)])

@@ -1,5 +1,5 @@
-Buffer offset against its kick (open)
-=====================================
+Buffer offset against its kick (closed)
+=======================================
 
 With the kick inside its 0.8 mV line, the buffer's offset sigma is 9.2 mV at
 slow_hot over 40 samples (``buffer_ac`` bench, schematic, seed 1), against
@@ -23,9 +23,13 @@ narrow pairs starved the tail. A regular-Vt pair was kept for its lower
 mismatch coefficient, at the cost of 1.3 to 1.9 mV of systematic offset at a
 0.8 V input, where its tail node sits near ground.
 
-Next
-----
+Flip-around sampler
+-------------------
 
-A faster output stage (class AB or slew-boosted) that settles the step before
-the earliest opening, so that a larger pair no longer kicks, or an auto-zeroed
-buffer. The model yield depends on this figure.
+The sampler now holds the buffer's offset on the hold capacitor in track and
+flips the capacitor around the buffer in hold, so the offset cancels and the
+pair no longer sits on an open hold node. The held output at the 0.8 V and
+1.2 V ends of the table has a sigma of 0.151 mV at slow_hot over 40 samples
+(``hold_mismatch`` bench, schematic, seeds 1 to 40), against 9.2 mV for the first
+cut's buffer. The pair is now nfet_01v8_lvt, 6/1 um. What is left is the
+mismatch of the switch charges and of the ladder's end switches.

@@ -22,3 +22,38 @@ Next
 A structure whose injected charge does not depend on the corner, for example
 a bottom-plate sampled hold capacitor or a fully differential hold, each with
 a new settling check.
+
+Flip-around sampler
+-------------------
+
+In the flip-around sampler only S2 samples, and it switches at the 0.8 V
+common mode for every code, so its charge no longer depends on the tap. S1
+needs no dummy. The dummy of S2 held its fit over the corners only for a small
+S2. On a trial deck of one sampler and buffer with a 1 kohm tap source
+(schematic, time step 0.01 ns), a half-width dummy left -5.3 mV at fast_hot
+against -0.6 to +0.6 mV elsewhere with S2 at 5 um, -0.5 mV against +0.6 mV with
+S2 at 3 um, and +0.4 to +0.6 mV at all four corners with S2 at 2 um. S2 is
+therefore 2 um with a 1 um dummy.
+
+Sa and Sb, which keep the buffer input off the plate in track (see Plate
+current through S2 reached the buffer input), add their own residue. It is the
+same at three corners and about 1 mV lower at fast_hot, which the dummy of S2
+cannot follow. The held output at the two ends of the table, read against the
+reference pins, is as follows (``hold_mismatch`` bench without mismatch,
+schematic). The ladder current through the 5 ohm reference sources moves the
+0.8 V end up and the 1.2 V end down by 0.6 mV each, and the buffer gain lowers
+the 1.2 V end by a further 0.4 to 1.6 mV.
+
+===========  ==================  ===================
+corner       0.8 V end (mV)      1.2 V end (mV)
+===========  ==================  ===================
+typical      +2.07               +0.22
+slow_cold    +1.91               +0.28
+slow_hot     +1.85               +0.25
+fast_hot     +0.94               -1.87
+===========  ==================  ===================
+
+The residue of S2, Sa and Sb alone is therefore +1.2 to +1.5 mV at three
+corners and +0.3 mV at fast_hot, against the plan's 0.5 mV. The mismatch of the
+held value is 0.151 mV sigma at slow_hot (``hold_mismatch`` bench, 40
+samples).
