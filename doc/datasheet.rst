@@ -35,9 +35,11 @@ where ``out_valid`` falls.
    * - 64 to 67
      - overrun, entry 31 held
    * - 68
-     - ``out_valid`` rises; an input above range holds entry 31
+     - an input above range holds entry 31
    * - 69 to 73
      - ``vin`` sampled
+   * - 70
+     - ``out_valid`` rises, 50 ns after the last possible hold
    * - 74
      - ``out_valid`` falls; sample ``vout`` before this edge
    * - 75 to 79
@@ -45,7 +47,24 @@ where ``out_valid`` falls.
 
 A table load takes 160 clocks with ``load_en`` high, entry 0 and MSB first.
 Until a complete load, and in every conversion that overlaps ``load_en``,
-``code`` is 0 and ``out_valid`` stays low.
+``code`` is 0 and ``out_valid`` stays low. A reset clears the loaded flag, so
+you must load the table again after every reset.
+
+Track and hold
+--------------
+
+The hold capacitor C_h (MIM, 7 um x 7 um, 93 fF extracted at fast_hot) has
+its bottom plate on ``vtop`` and its top plate on ``vplate``. In track, S1
+connects the tap ``vtable`` to ``vtop``, S2 connects ``vplate`` to ``vout``,
+and Sa connects the buffer's inverting input ``vn`` to ``vout``, so the buffer
+follows its 0.8 V reference and the plate sits at the buffer's own offset.
+The current that charges C_h on each table step flows into ``vout``, not into
+the amplifier input. At the comparator edge S2 opens first, which is the
+sampling instant, then S1 and Sa open, then Sb joins ``vn`` to the plate and
+S3 connects ``vtop`` to ``vout``. The buffer then drives ``vout`` to the tap
+voltage at the sampling instant with its offset cancelled. The buffer is a
+two-stage Miller amplifier with an nfet_01v8_lvt input pair, 250 uA, into
+2 pF.
 
 Characteristics
 ---------------

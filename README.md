@@ -2,11 +2,11 @@
 
 spiketime-activator is a pulse-phase-modulated activation unit for analog in-memory compute, drawn at transistor level in SKY130. It maps a held input voltage `vin` (0.8 to 1.2 V) onto any stored 32-entry function, also a non-monotone one, at 500 kS/s.
 
-An auto-zeroed comparator times the input against a linear ramp. While the ramp rises, the sequencer steps the stored table every two clocks and a string DAC turns each entry into a tap voltage. A transmission-gate switch tracks that staircase onto a hold capacitor and opens at the comparator edge, so the held output is f(vin). One comparator serves any function shape, because the table holds the function itself. The technique follows the pulse-phase-modulation function generators of the first reference paper (Sec. 2 and Fig. 4).
+An auto-zeroed comparator times the input against a linear ramp. While the ramp rises, the sequencer steps the stored table every two clocks and a string DAC turns each entry into a tap voltage. A bottom-plate track-and-hold follows that staircase onto a hold capacitor and opens at the comparator edge, then flips the capacitor around the output buffer, so the held output is f(vin) with the buffer's offset cancelled. One comparator serves any function shape, because the table holds the function itself. The technique follows the pulse-phase-modulation function generators of the first reference paper (Sec. 2 and Fig. 4).
 
 ```
- vin ──► comparator ──trip_n──► sampler ──vhold──► buffer ──► vout (2 pF)
-            ▲ vramp  ▲ ibias      ▲ vtable           ▲ ibias
+ vin ──► comparator ──trip_n──► sampler ◄──vn, vout──► buffer ──► vout (2 pF)
+            ▲ vramp  ▲ ibias      ▲ vtable              ▲ vref_bottom, ibias
  clk ─► ramp: SC reference, bias outputs, trim_slope[5:0]
             ▲ vreset          ladder: 32-tap string, two-level switch tree ◄── code[4:0]
             └──────────────── ladder: 16-level offset segment ◄── trim_offset[3:0]
