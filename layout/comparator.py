@@ -19,14 +19,10 @@ cell.pin("n1", plate - 600)
 cell.pin("n2", plate - 2800)
 
 # draw the rows and the channel between them
-rails = {"vssa": nmos.draw(0)}
-top = cell.channel(1000)
-rails["vdda"] = pmos.draw(top + 800)
-cell.wire_stubs()
+rails = cell.rows(nmos, pmos, 1000)
 
 # draw C1, bottom plate (met3) on n1 and top plate (capm, met4) on n2
-_, _, sizes = cell.others["Xc1"]
-width, length = int(sizes["w"] * 1000), int(sizes["l"] * 1000)
+width, length = cell.size("Xc1")
 middle = cell.tracks["n2"]
 cell.mim(plate, middle, width, length)
 cell.via2(plate - 600, cell.tracks["n1"])

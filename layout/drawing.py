@@ -157,6 +157,19 @@ class Cell:
             self.box("met2", low - 215, self.tracks[net] - STUB // 2, high + 215, self.tracks[net] + STUB // 2)
         return bottom + len(ends) * TRACK
 
+    def rows(self, nmos, pmos, gap):
+        """Draw the NMOS row, the channel gap above it, the PMOS row and the stubs; return the rails."""
+        rails = {"vssa": nmos.draw(0)}
+        top = self.channel(gap)
+        rails["vdda"] = pmos.draw(top + 800)
+        self.wire_stubs()
+        return rails
+
+    def size(self, name):
+        """Width and length in nm of a device that no row holds."""
+        _, _, sizes = self.others[name]
+        return int(sizes["w"] * 1000), int(sizes["l"] * 1000)
+
     def wire_stubs(self):
         """Run each stub from its pad to its track and drop a via there."""
         for x, net, y, up in self.stubs:

@@ -23,14 +23,10 @@ cell.pin("vtop", plate - 600)
 
 # draw the rows and the channel between them
 # The channel starts 3 um above the NMOS row, so that its tracks stay clear of the hold node pads.
-rails = {"vssa": nmos.draw(0)}
-top = cell.channel(3000)
-rails["vdda"] = pmos.draw(top + 800)
-cell.wire_stubs()
+rails = cell.rows(nmos, pmos, 3000)
 
 # draw C_h level with the plate pads, bottom plate (met3) on vtop and top plate (capm, met4) on vplate
-_, _, sizes = cell.others["Xhold"]
-width, length = int(sizes["w"] * 1000), int(sizes["l"] * 1000)
+width, length = cell.size("Xhold")
 plates = [(x, (low + high) // 2) for x, low, high in cell.pads["vplate"]]
 inputs = [(x, (low + high) // 2) for x, low, high in cell.pads["vn"]]
 strap = plates[0][1]
