@@ -65,7 +65,7 @@ pending:
 
 # Shortest bench of each block at the corner crossings, outside CI
 CROSSING_CORNERS := ff_low_supply_hot ss_high_supply_cold ss_passives_low ff_passives_high sf_cold fs_cold
-CROSSING_BENCHES := ramp_loop startup offset tap_settling latch_race buffer_ac
+CROSSING_BENCHES := ramp_loop offset droop latch_race buffer_ac
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 crossings: all
@@ -75,7 +75,7 @@ crossings: all
 # A failed run keeps its log and fails the target, after the other runs
 build/crossings/%.log:
 	mkdir -p $(@D)
-	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
+	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 --out build/crossings/$* > $@ 2>&1
 
 # Stored logistic table (generated)
 table:

@@ -7,12 +7,13 @@ sampling phase, and read ``vout`` while ``out_valid`` is high. The unit is
 trimmed once per die at 27 C and 1.8 V, and the codes are held at the trim
 pins by the system.
 
-All figures on this page come from the schematics, run by
-``signoff run signoff/spiketime.toml`` in CI at the corners typical (tt,
-1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 85 C) and
-fast_hot (ff, 1.98 V, 85 C). No layout has been extracted, and the transfer
-error at all 32 step centres will come from the real-number model, which is
-not built yet.
+All figures on this page come from the clean-clone CI run of
+``signoff run signoff/spiketime.toml`` at the corners typical (tt, 1.8 V,
+27 C), slow_cold (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot
+(ff, 1.98 V, 85 C). The comparator and the sampler are the extracted
+netlists of their drawn cells, and the ramp, the ladder and the buffer are
+schematics. The transfer error at all 32 step centres will come from the
+real-number model, which is not built yet.
 
 Operation
 ---------
@@ -69,7 +70,7 @@ two-stage Miller amplifier with an nfet_01v8_lvt input pair, 250 uA, into
 Characteristics
 ---------------
 
-.. list-table:: Whole unit, after trim (``unit`` and ``current`` benches)
+.. list-table:: Whole unit, after trim (``unit`` and ``current`` benches, extracted comparator and sampler)
    :header-rows: 1
 
    * - figure
@@ -83,35 +84,39 @@ Characteristics
      - 5 of 5
      - 5 of 5
    * - crossing error, worst of five points (mV)
-     - 0.67
-     - 2.71
-     - 2.14
-     - 1.57
+     - 0.83
+     - 2.45
+     - 1.80
+     - 0.34
    * - held error, worst of five points (mV)
-     - 0.53
-     - 0.28
-     - 0.44
-     - 1.24
+     - 1.60
+     - 1.94
+     - 2.04
+     - 3.56
    * - held error, full-scale table (mV)
-     - 0.20
-     - 0.30
-     - 0.55
-     - 1.25
+     - 1.60
+     - 1.78
+     - 1.22
+     - 3.58
    * - offset code, slope code
-     - 6, 27
-     - 6, 29
-     - 6, 29
-     - 6, 24
+     - 7, 37
+     - 6, 36
+     - 6, 36
+     - 7, 40
    * - supply current (uA)
-     - 502
+     - 469
      -
      -
      -
 
 The supply current is the mean over one frame after the load of ``vdda``,
-``vddd`` and the references that source current, plus the sequencer's
-135 uA, which is an estimate from OpenSTA's ``report_power`` on the
+``vddd`` and the references that source current (427 uA), plus the
+sequencer's 42 uA, which is an estimate from OpenSTA's ``report_power`` on the
 synthesised netlist with the activity of an Icarus run of the same frame.
+The energy per conversion is therefore about 469 uA x 1.8 V x 2 us = 1.7 nJ
+at typical. The held error at fast_hot is mostly the charge that the
+extracted switches leave on the hold node (see Sampler injection moved by the
+extraction).
 
 .. list-table:: Blocks (block benches)
    :header-rows: 1
@@ -122,52 +127,92 @@ synthesised netlist with the activity of an Icarus run of the same frame.
      - slow_hot
      - fast_hot
    * - ramp slope at code 32 (V/us)
-     - 0.2518
-     - 0.2499
-     - 0.2520
-     - 0.2531
-   * - slope trim range (%)
-     - -8.6 / +8.2
-     - -8.6 / +8.2
-     - -8.6 / +8.3
-     - -8.6 / +8.0
+     - 0.2508
+     - 0.2496
+     - 0.2510
+     - 0.2472
    * - reference loop phase margin (deg)
      - 69.6
      - 74.6
      - 68.9
      - 63.4
-   * - comparator delay (ns)
-     - 8.2
-     - 7.2
-     - 7.4
-     - 8.5
-   * - buffer phase margin, worst input (deg)
-     - 74.3
-     - 81.3
-     - 79.1
-     - 65.1
-   * - buffer kick, 0.4 V step (mV)
-     - 0.45
-     - 0.31
-     - 0.42
-     - 0.65
-   * - switch injection, 0.8 / 1.2 V end (mV)
+   * - ramp start-up, worst of two supply rises (us)
+     - 2.11
+     - 1.74
+     - 1.61
+     - 3.03
+   * - comparator delay (ns, extracted)
+     - 9.35
+     - 7.70
+     - 8.72
+     - 9.32
+   * - comparator delay drift against the trim conditions (ns, extracted)
+     - 0
+     - -1.39
+     - -0.37
+     - +0.39
+   * - buffer phase margin, worst of track and hold (deg)
+     - 70.5
+     - 61.2
+     - 71.9
+     - 65.8
+   * - buffer loop gain (dB)
+     - 61.3
+     - 59.6
+     - 57.4
+     - 56.1
+   * - buffer unity-gain frequency (MHz)
+     - 76
+     - 98
+     - 70
+     - 57
+   * - track disturbance, 0.4 V step (mV)
+     - 0.43
+     - 0.07
+     - 0.63
+     - 0.23
+   * - held value 9 ns after a 0.4 V code step (mV)
+     - 2.09
+     - 2.65
+     - 4.90
+     - 3.15
+   * - hold node coupling as held error at 1.2 V (mV, extracted)
+     - 0.77
+     - 0.64
+     - 0.64
+     - 0.92
+   * - hold droop over 2 us (mV, extracted)
      -
      -
      -
-     - -0.44 / -1.09
-   * - hold droop over 2 us (mV)
-     -
-     -
-     -
-     - 0.027
+     - 0.345
 
-The comparator offset sigma after auto-zero is 0.25 mV over 40 samples at
-typical. The buffer's offset sigma is 9.2 mV over 40 samples at slow_hot,
-from a run outside CI, and is the largest open item for the model yield.
+Over 40 mismatch samples, the comparator offset after auto-zero has a sigma
+of 0.265 mV at typical (extracted), and the held output at the 0.8 V and
+1.2 V ends a sigma of 0.169 mV at slow_hot (extracted sampler). Each
+sample's slope drift between the trim conditions and the corner has a sigma
+of 0.270 % at slow_hot and 0.190 % at slow_cold, against the 0.1 % line
+that the model yield needs, and its comparator delay drift 0.240 ns
+at slow_hot.
 
 .. figure:: unit_typical.png
 
    ``vout`` of the unit at typical for the logistic and the full-scale
-   tables, with the intended taps at clock 74 (schematic, drawn by
-   ``python3 -m spiketime.plots`` from the unit bench's raw files).
+   tables, with the intended taps at clock 74 (extracted comparator and
+   sampler, drawn by ``python3 -m spiketime.plots`` from the raw files of the
+   unit bench in the CI run).
+
+Layout
+------
+
+.. figure:: layout_comparator.png
+
+   Comparator, drawn by ``layout/comparator.py`` (1232 um2). C1 is one MIM
+   plate with its bottom plate on N1, and SW2 sits beside U1 with its dummy.
+
+.. figure:: layout_sampler.png
+
+   Sampler, drawn by ``layout/sampler.py``. S2 and its dummy share one
+   diffusion in mirror order, the hold node runs on a metal4 strap over a
+   metal3 vssa shield, and C_h has its bottom plate on ``vtop``.
+

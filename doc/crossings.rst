@@ -1,0 +1,207 @@
+Corner crossings
+================
+
+The four CI corners hold slow transistors with slow passives and fast
+transistors with fast passives at one supply each. The corners below cross
+those choices within the specification's ranges, and the shortest bench of
+each block runs once at each of them, outside CI. You run them with
+``make crossings``, which calls ``signoff sim benches/crossings.toml BENCH
+--corner CORNER --samples 0`` for each pair and keeps one log a pair in
+``build/crossings/``. The references and the trim conditions are those of the
+CI corners.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - ff_low_supply_hot
+     - ff
+     - 1.62 V
+     - 85 C
+     - typical
+   * - ss_high_supply_cold
+     - ss
+     - 1.98 V
+     - 0 C
+     - typical
+   * - ss_passives_low
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - 0 C
+     - typical
+   * - fs_cold
+     - fs
+     - 1.62 V
+     - 0 C
+     - typical
+
+Results
+-------
+
+Every figure below comes from one run of ``make crossings`` (and, for the
+runs it did not reach, the same ``signoff sim`` call for that pair), with
+the comparator and the sampler extracted and the other blocks as
+schematics. signoff labels these rows "on the schematic" because the kit
+cells and the other blocks stay schematics.
+
+.. list-table:: Ramp reference loop (``ramp_loop``), phase margin, at least 55 deg
+   :header-rows: 1
+
+   * - corner
+     - phase margin (deg)
+     - unity gain (kHz)
+   * - ff_low_supply_hot
+     - 66.2
+     - 808
+   * - ss_high_supply_cold
+     - 71.8
+     - 859
+   * - ss_passives_low
+     - 64.2
+     - 923
+   * - ff_passives_high
+     - 68.4
+     - 669
+   * - sf_cold
+     - 70.7
+     - 954
+   * - fs_cold
+     - 73.1
+     - 832
+
+.. list-table:: Comparator (``offset``, extracted), delay at most 25 ns, drift against the trim conditions within 4 ns
+   :header-rows: 1
+
+   * - corner
+     - delay (ns)
+     - drift (ns)
+     - offset (mV)
+   * - ff_low_supply_hot
+     - 8.69
+     - -0.26
+     - 2.17
+   * - ss_high_supply_cold
+     - 10.46
+     - +1.56
+     - 2.62
+   * - ss_passives_low
+     - 8.10
+     - -0.58
+     - 2.03
+   * - ff_passives_high
+     - 9.41
+     - +0.44
+     - 2.35
+   * - sf_cold
+     - 6.78
+     - -2.62
+     - 1.70
+   * - fs_cold
+     - 7.16
+     - -1.44
+     - 1.79
+
+The offset is the systematic offset of the bench before trim, which the
+offset trim removes.
+
+.. list-table:: Buffer (``buffer_ac``, extracted sampler), phase margin at least 55 deg, worst of track and hold
+   :header-rows: 1
+
+   * - corner
+     - track (deg)
+     - hold (deg)
+     - gain (dB)
+     - unity gain (MHz)
+   * - ff_low_supply_hot
+     - 70.7
+     - 75.4
+     - 52.5
+     - 61.3
+   * - ss_high_supply_cold
+     - 71.6
+     - 77.5
+     - 63.0
+     - 85.6
+   * - ss_passives_low
+     - 64.1
+     - 63.4
+     - 57.4
+     - 57.8
+   * - ff_passives_high
+     - 72.8
+     - 80.5
+     - 56.1
+     - 69.3
+   * - sf_cold
+     - 70.1
+     - 76.8
+     - 59.4
+     - 92.1
+   * - fs_cold
+     - 62.0
+     - 62.6
+     - 57.6
+     - 75.4
+
+The buffer's gain at ff_low_supply_hot, 52.5 dB, is the lowest seen, against
+the plan's 70 dB (see Buffer gain below 70 dB). It adds to the held error at
+the 1.2 V end through the finite-gain term.
+
+.. list-table:: Ladder, sampler and buffer (``droop``, extracted sampler), droop at most 2 mV over 2 us
+   :header-rows: 1
+
+   * - corner
+     - droop (mV)
+     - injection at the 0.8 V end (mV)
+   * - ff_low_supply_hot
+     - 0.311
+     - +1.65
+   * - ss_high_supply_cold
+     - 0.095
+     - +0.08
+
+The ``droop`` runs at ss_passives_low, ff_passives_high, sf_cold and fs_cold
+were not completed in this session, because each took about five minutes
+beside the CI run. They stay to be run.
+
+.. list-table:: Sampler latch (``latch_race``, extracted sampler), no early set with track and arm skewed by 200 ps
+   :header-rows: 1
+
+   * - corner
+     - early sets in 9 cases
+     - opening delay (ns)
+   * - ff_low_supply_hot
+     - 0
+     - 0.4
+   * - ss_high_supply_cold
+     - 0
+     - 0.4
+   * - ss_passives_low
+     - 0
+     - 0.7
+   * - ff_passives_high
+     - 0
+     - 0.4
+   * - sf_cold
+     - 0
+     - 0.6
+   * - fs_cold
+     - 0
+     - 0.5
+
+No block stopped working and no row was missed at these crossings, in the
+runs that completed.

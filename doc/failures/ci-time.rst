@@ -1,0 +1,65 @@
+CI time over its aim (open)
+===========================
+
+The clean-clone run of ``.ci/run`` took 36 min 49 s before this change,
+against an aim of 30 minutes on 8 cores, and the ``unit`` bench took about
+35 minutes a corner (12.5 minutes of trim, then two 15.2 us point runs side by
+side). The extracted comparator and sampler and the new sample rows add to it.
+
+Cause
+-----
+
+Most of the time is in device evaluation. A 2 us stretch of the unit at
+typical (schematic, ngspice's ``acct`` statistics, run outside CI) took 13,083
+time points and 46,083 iterations, and 46 of its 72 s of analysis were spent
+loading the 650 MOSFETs. The time points are set by the clock and phase edges
+of the switched-capacitor reference and the logic drivers, not by the largest
+step.
+
+Tried
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Kept
+   * - Parallel ramp units that share all four terminals as one instance with
+       equal ``m`` and ``mult`` (one device of the summed width falls into
+       another model bin and carries a tenth of the current)
+     - ramp MOSFETs 249 to 113, MIM units 69 to 4; ``ramp_slope``,
+       ``ramp_trim_step`` and ``ramp_loop`` unchanged to every printed digit
+       at typical and slow_cold; ``ramp_slope`` at typical from 3 min 24 s to
+       1 min 17 s
+     - yes
+   * - Trim reads each pair of codes once
+     - 11 readings to 9 or 10, the reading of the slow-ramp check included
+     - yes
+   * - ``.option bypass=1``
+     - 18 % less analysis time on the 2 us stretch, but the ``offset`` bench
+       read a delay of -47.7 ns at slow_cold against 5.9 ns without it
+     - no
+   * - ``.option reltol=3e-3``
+     - 23 % fewer iterations on the 2 us stretch; not adopted, because it
+       loosens the tolerance of sub-millivolt held values and was not
+       checked against them
+     - no
+   * - ``.option method=gear``
+     - 27 % more iterations
+     - no
+
+The point runs now also hold the step to 10 ps for 22 ns around each opening
+(see Held value depended on the time step), which costs time.
+
+Result
+------
+
+The clean-clone run of ``.ci/run`` after this change took about 71 minutes
+on 8 cores, within CI's limit but over the 30-minute aim. The ``unit`` bench
+took 51 to 53 minutes a corner, with four corners, 40-sample rows and the
+other benches sharing the cores, against 20 minutes of one core; alone at
+typical it took 21.6 minutes. The longest others were ``current``
+(12.7 minutes), ``tap_settling`` (11 to 13 minutes a corner), ``droop``
+(9.4 minutes), ``startup`` (7 to 8 minutes a corner) and the 80 samples of
+``ramp_drift`` (about 2 minutes each). This stays open.

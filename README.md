@@ -15,29 +15,46 @@ An auto-zeroed comparator times the input against a linear ramp. While the ramp 
 
 ## Results
 
-Every figure below comes from the schematics (kit devices with junction areas and marked wire-load estimates), run by `signoff run signoff/spiketime.toml` in CI on a clean clone. Nothing is extracted yet, and the real-number model is not built, so no figure comes from either. A row is given as its worst over the corners typical, slow_cold, slow_hot and fast_hot unless it names a corner.
+The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The real-number model is not built, so no figure comes from it. Unit figures come from the clean-clone CI run of `signoff run signoff/spiketime.toml`, given as the worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named.
+
+| row | limit | result | view | status |
+|---|---|---|---|---|
+| held output on the intended tap, five logistic points, typical | 5 of 5 | 5 of 5 | extracted core | met |
+| the same at every corner | 5 of 5 | 5 of 5 | extracted core | met |
+| crossing error after trim, five points | at most 5 mV | 0.34 (fast_hot) to 2.45 mV (slow_cold) | extracted core | met |
+| crossing error after trim, typical (stretch) | at most 3 mV | 0.83 mV | extracted core | met |
+| held error after trim, five points | at most 5 mV | 1.60 (typical) to 3.56 mV (fast_hot) | extracted core | met |
+| comparator offset sigma after auto-zero, 40 samples, typical | at most 1.5 mV | 0.265 mV | extracted | met |
+| buffer phase margin into 2 pF, track and hold | at least 55 deg | 61.2 deg (slow_cold) | extracted sampler | met |
+| ramp reference loop phase margin | at least 55 deg | 63.4 deg (fast_hot) | schematic | met |
+| ramp start-up, 200 ns and 100 us supply rises | at most 10 us | 3.03 us (fast_hot) | schematic | met |
+| hold droop over 2 us, fast_hot | at most 2 mV | 0.345 mV | extracted | met |
+| supply current at typical, ladder and logic included | at most 600 uA | 469 uA (logic 42 uA of it, an OpenSTA estimate) | extracted core | met |
+| supply current (stretch) | at most 350 uA | 469 uA | extracted core | missed |
+| model agreement and model yield | 2 mV; 38 of 40 | model not built | | pending |
+| sequencer bench, reset test and flow | | not built | | pending |
+
+The project's own rows, from the same run:
 
 | row | limit | result | status |
 |---|---|---|---|
-| held output on the intended tap, five logistic points, typical | 5 of 5 | 5 of 5 | met |
-| the same at every corner | 5 of 5 | 5 of 5 | met |
-| crossing error after trim, five points | at most 5 mV | 0.67 (typical) to 2.71 mV (slow_cold) | met |
-| crossing error after trim, typical (stretch) | at most 3 mV | 0.67 mV | met |
-| held error after trim, five points | at most 5 mV | 0.28 (slow_cold) to 1.24 mV (fast_hot) | met |
-| comparator offset sigma after auto-zero, 40 samples, typical | at most 1.5 mV | 0.25 mV | met |
-| buffer phase margin into 2 pF, inputs 0.8, 1.0 and 1.2 V | at least 55 deg | 65.1 deg (fast_hot) | met |
-| ramp reference loop phase margin | at least 55 deg | 63.4 deg (fast_hot) | met |
-| hold droop over 2 us, fast_hot | at most 2 mV | 0.027 mV | met |
-| supply current at typical, ladder and logic included | at most 600 uA | 502 uA (logic 135 uA of it, an OpenSTA estimate) | met |
-| supply current (stretch) | at most 350 uA | 502 uA | missed |
-| model agreement and model yield | 2 mV; 38 of 40 | model not built | pending |
-| sequencer bench, reset test and flow | | not built | pending |
+| track disturbance, 0.4 V table step 10 and 25 ns before the opening | at most 0.8 mV | 0.065 to 0.627 mV (slow_hot) | met |
+| held value 9 ns after a 0.4 V code step (`tap_settling`) | at most 0.8 mV | 2.09 (typical) to 4.90 mV (slow_hot) | missed, pending |
+| extracted coupling of the hold node, as held error at the 1.2 V tap | at most 0.5 mV | 0.64 to 0.92 mV (fast_hot) | missed, pending |
+| held error mismatch, 40 samples at slow_hot | sigma at most 0.5 mV | 0.169 mV (extracted sampler) | met |
+| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.270 % (slow_hot), 0.190 % (slow_cold), schematic | missed, pending |
+| comparator delay drift against the trim conditions, 40 samples at slow_hot | sigma at most 1 ns | 0.240 ns (extracted) | met |
+| hold latch race, track and arm skewed by 200 ps | 0 early sets | 0 | met |
 
-The unit bench also holds an alternating full-scale table, in which every point is reached by a 0.4 V table step and entry 0 is 31 in the first conversion after its load. It lands on its taps at every corner, with a held error of at most 1.25 mV (fast_hot). After trim at 27 C and 1.8 V the offset code is 6 at every corner and the slope code 27 (typical), 29 (slow_cold and slow_hot) and 24 (fast_hot). The review benches and their figures are in the design review, and the open items in `signoff/pending`.
+The unit bench also holds an alternating full-scale table, in which every point is reached by a 0.4 V table step and entry 0 is 31 in the first conversion after its load. It lands on its taps at every corner, with a held error of at most 3.58 mV (fast_hot). After trim at 27 C and 1.8 V the offset code is 7 (typical and fast_hot) or 6 (slow_cold and slow_hot) and the slope code 37 (typical), 36 (slow_cold and slow_hot) and 40 (fast_hot). signoff labels the unit rows "on the schematic" because the ramp, the ladder, the buffer and the kit cells stay schematics, while the comparator and the sampler in those runs are the extracted netlists. The review findings and their runs are in the design review, the corner crossings outside CI in `doc/crossings.rst`, and the open items in `signoff/pending`.
 
 ![vout of the unit at typical for the logistic and the full-scale tables](doc/unit_typical.png)
 
-The plot is drawn by `python3 -m spiketime.plots` from the raw files of the unit bench at typical (schematic).
+The plot is drawn by `python3 -m spiketime.plots` from the raw files of the unit bench at typical in the CI run (extracted core).
+
+| comparator | sampler |
+|---|---|
+| ![comparator layout](doc/layout_comparator.png) | ![sampler layout](doc/layout_sampler.png) |
 
 ## Getting started
 
@@ -72,7 +89,7 @@ Run the tests and the whole sign-off:
 make install check
 ```
 
-`make check` runs the pytest suite of the measurement and trim code, then `signoff run signoff/spiketime.toml`, which runs every bench at every corner of the specification and holds each figure to its limit. `.ci/run` does the same on a fresh machine and prints `signoff/pending`. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`.
+`make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. `.ci/run` does the same on a fresh machine and prints `signoff/pending`. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, outside CI.
 
 ## Interface
 
@@ -81,17 +98,17 @@ make install check
 | `vdda`, `vssa` | supply | analog supply, 1.62 to 1.98 V |
 | `vddd`, `vssd` | supply | logic and driver supply, same voltage as `vdda` |
 | `clk` | input | 40 MHz clock, 80 clocks a conversion |
-| `rst_n` | input | asynchronous reset of the sequencer, active low |
+| `rst_n` | input | asynchronous reset of the sequencer, active low; load the table again after a reset |
 | `load_en`, `load_data` | input | serial table load, 160 clocks, entry 0 and MSB first |
 | `vin` | input | held input, 0.8 to 1.2 V, sampled at clocks 69 to 73 |
 | `vref_trim`, `vref_bottom`, `vref_top` | input | references, 0.77, 0.8 and 1.2 V |
 | `trim_slope[5:0]`, `trim_offset[3:0]` | input | static trim codes, held by the system |
-| `vout` | output | held output into 2 pF, valid from clock 68 to clock 74 |
+| `vout` | output | held output into 2 pF, valid from clock 70 to clock 74 |
 | `out_valid` | output | high while `vout` holds a valid conversion |
 
 ## Trim
 
-Trim is found once per die at 27 C and 1.8 V. The offset code comes from the crossing at 0.8 V, the slope code from the crossing at 1.2 V, and each is then searched once more around its value, because each moves the other's crossing. Each search reads the signed crossing error from the switch opening and steps the code by that error over the measured sensitivity, always strictly inside the bracket of codes known to read late and early, so it needs about three readings a code. A reading with no trip before clock 68 counts as late and one that trips at the end of `track` counts as early, and the next trial then halves the bracket. The trim fails only if its final code still reads at a window edge. In the unit bench the trim takes 11 or 12 readings, and the sequencer is reset after each opening so that the next reading starts at once.
+Trim is found once per die at 27 C and 1.8 V. The offset code comes from the crossing at 0.8 V, the slope code from the crossing at 1.2 V, and each is then searched once more around its value, because each moves the other's crossing. Each search reads the signed crossing error from the sampling instant, where the gate of S2 falls through half supply, and steps the code by that error over the measured sensitivity, always strictly inside the bracket of codes known to read late and early, so it needs about three readings a code. A reading with no trip before clock 68 counts as late and one that trips at the end of `track` counts as early, and the next trial then halves the bracket. The trim fails only if its final code still reads at a window edge. A pair of codes is read only once, so the second searches reuse the readings of the first, and the trim takes 9 or 10 readings with the check of a slow ramp. In the unit bench the sequencer is reset after each opening so that the next reading starts at once.
 
 ## Layout of the repository
 
@@ -99,10 +116,11 @@ Trim is found once per die at 27 C and 1.8 V. The offset code comes from the cro
 |---|---|
 | `spice/` | one block a file, and `spiketime.spice` for the unit |
 | `rtl/` | sequencer and its d_cosim wrapper |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches, and the corner crossings configuration of `make crossings` |
 | `spiketime/` | measurement, trim search and the command benches (Python) |
 | `tb/` | Icarus testbench for the logic activity |
 | `flow/` | synthesis and power scripts of the sequencer |
-| `tests/` | pytest, `tests/cases/` for the stored tables, `tests/faults/` for planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, datasheet |
+| `layout/` | drawing scripts of the comparator and the sampler (klayout.db), and the picture script |
+| `tests/` | pytest, `tests/cases/` for the stored tables and a small extracted netlist, `tests/faults/` for planted faults |
+| `signoff/` | sign-off configurations (the unit, and each drawn cell), the locked limits and the pending list |
+| `doc/` | design review, design failures, corner crossings, datasheet, plots and layout pictures |
