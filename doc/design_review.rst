@@ -253,9 +253,9 @@ reduced deck of its own (ideal one-pole buffer, 3 kohm tap source).
        and 0.13 mV from Sa's charge on ``vn``, 0.46 mV per sample in all.
      - minor
      - The random held error is measured with every switch in place.
-     - ``hold_mismatch``, 40 samples at slow_hot on the schematic sampler:
-       sigma 0.151 mV against 0.5 mV (``signoff sim signoff/spiketime.toml
-       hold_mismatch --corner slow_hot --samples 40``).
+     - ``hold_mismatch``, 40 samples at slow_hot on the extracted sampler in
+       the clean-clone CI run: sigma 0.169 mV against 0.5 mV (0.151 mV on the
+       schematic sampler).
 
 The reviewer found sound: the buffer's offset still cancels (a 5 mV offset
 moved the held value by at most 0.06 mV), the poles of Sa, Sb and S3 cost
