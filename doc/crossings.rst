@@ -52,8 +52,8 @@ CI corners.
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` (and, for the
-runs it did not reach, the same ``signoff sim`` call for that pair), with
+Every figure below comes from the ``signoff sim`` call of ``make crossings``
+for its pair (the runs were split into three make calls in this session), with
 the comparator and the sampler extracted and the other blocks as
 schematics. signoff labels these rows "on the schematic" because the kit
 cells and the other blocks stay schematics.
@@ -166,17 +166,42 @@ the 1.2 V end through the finite-gain term.
 
    * - corner
      - droop (mV)
-     - injection at the 0.8 V end (mV)
+     - held value against the tap, 0.8 V end (mV)
+     - held value against the tap, 1.2 V end (mV)
    * - ff_low_supply_hot
      - 0.311
      - +1.65
+     - +0.80
    * - ss_high_supply_cold
      - 0.095
      - +0.08
+     - -0.59
+   * - ss_passives_low
+     - 0.334
+     - +1.88
+     - +2.30
+   * - ff_passives_high
+     - 0.274
+     - -0.92
+     - -4.52
+   * - sf_cold
+     - 0.093
+     - +1.39
+     - +0.55
+   * - fs_cold
+     - 0.126
+     - +1.69
+     - +1.00
 
-The ``droop`` runs at ss_passives_low, ff_passives_high, sf_cold and fs_cold
-were not completed in this session, because each took about five minutes
-beside the CI run. They stay to be run.
+The droop row is met at every crossing. The held value at the 1.2 V end at
+ff_passives_high, -4.52 mV in this bench, leaves almost nothing of the 5 mV
+held-error limit for the unit's other terms. Its cause is the same switch
+charge and finite buffer gain that set the fast_hot held error (see Sampler
+injection moved by the extraction and Buffer gain below 70 dB), and the
+larger hold capacitance of the high passive corner does not offset the
+faster switches there. It is listed in the pending list as
+``crossing_ff_passives_high_held``, because the whole unit was not run at
+that crossing.
 
 .. list-table:: Sampler latch (``latch_race``, extracted sampler), no early set with track and arm skewed by 200 ps
    :header-rows: 1
@@ -203,5 +228,5 @@ beside the CI run. They stay to be run.
      - 0
      - 0.5
 
-No block stopped working and no row was missed at these crossings, in the
-runs that completed.
+No block stopped working and no row was missed at these crossings. The
+``startup`` bench ran at the four CI corners only.
