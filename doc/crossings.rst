@@ -199,9 +199,14 @@ held-error limit for the unit's other terms. Its cause is the same switch
 charge and finite buffer gain that set the fast_hot held error (see Sampler
 injection moved by the extraction and Buffer gain below 70 dB), and the
 larger hold capacitance of the high passive corner does not offset the
-faster switches there. It is listed in the pending list as
-``crossing_ff_passives_high_held``, because the whole unit was not run at
-that crossing.
+faster switches there. The whole unit was therefore run at that crossing
+(``signoff sim benches/crossings.toml unit --corner ff_passives_high
+--samples 0``, extracted comparator and sampler): all five taps correct for
+both tables, crossing error 1.085 mV, held error 2.938 mV for the logistic
+table (point 16, -2.94 mV at 1.197 V) and 2.913 mV for the full-scale table,
+with offset code 7 and slope code 34. The unit's held value at the 1.2 V end
+is 1.6 mV closer to its tap than the droop bench shows, because the unit's
+opening comes after a settled tap and the output is read at clock 74.
 
 .. list-table:: Sampler latch (``latch_race``, extracted sampler), no early set with track and arm skewed by 200 ps
    :header-rows: 1

@@ -29,15 +29,56 @@ Capping the hold node and ``vout`` columns at two contacts brought it to
 The schematic then moved the charge to the top plate ``vplate``, with Sa from
 ``vout`` to ``vn`` and Sb from ``vn`` to the plate, so two switches now have
 ``vout`` on one side and the hold node on the other, and Sb's gate is the S3
-line ``gate_s3n``. With two contacts the bench read 0.156 fF to ``vout`` and
-0.039 fF to ``gate_s3n``, 1.25 mV at typical. One contact per column and a
-channel that starts 3 um above the NMOS row, which keeps the tracks away from
-the hold node pads, bring it to 0.112 fF and 0.020 fF, that is 0.77 mV at
-typical and 0.92 mV at fast_hot, where C_h is 93.4 fF.
+line ``gate_s3n``. The row has been missed since.
 
-A wider pitch around the switches, a metal1 link between the plate pads in
-place of a second via stack, a lower ``vn`` via stack and a metal3 sheet over
-the channel each gained less than 0.01 fF. The row is still missed. Of the
-0.92 mV at fast_hot, 0.49 mV comes from ``vout`` through Sa and S2 and
-0.39 mV from ``gate_s3n`` through Sb, which is part of Sb's own switching
-charge and is the same for every code.
+Tried
+-----
+
+Every figure below is from the ``coupling`` bench on the extracted sampler
+(``signoff sim signoff/spiketime.toml coupling``), at typical unless named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - To ``vout`` (fF)
+     - To ``gate_s3n`` (fF)
+     - Error (mV)
+   * - Two contacts per hold node and ``vout`` column, as before the split
+     - 0.156
+     - 0.039
+     - 1.25
+   * - One contact per column, and a channel that starts 3 um above the NMOS
+       row to keep the tracks away from the hold node pads
+     - 0.112
+     - 0.020
+     - 0.77, and 0.92 at fast_hot (C_h 93.4 fF)
+   * - Wider pitch around the switches
+     - less than 0.01 lower
+     - unchanged
+     - no gain
+   * - A metal1 link between the plate pads in place of a second via stack,
+       and a lower ``vn`` via stack
+     - less than 0.01 lower
+     - unchanged
+     - no gain
+   * - A metal3 sheet over the channel
+     - less than 0.01 lower
+     - unchanged
+     - no gain
+
+The second row is the drawing in use.
+
+Why it stays open
+-----------------
+
+Of the 0.92 mV at fast_hot, 0.49 mV comes from ``vout`` through Sa and S2 and
+0.39 mV from ``gate_s3n`` through Sb. The ``vout`` part sits in the switches'
+own contact fringe, which needs one column on each side of every gate, and
+``vout`` must swing from ``vcm`` to the tap after the sampling instant in a
+flip-around sampler. The ``gate_s3n`` part is Sb's own gate line and is the
+same for every code, so it moves the held value like S2's injection does. A
+larger C_h would lower both in proportion (about 0.19 pF for 0.5 mV), but it
+slows the tap settling, which already misses its own row, and raises the
+track kick. The row stays in the pending list with 0.92 mV as its best
+figure.
