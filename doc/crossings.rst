@@ -204,9 +204,8 @@ faster switches there. The whole unit was therefore run at that crossing
 --samples 0``, extracted comparator and sampler): all five taps correct for
 both tables, crossing error 1.085 mV, held error 2.938 mV for the logistic
 table (point 16, -2.94 mV at 1.197 V) and 2.913 mV for the full-scale table,
-with offset code 7 and slope code 34. The unit's held value at the 1.2 V end
-is 1.6 mV closer to its tap than the droop bench shows, because the unit's
-opening comes after a settled tap and the output is read at clock 74.
+with offset code 7 and slope code 34. The cause of the 1.6 mV between the
+unit's held value at the 1.2 V end and the droop bench's was not traced.
 
 .. list-table:: Sampler latch (``latch_race``, extracted sampler), no early set with track and arm skewed by 200 ps
    :header-rows: 1
