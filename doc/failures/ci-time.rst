@@ -63,3 +63,12 @@ typical it took 21.6 minutes. The longest others were ``current``
 (12.7 minutes), ``tap_settling`` (11 to 13 minutes a corner), ``droop``
 (9.4 minutes), ``startup`` (7 to 8 minutes a corner) and the 80 samples of
 ``ramp_drift`` (about 2 minutes each). This stays open.
+
+The ``ramp_drift`` deck was timed on slow_hot sample 2 (schematic, run
+outside CI). With the largest step raised from 0.5 to 1 or 2 ns the run still
+took 100 s, because the clock edges set the step, and the drift moved from
+0.3276 to 0.3304 and 0.3363 %, so the step stays. With ``option klu`` every
+printed figure matched to the last digit, in 93 s against 96 to 100 s under
+the same load. That gain is within the spread of the load and was not taken
+into the deck. The ``startup`` deck took 5 min 38 s at slow_hot under load
+and was not changed.
