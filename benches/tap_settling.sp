@@ -10,15 +10,16 @@ Vhalf half  0 {vdd/2}
 * controls through kit buffers, trip_n 9 ns after the code edge at the ladder
 Vtrack track_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
 Varm   arm_src   0 pwl(0 0 50n 0 50.1n {vdd})
-Vtrip  trip_src  0 pwl(0 {vdd} 358.6n {vdd} 358.7n 0)
+Vtrip  trip_src  0 pwl(0 {vdd} 217.6n {vdd} 217.7n 0)
 Xbtrack track_src vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
 Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
 Cw_trip trip_n vssa 5f
 
-* code edges, the ref copies 250 ns ahead so they hold injection alone
-Vcode_rise     code_rise_src     0 pwl(0 0 350n 0 350.1n {vdd})
-Vcode_fall     code_fall_src     0 pwl(0 {vdd} 350n {vdd} 350.1n 0)
+* code edges, the ref copies 100 ns ahead so they hold injection alone
+* The ref copies are within 3 uV of their final state 50 ns after their edge.
+Vcode_rise     code_rise_src     0 pwl(0 0 209n 0 209.1n {vdd})
+Vcode_fall     code_fall_src     0 pwl(0 {vdd} 209n {vdd} 209.1n 0)
 Vcode_rise_ref code_rise_ref_src 0 pwl(0 0 109n 0 109.1n {vdd})
 Vcode_fall_ref code_fall_ref_src 0 pwl(0 {vdd} 109n {vdd} 109.1n 0)
 
@@ -140,12 +141,14 @@ Cload_fall_ref vout_fall_ref vssa 2p
 
 .save v(half) v(code0_rise) v(xsampler_rise.gate_s2)
 + v(vtable_rise) v(vout_rise) v(vtable_fall) v(vout_fall) v(vtable_rise_ref) v(vout_rise_ref) v(vtable_fall_ref) v(vout_fall_ref)
++ v(xsampler_rise.vtop) v(xsampler_rise.vplate) v(xsampler_fall.vtop) v(xsampler_fall.vplate)
++ v(xsampler_rise_ref.vtop) v(xsampler_rise_ref.vplate) v(xsampler_fall_ref.vtop) v(xsampler_fall_ref.vplate)
 
 * Hold the time step to 10 ps across the opening, because a coarser step
 * misreads the charge that S2 leaves on vn by up to 0.7 mV.
-Vguard guard 0 pwl(0 0 358.51n 0 358.52n 0 358.53n 0 358.54n 0 358.55n 0 358.56n 0 358.57n 0 358.58n 0 358.59n 0 358.60n 0 358.61n 0 358.62n 0 358.63n 0 358.64n 0 358.65n 0 358.66n 0 358.67n 0 358.68n 0 358.69n 0 358.70n 0 358.71n 0 358.72n 0 358.73n 0 358.74n 0 358.75n 0 358.76n 0 358.77n 0 358.78n 0 358.79n 0 358.80n 0 358.81n 0 358.82n 0 358.83n 0 358.84n 0 358.85n 0 358.86n 0 358.87n 0 358.88n 0 358.89n 0 358.90n 0 358.91n 0 358.92n 0 358.93n 0 358.94n 0 358.95n 0 358.96n 0 358.97n 0 358.98n 0 358.99n 0 359.00n 0 359.01n 0 359.02n 0 359.03n 0 359.04n 0 359.05n 0 359.06n 0 359.07n 0 359.08n 0 359.09n 0 359.10n 0 359.11n 0 359.12n 0 359.13n 0 359.14n 0 359.15n 0 359.16n 0 359.17n 0 359.18n 0 359.19n 0 359.20n 0 359.21n 0 359.22n 0 359.23n 0 359.24n 0 359.25n 0 359.26n 0 359.27n 0 359.28n 0 359.29n 0 359.30n 0 359.31n 0 359.32n 0 359.33n 0 359.34n 0 359.35n 0 359.36n 0 359.37n 0 359.38n 0 359.39n 0 359.40n 0 359.41n 0 359.42n 0 359.43n 0 359.44n 0 359.45n 0 359.46n 0 359.47n 0 359.48n 0 359.49n 0 359.50n 0 359.51n 0 359.52n 0 359.53n 0 359.54n 0 359.55n 0 359.56n 0 359.57n 0 359.58n 0 359.59n 0 359.60n 0 359.61n 0 359.62n 0 359.63n 0 359.64n 0 359.65n 0 359.66n 0 359.67n 0 359.68n 0 359.69n 0 359.70n 0 359.71n 0 359.72n 0 359.73n 0 359.74n 0 359.75n 0 359.76n 0 359.77n 0 359.78n 0 359.79n 0 359.80n 0 359.81n 0 359.82n 0 359.83n 0 359.84n 0 359.85n 0 359.86n 0 359.87n 0 359.88n 0 359.89n 0 359.90n 0 359.91n 0 359.92n 0 359.93n 0 359.94n 0 359.95n 0 359.96n 0 359.97n 0 359.98n 0 359.99n 0 360.00n 0 360.01n 0 360.02n 0 360.03n 0 360.04n 0 360.05n 0 360.06n 0 360.07n 0 360.08n 0 360.09n 0 360.10n 0 360.11n 0 360.12n 0 360.13n 0 360.14n 0 360.15n 0 360.16n 0 360.17n 0 360.18n 0 360.19n 0 360.20n 0 360.21n 0 360.22n 0 360.23n 0 360.24n 0 360.25n 0 360.26n 0 360.27n 0 360.28n 0 360.29n 0 360.30n 0 360.31n 0 360.32n 0 360.33n 0 360.34n 0 360.35n 0 360.36n 0 360.37n 0 360.38n 0 360.39n 0 360.40n 0 360.41n 0 360.42n 0 360.43n 0 360.44n 0 360.45n 0 360.46n 0 360.47n 0 360.48n 0 360.49n 0 360.50n 0 360.51n 0 360.52n 0 360.53n 0 360.54n 0 360.55n 0 360.56n 0 360.57n 0 360.58n 0 360.59n 0 360.60n 0 360.61n 0 360.62n 0 360.63n 0 360.64n 0 360.65n 0 360.66n 0 360.67n 0 360.68n 0 360.69n 0 360.70n 0 360.71n 0 360.72n 0 360.73n 0 360.74n 0 360.75n 0 360.76n 0 360.77n 0 360.78n 0 360.79n 0 360.80n 0 360.81n 0 360.82n 0 360.83n 0 360.84n 0 360.85n 0 360.86n 0 360.87n 0 360.88n 0 360.89n 0 360.90n 0 360.91n 0 360.92n 0 360.93n 0 360.94n 0 360.95n 0 360.96n 0 360.97n 0 360.98n 0 360.99n 0 361.00n 0 361.01n 0 361.02n 0 361.03n 0 361.04n 0 361.05n 0 361.06n 0 361.07n 0 361.08n 0 361.09n 0 361.10n 0 361.11n 0 361.12n 0 361.13n 0 361.14n 0 361.15n 0 361.16n 0 361.17n 0 361.18n 0 361.19n 0 361.20n 0 361.21n 0 361.22n 0 361.23n 0 361.24n 0 361.25n 0 361.26n 0 361.27n 0 361.28n 0 361.29n 0 361.30n 0 361.31n 0 361.32n 0 361.33n 0 361.34n 0 361.35n 0 361.36n 0 361.37n 0 361.38n 0 361.39n 0 361.40n 0 361.41n 0 361.42n 0 361.43n 0 361.44n 0 361.45n 0 361.46n 0 361.47n 0 361.48n 0 361.49n 0 361.50n 0)
+Vguard guard 0 pwl(0 0 217.51n 0 217.52n 0 217.53n 0 217.54n 0 217.55n 0 217.56n 0 217.57n 0 217.58n 0 217.59n 0 217.60n 0 217.61n 0 217.62n 0 217.63n 0 217.64n 0 217.65n 0 217.66n 0 217.67n 0 217.68n 0 217.69n 0 217.70n 0 217.71n 0 217.72n 0 217.73n 0 217.74n 0 217.75n 0 217.76n 0 217.77n 0 217.78n 0 217.79n 0 217.80n 0 217.81n 0 217.82n 0 217.83n 0 217.84n 0 217.85n 0 217.86n 0 217.87n 0 217.88n 0 217.89n 0 217.90n 0 217.91n 0 217.92n 0 217.93n 0 217.94n 0 217.95n 0 217.96n 0 217.97n 0 217.98n 0 217.99n 0 218.00n 0 218.01n 0 218.02n 0 218.03n 0 218.04n 0 218.05n 0 218.06n 0 218.07n 0 218.08n 0 218.09n 0 218.10n 0 218.11n 0 218.12n 0 218.13n 0 218.14n 0 218.15n 0 218.16n 0 218.17n 0 218.18n 0 218.19n 0 218.20n 0 218.21n 0 218.22n 0 218.23n 0 218.24n 0 218.25n 0 218.26n 0 218.27n 0 218.28n 0 218.29n 0 218.30n 0 218.31n 0 218.32n 0 218.33n 0 218.34n 0 218.35n 0 218.36n 0 218.37n 0 218.38n 0 218.39n 0 218.40n 0 218.41n 0 218.42n 0 218.43n 0 218.44n 0 218.45n 0 218.46n 0 218.47n 0 218.48n 0 218.49n 0 218.50n 0 218.51n 0 218.52n 0 218.53n 0 218.54n 0 218.55n 0 218.56n 0 218.57n 0 218.58n 0 218.59n 0 218.60n 0 218.61n 0 218.62n 0 218.63n 0 218.64n 0 218.65n 0 218.66n 0 218.67n 0 218.68n 0 218.69n 0 218.70n 0 218.71n 0 218.72n 0 218.73n 0 218.74n 0 218.75n 0 218.76n 0 218.77n 0 218.78n 0 218.79n 0 218.80n 0 218.81n 0 218.82n 0 218.83n 0 218.84n 0 218.85n 0 218.86n 0 218.87n 0 218.88n 0 218.89n 0 218.90n 0 218.91n 0 218.92n 0 218.93n 0 218.94n 0 218.95n 0 218.96n 0 218.97n 0 218.98n 0 218.99n 0 219.00n 0 219.01n 0 219.02n 0 219.03n 0 219.04n 0 219.05n 0 219.06n 0 219.07n 0 219.08n 0 219.09n 0 219.10n 0 219.11n 0 219.12n 0 219.13n 0 219.14n 0 219.15n 0 219.16n 0 219.17n 0 219.18n 0 219.19n 0 219.20n 0 219.21n 0 219.22n 0 219.23n 0 219.24n 0 219.25n 0 219.26n 0 219.27n 0 219.28n 0 219.29n 0 219.30n 0 219.31n 0 219.32n 0 219.33n 0 219.34n 0 219.35n 0 219.36n 0 219.37n 0 219.38n 0 219.39n 0 219.40n 0 219.41n 0 219.42n 0 219.43n 0 219.44n 0 219.45n 0 219.46n 0 219.47n 0 219.48n 0 219.49n 0 219.50n 0 219.51n 0 219.52n 0 219.53n 0 219.54n 0 219.55n 0 219.56n 0 219.57n 0 219.58n 0 219.59n 0 219.60n 0 219.61n 0 219.62n 0 219.63n 0 219.64n 0 219.65n 0 219.66n 0 219.67n 0 219.68n 0 219.69n 0 219.70n 0 219.71n 0 219.72n 0 219.73n 0 219.74n 0 219.75n 0 219.76n 0 219.77n 0 219.78n 0 219.79n 0 219.80n 0 219.81n 0 219.82n 0 219.83n 0 219.84n 0 219.85n 0 219.86n 0 219.87n 0 219.88n 0 219.89n 0 219.90n 0 219.91n 0 219.92n 0 219.93n 0 219.94n 0 219.95n 0 219.96n 0 219.97n 0 219.98n 0 219.99n 0 220.00n 0 220.01n 0 220.02n 0 220.03n 0 220.04n 0 220.05n 0 220.06n 0 220.07n 0 220.08n 0 220.09n 0 220.10n 0 220.11n 0 220.12n 0 220.13n 0 220.14n 0 220.15n 0 220.16n 0 220.17n 0 220.18n 0 220.19n 0 220.20n 0 220.21n 0 220.22n 0 220.23n 0 220.24n 0 220.25n 0 220.26n 0 220.27n 0 220.28n 0 220.29n 0 220.30n 0 220.31n 0 220.32n 0 220.33n 0 220.34n 0 220.35n 0 220.36n 0 220.37n 0 220.38n 0 220.39n 0 220.40n 0 220.41n 0 220.42n 0 220.43n 0 220.44n 0 220.45n 0 220.46n 0 220.47n 0 220.48n 0 220.49n 0 220.50n 0)
 Rguard guard 0 1k
-.tran 0.05n 500n
+.tran 0.05n 359n
 
 .control
 set num_threads=1
@@ -157,7 +160,7 @@ let t_code = 0
 let t_open = 0
 meas tran t_code when v(code0_rise)=$&vh rise=1
 meas tran t_open when v(xsampler_rise.gate_s2)=$&vh fall=1
-if t_code < 350n
+if t_code < 209n
   echo "code edge not seen"
   quit 1
 end
@@ -170,7 +173,7 @@ let open_after_code_ns = 1e9*(t_open - t_code)
 * tap just before the opening, held value at vout after the flip, final tap at the end
 let t_before = t_open - 0.5n
 let t_held = t_open + 100n
-let t_final = 495n
+let t_final = 354n
 let held_rise = 0
 let held_fall = 0
 let held_rise_ref = 0
@@ -194,16 +197,42 @@ if held_rise = 0 or held_fall = 0 or held_rise_ref = 0 or held_fall_ref = 0 or f
   quit 1
 end
 
+* voltage across C_h at the opening, bottom plate less top plate
+let top_rise = 0
+let top_fall = 0
+let top_rise_ref = 0
+let top_fall_ref = 0
+let plate_rise = 0
+let plate_fall = 0
+let plate_rise_ref = 0
+let plate_fall_ref = 0
+meas tran top_rise find v(xsampler_rise.vtop) at=$&t_open
+meas tran plate_rise find v(xsampler_rise.vplate) at=$&t_open
+meas tran top_fall find v(xsampler_fall.vtop) at=$&t_open
+meas tran plate_fall find v(xsampler_fall.vplate) at=$&t_open
+meas tran top_rise_ref find v(xsampler_rise_ref.vtop) at=$&t_open
+meas tran plate_rise_ref find v(xsampler_rise_ref.vplate) at=$&t_open
+meas tran top_fall_ref find v(xsampler_fall_ref.vtop) at=$&t_open
+meas tran plate_fall_ref find v(xsampler_fall_ref.vplate) at=$&t_open
+if top_rise = 0 or top_fall = 0 or top_rise_ref = 0 or top_fall_ref = 0 or plate_rise = 0 or plate_fall = 0 or plate_rise_ref = 0 or plate_fall_ref = 0
+  echo "a plate of C_h was not read at the opening"
+  quit 1
+end
+
 let residual_rise_mv = 1000*(held_rise - final_rise)
 let residual_fall_mv = 1000*(held_fall - final_fall)
 let settling_rise_mv = 1000*(held_rise - held_rise_ref)
 let settling_fall_mv = 1000*(held_fall - held_fall_ref)
+let cap_rise_mv = 1000*((top_rise - plate_rise) - (top_rise_ref - plate_rise_ref))
+let cap_fall_mv = 1000*((top_fall - plate_fall) - (top_fall_ref - plate_fall_ref))
 let tap_rise_mv = 1000*(vtable_open_rise - final_rise)
 let tap_fall_mv = 1000*(vtable_open_fall - final_fall)
 let residual_mv = max(abs(residual_rise_mv), abs(residual_fall_mv))
 echo "open_after_code_ns = $&open_after_code_ns"
 echo "tap_rise_mv = $&tap_rise_mv"
 echo "tap_fall_mv = $&tap_fall_mv"
+echo "cap_rise_mv = $&cap_rise_mv"
+echo "cap_fall_mv = $&cap_fall_mv"
 echo "settling_rise_mv = $&settling_rise_mv"
 echo "settling_fall_mv = $&settling_fall_mv"
 echo "residual_rise_mv = $&residual_rise_mv"
