@@ -7,10 +7,10 @@ Vddd  vddd  0 {vdd}
 Vssd  vssd  0 0
 Vhalf half  0 {vdd/2}
 
-* controls through kit buffers: clear, then trip_n falls 50 ns into track
+* controls through kit buffers: clear, then trip_n falls 20 ns into track
 Vtrack track_src 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 Varm   arm_src   0 pwl(0 0 5n 0 5.1n {vdd})
-Vtrip  trip_src  0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
+Vtrip  trip_src  0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
 Xbtrack track_src vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
 Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
@@ -80,11 +80,11 @@ Cload_high vout_high vssa 2p
 
 * Hold the time step to 10 ps across the opening, because a coarser step
 * misreads the charge that S2 leaves on the plate by up to 0.7 mV.
-Vguard guard 0 pwl(0 0 59.81n 0 59.82n 0 59.83n 0 59.84n 0 59.85n 0 59.86n 0 59.87n 0 59.88n 0 59.89n 0 59.90n 0 59.91n 0 59.92n 0 59.93n 0 59.94n 0 59.95n 0 59.96n 0 59.97n 0 59.98n 0 59.99n 0 60.00n 0 60.01n 0 60.02n 0 60.03n 0 60.04n 0 60.05n 0 60.06n 0 60.07n 0 60.08n 0 60.09n 0 60.10n 0 60.11n 0 60.12n 0 60.13n 0 60.14n 0 60.15n 0 60.16n 0 60.17n 0 60.18n 0 60.19n 0 60.20n 0 60.21n 0 60.22n 0 60.23n 0 60.24n 0 60.25n 0 60.26n 0 60.27n 0 60.28n 0 60.29n 0 60.30n 0 60.31n 0 60.32n 0 60.33n 0 60.34n 0 60.35n 0 60.36n 0 60.37n 0 60.38n 0 60.39n 0 60.40n 0 60.41n 0 60.42n 0 60.43n 0 60.44n 0 60.45n 0 60.46n 0 60.47n 0 60.48n 0 60.49n 0 60.50n 0 60.51n 0 60.52n 0 60.53n 0 60.54n 0 60.55n 0 60.56n 0 60.57n 0 60.58n 0 60.59n 0 60.60n 0 60.61n 0 60.62n 0 60.63n 0 60.64n 0 60.65n 0 60.66n 0 60.67n 0 60.68n 0 60.69n 0 60.70n 0 60.71n 0 60.72n 0 60.73n 0 60.74n 0 60.75n 0 60.76n 0 60.77n 0 60.78n 0 60.79n 0 60.80n 0 60.81n 0 60.82n 0 60.83n 0 60.84n 0 60.85n 0 60.86n 0 60.87n 0 60.88n 0 60.89n 0 60.90n 0 60.91n 0 60.92n 0 60.93n 0 60.94n 0 60.95n 0 60.96n 0 60.97n 0 60.98n 0 60.99n 0 61.00n 0 61.01n 0 61.02n 0 61.03n 0 61.04n 0 61.05n 0 61.06n 0 61.07n 0 61.08n 0 61.09n 0 61.10n 0 61.11n 0 61.12n 0 61.13n 0 61.14n 0 61.15n 0 61.16n 0 61.17n 0 61.18n 0 61.19n 0 61.20n 0 61.21n 0 61.22n 0 61.23n 0 61.24n 0 61.25n 0 61.26n 0 61.27n 0 61.28n 0 61.29n 0 61.30n 0 61.31n 0 61.32n 0 61.33n 0 61.34n 0 61.35n 0 61.36n 0 61.37n 0 61.38n 0 61.39n 0 61.40n 0 61.41n 0 61.42n 0 61.43n 0 61.44n 0 61.45n 0 61.46n 0 61.47n 0 61.48n 0 61.49n 0 61.50n 0 61.51n 0 61.52n 0 61.53n 0 61.54n 0 61.55n 0 61.56n 0 61.57n 0 61.58n 0 61.59n 0 61.60n 0 61.61n 0 61.62n 0 61.63n 0 61.64n 0 61.65n 0 61.66n 0 61.67n 0 61.68n 0 61.69n 0 61.70n 0 61.71n 0 61.72n 0 61.73n 0 61.74n 0 61.75n 0 61.76n 0 61.77n 0 61.78n 0 61.79n 0 61.80n 0 61.81n 0 61.82n 0 61.83n 0 61.84n 0 61.85n 0 61.86n 0 61.87n 0 61.88n 0 61.89n 0 61.90n 0 61.91n 0 61.92n 0 61.93n 0 61.94n 0 61.95n 0 61.96n 0 61.97n 0 61.98n 0 61.99n 0 62.00n 0 62.01n 0 62.02n 0 62.03n 0 62.04n 0 62.05n 0 62.06n 0 62.07n 0 62.08n 0 62.09n 0 62.10n 0 62.11n 0 62.12n 0 62.13n 0 62.14n 0 62.15n 0 62.16n 0 62.17n 0 62.18n 0 62.19n 0 62.20n 0 62.21n 0 62.22n 0 62.23n 0 62.24n 0 62.25n 0 62.26n 0 62.27n 0 62.28n 0 62.29n 0 62.30n 0)
+Vguard guard 0 pwl(0 0 29.81n 0 29.82n 0 29.83n 0 29.84n 0 29.85n 0 29.86n 0 29.87n 0 29.88n 0 29.89n 0 29.90n 0 29.91n 0 29.92n 0 29.93n 0 29.94n 0 29.95n 0 29.96n 0 29.97n 0 29.98n 0 29.99n 0 30.00n 0 30.01n 0 30.02n 0 30.03n 0 30.04n 0 30.05n 0 30.06n 0 30.07n 0 30.08n 0 30.09n 0 30.10n 0 30.11n 0 30.12n 0 30.13n 0 30.14n 0 30.15n 0 30.16n 0 30.17n 0 30.18n 0 30.19n 0 30.20n 0 30.21n 0 30.22n 0 30.23n 0 30.24n 0 30.25n 0 30.26n 0 30.27n 0 30.28n 0 30.29n 0 30.30n 0 30.31n 0 30.32n 0 30.33n 0 30.34n 0 30.35n 0 30.36n 0 30.37n 0 30.38n 0 30.39n 0 30.40n 0 30.41n 0 30.42n 0 30.43n 0 30.44n 0 30.45n 0 30.46n 0 30.47n 0 30.48n 0 30.49n 0 30.50n 0 30.51n 0 30.52n 0 30.53n 0 30.54n 0 30.55n 0 30.56n 0 30.57n 0 30.58n 0 30.59n 0 30.60n 0 30.61n 0 30.62n 0 30.63n 0 30.64n 0 30.65n 0 30.66n 0 30.67n 0 30.68n 0 30.69n 0 30.70n 0 30.71n 0 30.72n 0 30.73n 0 30.74n 0 30.75n 0 30.76n 0 30.77n 0 30.78n 0 30.79n 0 30.80n 0 30.81n 0 30.82n 0 30.83n 0 30.84n 0 30.85n 0 30.86n 0 30.87n 0 30.88n 0 30.89n 0 30.90n 0 30.91n 0 30.92n 0 30.93n 0 30.94n 0 30.95n 0 30.96n 0 30.97n 0 30.98n 0 30.99n 0 31.00n 0 31.01n 0 31.02n 0 31.03n 0 31.04n 0 31.05n 0 31.06n 0 31.07n 0 31.08n 0 31.09n 0 31.10n 0 31.11n 0 31.12n 0 31.13n 0 31.14n 0 31.15n 0 31.16n 0 31.17n 0 31.18n 0 31.19n 0 31.20n 0 31.21n 0 31.22n 0 31.23n 0 31.24n 0 31.25n 0 31.26n 0 31.27n 0 31.28n 0 31.29n 0 31.30n 0 31.31n 0 31.32n 0 31.33n 0 31.34n 0 31.35n 0 31.36n 0 31.37n 0 31.38n 0 31.39n 0 31.40n 0 31.41n 0 31.42n 0 31.43n 0 31.44n 0 31.45n 0 31.46n 0 31.47n 0 31.48n 0 31.49n 0 31.50n 0 31.51n 0 31.52n 0 31.53n 0 31.54n 0 31.55n 0 31.56n 0 31.57n 0 31.58n 0 31.59n 0 31.60n 0 31.61n 0 31.62n 0 31.63n 0 31.64n 0 31.65n 0 31.66n 0 31.67n 0 31.68n 0 31.69n 0 31.70n 0 31.71n 0 31.72n 0 31.73n 0 31.74n 0 31.75n 0 31.76n 0 31.77n 0 31.78n 0 31.79n 0 31.80n 0 31.81n 0 31.82n 0 31.83n 0 31.84n 0 31.85n 0 31.86n 0 31.87n 0 31.88n 0 31.89n 0 31.90n 0 31.91n 0 31.92n 0 31.93n 0 31.94n 0 31.95n 0 31.96n 0 31.97n 0 31.98n 0 31.99n 0 32.00n 0 32.01n 0 32.02n 0 32.03n 0 32.04n 0 32.05n 0 32.06n 0 32.07n 0 32.08n 0 32.09n 0 32.10n 0 32.11n 0 32.12n 0 32.13n 0 32.14n 0 32.15n 0 32.16n 0 32.17n 0 32.18n 0 32.19n 0 32.20n 0 32.21n 0 32.22n 0 32.23n 0 32.24n 0 32.25n 0 32.26n 0 32.27n 0 32.28n 0 32.29n 0 32.30n 0)
 Rguard guard 0 1k
 
 .save v(half) v(xsampler_low.gate_s2) v(vout_low) v(vout_high) v(bottom_src_low) v(top_src_high)
-.tran 0.05n 160n
+.tran 0.05n 130n
 
 .control
 set num_threads=1
@@ -94,7 +94,7 @@ let vh = v(half)[0]
 * opening of the low case
 let t_open = 0
 meas tran t_open when v(xsampler_low.gate_s2)=$&vh fall=1
-if t_open < 60n or t_open > 65n
+if t_open < 30n or t_open > 35n
   echo "sampler did not open within 5 ns of trip_n"
   quit 1
 end
