@@ -64,8 +64,8 @@ the amplifier input. At the comparator edge S2 opens first, which is the
 sampling instant, then S1 and Sa open, then Sb joins ``vn`` to the plate and
 S3 connects ``vtop`` to ``vout``. The buffer then drives ``vout`` to the tap
 voltage at the sampling instant with its offset cancelled. The buffer is a
-two-stage Miller amplifier with an nfet_01v8_lvt input pair, 250 uA, into
-2 pF.
+two-stage Miller amplifier with an nfet_01v8_lvt input pair and a 300 uA
+output stage (about 356 uA in all at typical), into 2 pF.
 
 Characteristics
 ---------------

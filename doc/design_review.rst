@@ -222,9 +222,12 @@ reduced deck of its own (ideal one-pole buffer, 3 kohm tap source).
        channel charge from the hold node: -4.0 mV from Sa and Sb in the
        reduced deck.
      - serious
-     - Not fixed yet. The planned fix is a dummy the size of Sb that opens as
+     - Not fixed. The planned fix is a dummy the size of Sb that opens as
        Sb closes and a dummy for Sa on ``vn``, fitted on the extracted
-       sampler at all four corners.
+       sampler at all four corners. The split of the tap settling residual
+       shows a switch residue of +1.47 mV at the 0.8 V end of the slow
+       corners and -3.17 mV at the 1.2 V end of fast_hot, of opposite signs,
+       so one dummy width cannot centre it.
      - ``held_error`` of the ``unit`` bench at every corner (extracted
        sampler) and ``hold_mismatch``. With the real buffer the held value at
        the ends reads +0.94 and -1.87 mV at fast_hot on the schematic, and the
@@ -234,12 +237,17 @@ reduced deck of its own (ideal one-pole buffer, 3 kohm tap source).
      - S2 at 2 um is about 6.8 kohm at slow_cold, so a late table step leaves
        the voltage across C_h 4.1 mV short at the opening (reduced deck).
      - serious
-     - Not fixed yet. A wider S2 (about 6 um, 0.8 mV in the reduced deck)
+     - Not fixed. A wider S2 (about 6 um, 0.8 mV in the reduced deck)
        needs a new dummy fit, which was lost at 5 um at fast_hot in an
-       earlier trial (-5.3 mV).
-     - ``tap_settling``, open in the pending list with 1.65 to 5.43 mV;
-       ``buffer_kick`` meets 0.8 mV, because its steps are 10 and 25 ns
-       before the opening through a stiffer source.
+       earlier trial (-5.3 mV). S2 at 3 um with a 1.5 um dummy, on the
+       schematic with the 300 uA buffer output stage, gave 2.02 mV at
+       slow_cold against 2.98 mV, but 1.56 mV at typical against 1.42 mV,
+       so it was not drawn (see Held value 9 ns after a code step).
+     - ``tap_settling``, open in the pending list with 1.42 to 3.26 mV on
+       the extracted sampler with the 300 uA output stage (``signoff sim
+       signoff/spiketime.toml tap_settling`` at each corner); ``buffer_kick``
+       meets 0.8 mV, because its steps are 10 and 25 ns before the opening
+       through a stiffer source.
    * - R3
      - The coupling line counts ``vout`` only, while Sb's gate line swings
        the full supply after sampling: 0.02 fF x 1.98 V / 93 fF = 0.43 mV,

@@ -48,6 +48,27 @@ Tried
    * - ``.option method=gear``
      - 27 % more iterations
      - no
+   * - Largest step of the unit's point runs from 0.5 to 2 ns (points run at
+       typical with the clean-clone trim codes, two runs side by side)
+     - 879 s against 902 s, 2.6 % less; the clock and phase edges set the
+       step, not its limit
+     - no
+   * - ``droop`` at 0.5 ns through the 2 us hold, with 50 ps held by
+       breakpoints from 140 to 250 ns and 10 ps across the opening
+     - 99 s against 434 s alone at fast_hot (extracted sampler);
+       ``droop_mv`` 0.3482 against 0.3454, injection -1.842 against
+       -1.897 mV
+     - yes
+   * - The same breakpoints in ``latch_race`` around its control edges, with
+       0.5 ns while it waits for the crossing
+     - 125 s against 104 s alone at typical, slower, because each breakpoint
+       shortens the steps after it; the openings moved from 0.471 to 0.464 ns
+     - no
+   * - ``tap_settling`` reference copies 100 ns ahead instead of 250 ns, and
+       ``hold_mismatch`` opening 20 ns into track instead of 50 ns
+     - 3 min 30 s against 4 min 48 s at slow_hot, figures within 0.003 mV;
+       65 s against 74 s a sample, within 0.002 mV
+     - yes
 
 The point runs now also hold the step to 10 ps for 22 ns around each opening
 (see Held value depended on the time step), which costs time.
