@@ -89,31 +89,31 @@ Characteristics
      - 1.80
      - 0.34
    * - held error, worst of five points (mV)
-     - 1.60
+     - 1.57
      - 1.94
-     - 2.04
-     - 3.56
-   * - held error, full-scale table (mV)
-     - 1.60
-     - 1.78
-     - 1.22
+     - 2.05
      - 3.58
+   * - held error, full-scale table (mV)
+     - 1.62
+     - 1.90
+     - 1.68
+     - 3.62
    * - offset code, slope code
      - 7, 37
      - 6, 36
      - 6, 36
      - 7, 40
    * - supply current (uA)
-     - 469
+     - 571
      -
      -
      -
 
 The supply current is the mean over one frame after the load of ``vdda``,
-``vddd`` and the references that source current (427 uA), plus the
+``vddd`` and the references that source current (529 uA), plus the
 sequencer's 42 uA, which is an estimate from OpenSTA's ``report_power`` on the
 synthesised netlist with the activity of an Icarus run of the same frame.
-The energy per conversion is therefore about 469 uA x 1.8 V x 2 us = 1.7 nJ
+The energy per conversion is therefore about 571 uA x 1.8 V x 2 us = 2.1 nJ
 at typical. The held error at fast_hot is mostly the charge that the
 extracted switches leave on the hold node (see Sampler injection moved by the
 extraction).
@@ -152,30 +152,30 @@ extraction).
      - -0.37
      - +0.39
    * - buffer phase margin, worst of track and hold (deg)
-     - 70.5
-     - 61.2
-     - 71.9
-     - 65.8
+     - 76.2
+     - 72.9
+     - 77.4
+     - 66.6
    * - buffer loop gain (dB)
      - 61.3
      - 59.6
      - 57.4
      - 56.1
    * - buffer unity-gain frequency (MHz)
-     - 76
-     - 98
-     - 70
-     - 57
+     - 64
+     - 75
+     - 55
+     - 53
    * - track disturbance, 0.4 V step (mV)
+     - 0.14
+     - 0.44
      - 0.43
-     - 0.07
-     - 0.63
-     - 0.23
+     - 0.14
    * - held value 9 ns after a 0.4 V code step (mV)
-     - 2.09
-     - 2.65
-     - 4.90
-     - 3.15
+     - 1.42
+     - 2.98
+     - 3.26
+     - 2.45
    * - hold node coupling as held error at 1.2 V (mV, extracted)
      - 0.77
      - 0.64
@@ -185,7 +185,7 @@ extraction).
      -
      -
      -
-     - 0.345
+     - 0.353
 
 Over 40 mismatch samples, the comparator offset after auto-zero has a sigma
 of 0.265 mV at typical (extracted), and the held output at the 0.8 V and

@@ -23,14 +23,14 @@ The comparator and the sampler (switches, latch and hold capacitor) are drawn by
 | the same at every corner | 5 of 5 | 5 of 5 | extracted core | met |
 | crossing error after trim, five points | at most 5 mV | 0.34 (fast_hot) to 2.45 mV (slow_cold) | extracted core | met |
 | crossing error after trim, typical (stretch) | at most 3 mV | 0.83 mV | extracted core | met |
-| held error after trim, five points | at most 5 mV | 1.60 (typical) to 3.56 mV (fast_hot) | extracted core | met |
+| held error after trim, five points | at most 5 mV | 1.57 (typical) to 3.58 mV (fast_hot) | extracted core | met |
 | comparator offset sigma after auto-zero, 40 samples, typical | at most 1.5 mV | 0.265 mV | extracted | met |
-| buffer phase margin into 2 pF, track and hold | at least 55 deg | 61.2 deg (slow_cold) | extracted sampler | met |
+| buffer phase margin into 2 pF, track and hold | at least 55 deg | 66.6 deg (fast_hot) | extracted sampler | met |
 | ramp reference loop phase margin | at least 55 deg | 63.4 deg (fast_hot) | schematic | met |
 | ramp start-up, 200 ns and 100 us supply rises | at most 10 us | 3.03 us (fast_hot) | schematic | met |
-| hold droop over 2 us, fast_hot | at most 2 mV | 0.345 mV | extracted | met |
-| supply current at typical, ladder and logic included | at most 600 uA | 469 uA (logic 42 uA of it, an OpenSTA estimate) | extracted core | met |
-| supply current (stretch) | at most 350 uA | 469 uA | extracted core | missed |
+| hold droop over 2 us, fast_hot | at most 2 mV | 0.353 mV | extracted | met |
+| supply current at typical, ladder and logic included | at most 600 uA | 571 uA (logic 42 uA of it, an OpenSTA estimate) | extracted core | met |
+| supply current (stretch) | at most 350 uA | 571 uA | extracted core | missed |
 | model agreement and model yield | 2 mV; 38 of 40 | model not built | | pending |
 | sequencer bench, reset test and flow | | not built | | pending |
 
@@ -38,15 +38,15 @@ The project's own rows, from the same run:
 
 | row | limit | result | status |
 |---|---|---|---|
-| track disturbance, 0.4 V table step 10 and 25 ns before the opening | at most 0.8 mV | 0.065 to 0.627 mV (slow_hot) | met |
-| held value 9 ns after a 0.4 V code step (`tap_settling`) | at most 0.8 mV | 2.09 (typical) to 4.90 mV (slow_hot) | missed, pending |
+| track disturbance, 0.4 V table step 10 and 25 ns before the opening | at most 0.8 mV | 0.142 to 0.443 mV (slow_cold) | met |
+| held value 9 ns after a 0.4 V code step (`tap_settling`) | at most 0.8 mV | 1.42 (typical) to 3.26 mV (slow_hot) | missed, pending |
 | extracted coupling of the hold node, as held error at the 1.2 V tap | at most 0.5 mV | 0.64 to 0.92 mV (fast_hot) | missed, pending |
 | held error mismatch, 40 samples at slow_hot | sigma at most 0.5 mV | 0.169 mV (extracted sampler) | met |
 | ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.270 % (slow_hot), 0.190 % (slow_cold), schematic | missed, pending |
 | comparator delay drift against the trim conditions, 40 samples at slow_hot | sigma at most 1 ns | 0.240 ns (extracted) | met |
 | hold latch race, track and arm skewed by 200 ps | 0 early sets | 0 | met |
 
-The unit bench also holds an alternating full-scale table, in which every point is reached by a 0.4 V table step and entry 0 is 31 in the first conversion after its load. It lands on its taps at every corner, with a held error of at most 3.58 mV (fast_hot). After trim at 27 C and 1.8 V the offset code is 7 (typical and fast_hot) or 6 (slow_cold and slow_hot) and the slope code 37 (typical), 36 (slow_cold and slow_hot) and 40 (fast_hot). signoff labels the unit rows "on the schematic" because the ramp, the ladder, the buffer and the kit cells stay schematics, while the comparator and the sampler in those runs are the extracted netlists. The review findings and their runs are in the design review, the corner crossings outside CI in `doc/crossings.rst`, and the open items in `signoff/pending`.
+The unit bench also holds an alternating full-scale table, in which every point is reached by a 0.4 V table step and entry 0 is 31 in the first conversion after its load. It lands on its taps at every corner, with a held error of at most 3.62 mV (fast_hot). After trim at 27 C and 1.8 V the offset code is 7 (typical and fast_hot) or 6 (slow_cold and slow_hot) and the slope code 37 (typical), 36 (slow_cold and slow_hot) and 40 (fast_hot). signoff labels the unit rows "on the schematic" because the ramp, the ladder, the buffer and the kit cells stay schematics, while the comparator and the sampler in those runs are the extracted netlists. The review findings and their runs are in the design review, the corner crossings outside CI in `doc/crossings.rst`, and the open items in `signoff/pending`.
 
 ![vout of the unit at typical for the logistic and the full-scale tables](doc/unit_typical.png)
 
