@@ -189,7 +189,7 @@ extraction).
 
 Over 40 mismatch samples, the comparator offset after auto-zero has a sigma
 of 0.265 mV at typical (extracted), and the held output at the 0.8 V and
-1.2 V ends a sigma of 0.169 mV at slow_hot (extracted sampler). Each
+1.2 V ends a sigma of 0.168 mV at slow_hot (extracted sampler). Each
 sample's slope drift between the trim conditions and the corner has a sigma
 of 0.270 % at slow_hot and 0.190 % at slow_cold, against the 0.1 % line
 that the model yield needs, and its comparator delay drift 0.240 ns

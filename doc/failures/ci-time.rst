@@ -93,3 +93,13 @@ printed figure matched to the last digit, in 93 s against 96 to 100 s under
 the same load. That gain is within the spread of the load and was not taken
 into the deck. The ``startup`` deck took 5 min 38 s at slow_hot under load
 and was not changed.
+
+The next clean-clone run, with the shorter ``droop``, ``tap_settling`` and
+``hold_mismatch`` decks, took 53 minutes from start to its last line. Its
+``unit`` bench took 32 to 34 minutes a corner under the same load. That run
+ended with exit 2, because the planted buffer fault no longer applied to the
+buffer with the 300 uA output stage. The patch was rewritten afterwards. In
+``signoff run signoff/spiketime.toml --only faults`` it applied and the
+patched buffer failed ``phase_margin`` at all four corners (-28.2 to
+-11.8 deg), but that run was stopped by a 15-minute time-out before its clean
+comparison ended, and the whole of CI was not run again. The 30-minute aim is still missed.

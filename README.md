@@ -41,7 +41,7 @@ The project's own rows, from the same run:
 | track disturbance, 0.4 V table step 10 and 25 ns before the opening | at most 0.8 mV | 0.142 to 0.443 mV (slow_cold) | met |
 | held value 9 ns after a 0.4 V code step (`tap_settling`) | at most 0.8 mV | 1.42 (typical) to 3.26 mV (slow_hot) | missed, pending |
 | extracted coupling of the hold node, as held error at the 1.2 V tap | at most 0.5 mV | 0.64 to 0.92 mV (fast_hot) | missed, pending |
-| held error mismatch, 40 samples at slow_hot | sigma at most 0.5 mV | 0.169 mV (extracted sampler) | met |
+| held error mismatch, 40 samples at slow_hot | sigma at most 0.5 mV | 0.168 mV (extracted sampler) | met |
 | ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.270 % (slow_hot), 0.190 % (slow_cold), schematic | missed, pending |
 | comparator delay drift against the trim conditions, 40 samples at slow_hot | sigma at most 1 ns | 0.240 ns (extracted) | met |
 | hold latch race, track and arm skewed by 200 ps | 0 early sets | 0 | met |
