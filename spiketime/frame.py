@@ -10,6 +10,9 @@ STEP_INPUT = (INPUT_HIGH - INPUT_LOW) / ENTRIES
 TAP_STEP = (INPUT_HIGH - INPUT_LOW) / (ENTRIES - 1)
 HALF_TAP = TAP_STEP / 2
 
+# Five step centres of the unit and model benches, both steep ends included
+POINTS = (0, 8, 16, 23, 31)
+
 # Frame clocks
 ARM_FALL = 68
 PHI_SAMPLE_RISE = 69

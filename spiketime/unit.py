@@ -1,6 +1,7 @@
 """Whole-unit bench"""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import frame, measure, rawfile, tables, trim
+from . import blocks, frame, measure, model, rawfile, tables, trim
 from .session import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,8 +22,7 @@ STRESS_TABLE = ROOT / "tests" / "cases" / "fullscale.txt"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 GATE = "v(xunit.xsampler.gate_s2)"
 
-# Five step centres, both steep ends included
-POINTS = (0, 8, 16, 23, 31)
+POINTS = frame.POINTS
 
 # Largest time step; the switch edge itself is resolved by the truncation error control
 STEP = "0.5n"
@@ -87,22 +87,22 @@ class Conditions:
         self.vref_top = number("SIGNOFF_VREF_TOP")
 
 
-def kit_cells(folder, netlist=None):
-    """Copy the kit cells that the unit netlist uses, and the cell netlist lacks, into the run folder."""
+def kit_cells(folder, netlist=None, cells=KIT_CELLS, name="kit_cells.spice"):
+    """Copy the kit cells that a deck uses, and the cell netlist lacks, into the run folder."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     if not library.exists():
         raise BenchError(f"kit cell library {library} is missing")
     text = library.read_text()
     defined = netlist.read_text().lower() if netlist else ""
     pieces = []
-    for cell in KIT_CELLS:
+    for cell in cells:
         if f".subckt {cell} " in defined:
             continue
         match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.M | re.S | re.I)
         if not match:
             raise BenchError(f"{cell} is not in {library}")
         pieces.append(match.group(0))
-    target = folder / "kit_cells.spice"
+    target = folder / name
     target.write_text("* kit cells used by the unit netlist\n" + "\n".join(pieces) + "\n")
     return target
 
@@ -482,6 +482,20 @@ def report(name, results, conditions, log):
         print(f"{prefix}crossing_error_mv = {measure.worst_abs([r.signed for _, _, r, *_ in results]):.3f}")
 
 
+def agreement_mv(transistor, modelled, log):
+    """Worst difference of held outputs between the transistor run and the model, point by point."""
+    if len(transistor) != len(modelled) or not transistor:
+        raise BenchError("the model and the transistor run hold different points")
+    differences = []
+    log("model against transistors: point  held (V)  model (V)  difference (mV)")
+    for (point, _, _, _, held, *_), (model_point, _, _, _, model_held, *_) in zip(transistor, modelled):
+        if point != model_point:
+            raise BenchError(f"point {point} of the transistor run meets point {model_point} of the model")
+        differences.append((model_held - held) * 1e3)
+        log(f"  {point:5d}  {held:.5f}  {model_held:.5f}  {differences[-1]:+8.3f}")
+    return measure.worst_abs(differences)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default=str(TABLE))
@@ -510,18 +524,28 @@ def main(argv=None):
     print(f"offset_code = {offset}")
     print(f"slope_code = {slope}")
 
-    # Five conversions a table at the corner
+    # Five conversions a table at the corner, with the model's block runs beside them
     stress = tables.read_table(arguments.stress_table)
-    results = run_points(conditions, kit, offset, slope,
-                         [("points", entries, POINTS), ("fullscale", stress, POINTS)], log)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        block_runs = pool.submit(blocks.run_blocks, conditions, conditions.folder, log)
+        results = run_points(conditions, kit, offset, slope,
+                             [("points", entries, POINTS), ("fullscale", stress, POINTS)], log)
+        _, corner_parameters = block_runs.result()
     report("", results["points"], conditions, log)
     report("fullscale", results["fullscale"], conditions, log)
+
+    # Model at this corner with the unit's own codes
+    program = model.build(conditions.folder)
+    model_results = model.points(model.Model(program, conditions.folder, corner_parameters, "corner"),
+                                 offset, slope, entries, conditions)
+    print(f"model_agreement_mv = {agreement_mv(results['points'], model_results, log):.3f}")
     log(f"unit bench took {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, SimulationError, trim.TrimError, measure.MeasureError, rawfile.RawFileError) as error:
+    except (BenchError, SimulationError, trim.TrimError, measure.MeasureError, rawfile.RawFileError,
+            blocks.BlockError, model.ModelError) as error:
         print(f"unit bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -154,3 +154,22 @@ def test_guard_refuses_backward_or_overlapping_windows():
         unit.guard_source([(2e-6, 1e-6)])
     with pytest.raises(unit.BenchError):
         unit.guard_source([(1e-6, 2e-6), (1.5e-6, 3e-6)])
+
+
+def held_row(point, held):
+    return (point, 0.8, None, 0, held, 0.0, True)
+
+
+def test_agreement_takes_the_worst_difference_in_either_order():
+    transistor = [held_row(0, 0.8010), held_row(8, 1.1000)]
+    modelled = [held_row(0, 0.8005), held_row(8, 1.1030)]
+    assert unit.agreement_mv(transistor, modelled, lambda text: None) == pytest.approx(3.0)
+    assert unit.agreement_mv(modelled, transistor, lambda text: None) == pytest.approx(3.0)
+    assert unit.agreement_mv(transistor[::-1], modelled[::-1], lambda text: None) == pytest.approx(3.0)
+
+
+def test_agreement_fails_on_unmatched_points():
+    with pytest.raises(unit.BenchError):
+        unit.agreement_mv([held_row(0, 0.8)], [held_row(8, 0.8)], lambda text: None)
+    with pytest.raises(unit.BenchError):
+        unit.agreement_mv([held_row(0, 0.8)], [], lambda text: None)
