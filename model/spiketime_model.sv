@@ -35,25 +35,27 @@ module spiketime_model (
   real droop_low;        // V/s at the 0.8 V tap
   real droop_high;       // V/s at the 1.2 V tap
 
-  // Take the typical corner's block figures, or the file named by +model_parameters
+  // Take the typical corner's block figures (model bench at typical, schematic ramp,
+  // ladder and buffer, extracted comparator and sampler), or the file named by
+  // +model_parameters. The settling time constant beyond settle_time is not measured.
   initial begin
     string path;
     vref_trim = 0.77;
     vref_bottom = 0.8;
     vref_top = 1.2;
-    slope = 0.2478e6;
-    ramp_start = 1.0e-3;
+    slope = 248100;
+    ramp_start = 0.0179246;
     ramp_lead = 75.0;
-    delay_low = 9.35;
-    delay_high = 9.35;
-    open_delay = 1.0;
-    held_offset = 1.4e-3;
-    held_gain = 0.0;
-    settle_residue = 0.0;
-    settle_time = 25.0;
+    delay_low = 8.7036;
+    delay_high = 8.71;
+    open_delay = 0.4746;
+    held_offset = 0.00158477;
+    held_gain = -0.00377686;
+    settle_residue = 5.5e-05;
+    settle_time = 25.4746;
     settle_tau = 3.0;
-    droop_low = 0.0;
-    droop_high = 0.0;
+    droop_low = 60.6;
+    droop_high = -734;
     if ($value$plusargs("model_parameters=%s", path)) load_parameters(path);
   end
 

@@ -26,7 +26,7 @@ Rin vin_src vin 5k
 Xcomparator vdda vssa vin vramp phi_sample phi_zero phi_ramp icomp trip_n comparator
 Xtrip_load trip_n vssd vssd vddd vddd trip_out sky130_fd_sc_hd__inv_1
 """
-RAMP_CHANGES = (("tran 0.5n 10.75u", "tran 0.5n 6.5u"), ("let td = 6.9u + 2u*j", "let td = 2.9u + 2u*j"),
+RAMP_CHANGES = (("tran 0.5n 10.75u", "tran 0.5n 6.75u"), ("let td = 6.9u + 2u*j", "let td = 2.9u + 2u*j"),
                 ("meas tran ramp_t0 find v(vramp) at=9u", "meas tran ramp_t0 find v(vramp) at=5u"),
                 ("meas tran reset_t0 find v(vreset) at=9u", "meas tran reset_t0 find v(vreset) at=5u"),
                 ("meas tran t_high when v(vramp)=1.15 rise=1 td=$&td",
@@ -45,7 +45,7 @@ TRIP = 150.0
 STEP_LEAD = 25.0
 TABLE_STEP = 180.0
 HOLD_START = 45.0
-HOLD_SPAN = 500.0
+HOLD_SPAN = 1000.0
 STOP = TRIP + HOLD_START + HOLD_SPAN + 60.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
