@@ -5,7 +5,7 @@ CONFIG := signoff/spiketime.toml
 CORNER ?= typical
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all install rtl logic test check unit bench signoff pending table crossings clean
+.PHONY: all install rtl logic test check unit bench signoff pending table crossings noise clean
 
 all: rtl logic layout
 
@@ -77,9 +77,25 @@ build/crossings/%.log:
 	mkdir -p $(@D)
 	signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 --out build/crossings/$* > $@ 2>&1
 
-# Stored logistic table (generated)
+# Noise estimate from .noise at a few corners, outside CI
+# A device with a negative or undefined noise total fails the run, because
+# some kit models give negative thermal noise when fully on.
+NOISE_CORNERS ?= typical slow_hot fast_hot
+
+noise: layout
+	rm -rf build/noise
+	for corner in $(NOISE_CORNERS); do \
+	  folder=build/noise/$$corner/spec/noise/$$corner; \
+	  signoff sim benches/noise.toml noise --corner $$corner --samples 0 --out build/noise/$$corner -j 1 || exit 1; \
+	  for part in comparator hold_00 hold_31; do test -s $$folder/contributions_$$part.txt || exit 1; done; \
+	  if grep -iE '= (-|nan|inf)' $$folder/contributions_*.txt; then echo "negative noise total at $$corner"; exit 1; fi; \
+	  echo "noise at $$corner:"; grep -E '^[a-z0-9_]+ = ' $$folder/run.log || exit 1; \
+	done
+
+# Stored tables (generated)
 table:
 	$(PYTHON) -m spiketime.tables logistic > tests/cases/logistic.txt
+	$(PYTHON) -m spiketime.tables chaotic > tests/cases/chaotic.txt
 
 clean:
 	rm -rf build
