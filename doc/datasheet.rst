@@ -7,7 +7,8 @@ sampling phase, and read ``vout`` while ``out_valid`` is high. The unit is
 trimmed once per die at 27 C and 1.8 V, and the codes are held at the trim
 pins by the system.
 
-All figures on this page come from the clean-clone CI run of
+Unless a section names its own run, the figures on this page come from the
+clean-clone CI run of
 ``signoff run signoff/spiketime.toml`` at the corners typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot
 (ff, 1.98 V, 85 C). The comparator and the sampler are the extracted
@@ -26,30 +27,108 @@ clocks from clock 0, so the switch opens in step k for an input between
 0.8 V + n x 0.4 V / 31, where n is entry k of the table, until clock 74,
 where ``out_valid`` falls.
 
-.. list-table:: Timing of one conversion
+Interface timing
+----------------
+
+Every sequencer output, ``out_valid`` included, comes from a flop on the
+rising edge of ``clk``, so clock n below is rising edge n of a conversion and
+an output changes just after it. The benches drive ``clk`` and every logic
+input through a kit buffer (``sky130_fd_sc_hd__buf_2``) with 100 ps edges.
+
+.. list-table:: Clock and reset
+   :header-rows: 1
+
+   * - pin
+     - requirement
+   * - ``clk``
+     - 40 MHz (25 ns), 80 clocks a conversion; the figures on this page use a
+       50 % duty cycle
+   * - ``rst_n``
+     - asynchronous, active low; release it while ``clk`` is low (the benches
+       release it 10.5 ns before a rising edge); the first rising edge after
+       the release is clock 68
+
+.. list-table:: One conversion
    :header-rows: 1
 
    * - clock
+     - pin
      - event
+   * - 69 to 73
+     - ``vin``
+     - must be held steady; the benches drive it through 5 kohm
+   * - 72
+     - ``vin``
+     - the comparator keeps the value at this edge, where its auto-zero ends
+   * - 77
+     - none
+     - the ramp is released, 75 ns before clock 0 of the next conversion
    * - 0 to 63
-     - ramp window, entry k presented at clocks 2k and 2k + 1
+     - none
+     - ramp window, entry k presented at clocks 2k and 2k + 1; the output is
+       held at the comparator edge
    * - 64 to 67
+     - none
      - overrun, entry 31 held
    * - 68
+     - none
      - an input above range holds entry 31
-   * - 69 to 73
-     - ``vin`` sampled
    * - 70
-     - ``out_valid`` rises, 50 ns after the last possible hold
+     - ``out_valid``
+     - rises, 50 ns after the last possible hold; ``vout`` is valid
    * - 74
-     - ``out_valid`` falls; sample ``vout`` before this edge
-   * - 75 to 79
-     - entry 0 presented while the next conversion starts
+     - ``out_valid``
+     - falls; the held error figures on this page are taken at this edge
+   * - 75
+     - ``vout``
+     - leaves the held value, because the sampler returns to track
 
-A table load takes 160 clocks with ``load_en`` high, entry 0 and MSB first.
-Until a complete load, and in every conversion that overlaps ``load_en``,
-``code`` is 0 and ``out_valid`` stays low. A reset clears the loaded flag, so
-you must load the table again after every reset.
+Sample ``vout`` while ``out_valid`` is high, at clock 74 at the latest. The
+value sampled from ``vin`` at clock 72 is therefore held at ``vout`` from
+clock 70 of the next conversion, 78 clocks (1.95 us) later.
+
+.. list-table:: Table load
+   :header-rows: 1
+
+   * - item
+     - requirement
+   * - ``load_en``, ``load_data``
+     - change at the falling edge of ``clk``, as in the benches; both are
+       taken at the next rising edge
+   * - length
+     - ``load_en`` high for exactly 160 rising edges; any other count leaves
+       the table marked as not loaded
+   * - order
+     - entry 0 first, MSB first within each entry
+   * - completion
+     - at the first rising edge after ``load_en`` falls
+   * - conversions during a load
+     - if ``load_en`` is high at any rising edge from clock 75 before a ramp
+       to clock 73 after it, that conversion gives no ``out_valid`` and the
+       ladder stays at entry 0
+   * - reset
+     - clears the loaded flag, so you must load the table again after every
+       reset
+
+Until the first complete load, ``code`` is 0 and ``out_valid`` stays low.
+
+.. list-table:: Static pins
+   :header-rows: 1
+
+   * - pin
+     - requirement
+   * - ``trim_slope[5:0]``, ``trim_offset[3:0]``
+     - held static at logic levels of the ``vddd`` supply, with the codes
+       found at 27 C and 1.8 V
+   * - changing a trim code
+     - change it between clock 68 and clock 77, while the ramp is held in
+       reset. A slope code step from 32 to 23 at clock 68 settles within
+       0.0004 % in the first conversion (``ramp_trim_step`` bench at typical
+       and slow_cold, schematic). An offset code step has not been
+       characterized.
+   * - ``vref_trim``, ``vref_bottom``, ``vref_top``
+     - 0.77, 0.8 and 1.2 V; the benches drive each through 5 ohm with
+       100 pF, and ``vref_top`` sources the ladder current
 
 Track and hold
 --------------
@@ -113,8 +192,7 @@ The supply current is the mean over one frame after the load of ``vdda``,
 ``vddd`` and the references that source current (529 uA), plus the
 sequencer's 42 uA, which is an estimate from OpenSTA's ``report_power`` on the
 synthesised netlist with the activity of an Icarus run of the same frame.
-The energy per conversion is therefore about 571 uA x 1.8 V x 2 us = 2.1 nJ
-at typical. The held error at fast_hot is mostly the charge that the
+The held error at fast_hot is mostly the charge that the
 extracted switches leave on the hold node (see Sampler injection moved by the
 extraction).
 
@@ -201,6 +279,120 @@ at slow_hot.
    tables, with the intended taps at clock 74 (extracted comparator and
    sampler, drawn by ``python3 -m spiketime.plots`` from the raw files of the
    unit bench in the CI run).
+
+Energy
+------
+
+The energy per conversion is the supply current times the 1.8 V supply times
+the 2 us conversion. The current is the mean over one conversion after the
+load, from the ``current`` bench at typical (comparator and sampler
+extracted, the ramp, the ladder and the buffer schematics). The split by
+source comes from a run of
+``signoff sim signoff/spiketime.toml current --corner typical`` on the same
+circuit, which gave 570.75 uA in all, the CI figure.
+
+.. list-table:: Supply current and energy at typical
+   :header-rows: 1
+
+   * - source
+     - current (uA)
+     - energy per conversion (nJ)
+   * - ``vdda`` (ramp, comparator, sampler, buffer, kit drivers)
+     - 404.7
+     - 1.46
+   * - ``vddd``
+     - 1.6
+     - 0.01
+   * - ``vref_top`` (ladder)
+     - 122.7
+     - 0.44
+   * - logic, OpenSTA estimate
+     - 41.7
+     - 0.15
+   * - total
+     - 571
+     - 2.06
+
+The ladder current is counted at 1.8 V, as if the reference were derived
+from the supply. Counted at its own 1.2 V, the total is 1.91 nJ. The
+buffer alone draws 357 uA at typical (``buffer_ac`` bench), so it takes about
+1.3 nJ of every conversion.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient run, so none of the figures above contain noise. The figures below
+are estimates from ``.noise`` at the operating point of the phase that ends
+in each sample (``make noise``, which runs ``benches/noise.sp`` through
+``signoff sim`` at typical, slow_hot and fast_hot, with the extracted
+comparator and sampler and the schematic ladder and buffer).
+
+For the comparator, the deck holds the whole comparator in auto-zero (SW1
+and SW2 on), so U1 is in unity feedback at its trip point. The charge on C1
+is frozen when ``phi_zero`` falls at clock 72, so the noise of the voltage
+across C1 at that moment is an input-referred error of that conversion. For
+the hold capacitor, the deck holds the ladder, the sampler and the buffer in
+track at the 0.8 V and the 1.2 V tap, and takes the noise of the voltage
+across C_h, which is frozen when S2 opens. Each total is integrated from
+100 kHz to 100 GHz. The lower limit is there because slower noise is common
+to the sample and to the crossing or the hold up to 2 us later, and cancels.
+The upper limit lies far above every pole, so each total covers the whole
+bandwidth of U1 and of the buffer in unity feedback. The kT/C lines come from
+the same analysis on each drawn capacitor alone, charged through a resistor.
+
+.. list-table:: Noise estimates, rms (``make noise``)
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_hot
+     - fast_hot
+   * - U1 noise floor at 10 MHz (nV/rtHz)
+     - 32.6
+     - 36.8
+     - 36.5
+   * - U1 bandwidth in unity feedback, 3 dB below that floor (MHz)
+     - 50
+     - 45
+     - 56
+   * - comparator sample on C1, input-referred (uV)
+     - 263
+     - 265
+     - 317
+   * - kT/C of C1 alone (uV)
+     - 141
+     - 145
+     - 165
+   * - held sample on C_h, 0.8 V and 1.2 V taps (uV)
+     - 344, 333
+     - 344, 343
+     - 376, 373
+   * - kT/C of C_h alone (uV)
+     - 200
+     - 205
+     - 235
+   * - buffer noise at ``vout`` in track (uV)
+     - 307
+     - 357
+     - 323
+
+The sampled figures exceed kT/C because U1 and the buffer are sampled with
+their capacitors. The comparator sample of 0.26 mV rms at typical is about
+1.1 ns rms of crossing time, and it moves the input at which the output steps
+from one table entry to the next. During the ramp U1 runs open loop, whose
+bandwidth is lower than in unity feedback by about its gain, so the noise it
+adds at the crossing is smaller than the sample, and the comparator total is
+at most about 1.4 times the sample. At ``vout`` the frozen sample on C_h
+(0.33 mV at typical) adds to the buffer's own noise in hold. The track
+figure (0.31 mV) underestimates the latter, because the hold loop's feedback
+factor C_h/(C_h + C_vn) is below one. Together they are about 0.45 mV rms at
+typical.
+
+Every device total in the three sampled runs is positive at each corner, and
+``make noise`` fails on a negative or undefined total, because some kit
+models give negative thermal noise when fully on. The switches here are
+nfet_01v8_lvt and pfet_01v8_lvt devices.
 
 Layout
 ------
