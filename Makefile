@@ -96,6 +96,16 @@ noise: layout
 	  echo "noise at $$corner:"; grep -E '^[a-z0-9_]+ = ' $$folder/run.log || exit 1; \
 	done
 
+# Transfer error at the 32 step centres from the model, outside CI (make -j4 transfer)
+TRANSFER_CORNERS := typical slow_cold slow_hot fast_hot
+
+transfer: $(TRANSFER_CORNERS:%=build/transfer/%.log)
+	$(PYTHON) -m spiketime.transfer build/transfer
+
+build/transfer/%.log:
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/transfer/$* > $@ 2>&1
+
 # Stored tables (generated)
 table:
 	$(PYTHON) -m spiketime.tables logistic > tests/cases/logistic.txt

@@ -194,13 +194,25 @@ module logic_bench_tb;
       if (error < best) best = error;
     end
     pass = best <= HELD_LIMIT;
+
+    // Near a step edge the switch can open while the tap still moves from one
+    // entry to the next, so any value between the two taps is right there.
+    if (point_first_step != point_last_step) begin
+      real low = tap(point_first_step);
+      real high = tap(point_last_step);
+      if (low > high) begin
+        low = tap(point_last_step);
+        high = tap(point_first_step);
+      end
+      pass = vout >= low - HELD_LIMIT && vout <= high + HELD_LIMIT;
+    end
     if (point_first_step == point_last_step && best * 1e3 > worst_centre_mv) worst_centre_mv = best * 1e3;
     points_checked++;
     if (point_first_step == point_last_step)
       check(pass, $sformatf("held %.4f V for vin %.4f V, expected %.4f V (entry %0d of step %0d) within 6.45 mV",
                             vout, vin, tap(point_first_step), entry(point_first_step), point_first_step));
     else
-      check(pass, $sformatf("held %.4f V for vin %.4f V, expected %.4f V or %.4f V (steps %0d and %0d) within 6.45 mV",
+      check(pass, $sformatf("held %.4f V for vin %.4f V, expected %.4f V to %.4f V (steps %0d and %0d) within 6.45 mV",
                             vout, vin, tap(point_first_step), tap(point_last_step), point_first_step,
                             point_last_step));
   endfunction
