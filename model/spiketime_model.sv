@@ -34,6 +34,8 @@ module spiketime_model (
   real settle_tau;       // ns, settling time constant beyond settle_time
   real droop_low;        // V/s at the 0.8 V tap
   real droop_high;       // V/s at the 1.2 V tap
+  real coupling_low;     // V/V, held value per volt of table step after the opening, 0.8 V held
+  real coupling_high;    // V/V, the same with 1.2 V held
 
   // Take the typical corner's block figures (model bench at typical, schematic ramp,
   // ladder and buffer, extracted comparator and sampler), or the file named by
@@ -56,6 +58,8 @@ module spiketime_model (
     settle_tau = 3.0;
     droop_low = 60.6;
     droop_high = -734;
+    coupling_low = 0.0;
+    coupling_high = 0.0;
     if ($value$plusargs("model_parameters=%s", path)) load_parameters(path);
   end
 
@@ -92,6 +96,8 @@ module spiketime_model (
     else if (name == "settle_tau") settle_tau = value;
     else if (name == "droop_low") droop_low = value;
     else if (name == "droop_high") droop_high = value;
+    else if (name == "coupling_low") coupling_low = value;
+    else if (name == "coupling_high") coupling_high = value;
     else $fatal(1, "unknown model parameter %s", name);
   endtask
 
@@ -191,6 +197,7 @@ module spiketime_model (
   // Held value at the opening
   real t_open;
   real held;
+  real open_tap;
 
   // The residue is read at settle_time after a step and decays with settle_tau
   function automatic real settling(input real step, input real since);
@@ -205,9 +212,15 @@ module spiketime_model (
     return droop_low + (droop_high - droop_low) * (level - vref_bottom) / (vref_top - vref_bottom);
   endfunction
 
+  // The table keeps stepping after the opening, and part of each step reaches the held value
+  function automatic real table_coupling(input real level);
+    return coupling_low + (coupling_high - coupling_low) * (level - vref_bottom) / (vref_top - vref_bottom);
+  endfunction
+
   initial begin
     hold = 1'b0;
     held = 0.8;
+    open_tap = 0.8;
     t_open = 0.0;
   end
 
@@ -216,6 +229,7 @@ module spiketime_model (
     #(open_delay);
     if (latch) begin
       target = tap(code);
+      open_tap = target;
       t_open = $realtime;
       held = target + held_offset + held_gain * (target - vref_bottom)
              - settling(target - tap_previous, t_open - t_code);
@@ -233,7 +247,8 @@ module spiketime_model (
 
   always begin
     #1;
-    if (hold) vout = held + droop_rate(held) * ($realtime - t_open) * 1e-9;
+    if (hold) vout = held + droop_rate(held) * ($realtime - t_open) * 1e-9
+                     + table_coupling(held) * (tap_present - open_tap);
     else vout = vref_bottom;
   end
 

@@ -44,9 +44,10 @@ ARM_RISE = 50.0
 TRIP = 150.0
 STEP_LEAD = 25.0
 TABLE_STEP = 180.0
-HOLD_START = 45.0
+HELD_READ = 25.0
+DROOP_START = 100.0
 HOLD_SPAN = 1000.0
-STOP = TRIP + HOLD_START + HOLD_SPAN + 60.0
+STOP = TRIP + DROOP_START + HOLD_SPAN + 20.0
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -236,7 +237,11 @@ def hold_case(name, code_source):
 
 
 def hold_body():
-    """Held error at both ends, droop over a hold with vtable at the other end, and the residue of a step."""
+    """Held error at both ends, droop over a hold with vtable at the other end, and the residue of a step.
+
+    The held values are read before vtable steps to the other end, and the droop
+    is read after that step has settled.
+    """
     def edge(when, start, end):
         return f"pwl(0 {start} {when:g}n {start} {when + 0.1:g}n {end})"
 
@@ -267,10 +272,8 @@ def hold_body():
     lines += hold_case("high", edge(TABLE_STEP, high, low))
     lines += hold_case("step", edge(TRIP - STEP_LEAD, low, high))
 
-    # Hold 10 ps across the opening and 50 ps around the table steps
-    windows = [(TRIP - STEP_LEAD - 5, TRIP - 0.2, 0.05), (TRIP - 0.2, TRIP + 2.5, 0.01),
-               (TRIP + 2.5, TABLE_STEP + 40, 0.05)]
-    t_start = f"t_open + {HOLD_START:g}n"
+    # Hold 10 ps across the opening and 50 ps until the held values are read
+    windows = [(TRIP - 0.2, TRIP + 2.5, 0.01), (TRIP + 2.5, TRIP + HELD_READ + 5, 0.05)]
     lines += [
         "* time-step guard",
         f"Vguard guard 0 {guard(windows)}",
@@ -292,13 +295,15 @@ def hold_body():
         "  echo \"sampler did not open after trip_n\"",
         "  quit 1",
         "end",
-        f"let t_start = {t_start}",
+        f"let t_held = t_open + {HELD_READ:g}n",
+        f"let t_start = t_open + {DROOP_START:g}n",
         f"let t_stop = t_start + {HOLD_SPAN:g}n",
         "let failed = 0",
     ]
-    for name in ("low_start", "high_start", "step_start", "low_stop", "high_stop"):
-        trace = name.split("_")[0]
-        when = "t_start" if name.endswith("start") else "t_stop"
+    reads = [("low_held", "low", "t_held"), ("high_held", "high", "t_held"), ("step_held", "step", "t_held"),
+             ("low_start", "low", "t_start"), ("high_start", "high", "t_start"),
+             ("low_stop", "low", "t_stop"), ("high_stop", "high", "t_stop")]
+    for name, trace, when in reads:
         lines += [
             f"let {name} = 0",
             f"meas tran {name} find v(vout_{trace}) at=$&{when}",
@@ -313,15 +318,19 @@ def hold_body():
         "end",
         "let tap_low = v(bottom_src_low)[0]",
         "let tap_high = v(top_src_low)[0]",
-        "let held_low_mv = 1000*(low_start - tap_low)",
-        "let held_high_mv = 1000*(high_start - tap_high)",
-        "let step_residue_mv = 1000*(high_start - step_start)",
+        "let held_low_mv = 1000*(low_held - tap_low)",
+        "let held_high_mv = 1000*(high_held - tap_high)",
+        "let step_residue_mv = 1000*(high_held - step_held)",
+        "let coupling_low_mv = 1000*(low_start - low_held)",
+        "let coupling_high_mv = 1000*(high_start - high_held)",
         f"let droop_low_mv_per_us = 1000*(low_stop - low_start)/{HOLD_SPAN / 1000:g}",
         f"let droop_high_mv_per_us = 1000*(high_stop - high_start)/{HOLD_SPAN / 1000:g}",
         "let open_delay_ns = 1e9*(t_open - t_trip)",
         "echo \"held_low_mv = $&held_low_mv\"",
         "echo \"held_high_mv = $&held_high_mv\"",
         "echo \"step_residue_mv = $&step_residue_mv\"",
+        "echo \"coupling_low_mv = $&coupling_low_mv\"",
+        "echo \"coupling_high_mv = $&coupling_high_mv\"",
         "echo \"droop_low_mv_per_us = $&droop_low_mv_per_us\"",
         "echo \"droop_high_mv_per_us = $&droop_high_mv_per_us\"",
         "echo \"open_delay_ns = $&open_delay_ns\"",
@@ -331,7 +340,8 @@ def hold_body():
     return "\n".join(lines) + "\n"
 
 
-HOLD_FIGURES = ("held_low_mv", "held_high_mv", "step_residue_mv", "droop_low_mv_per_us",
+HOLD_FIGURES = ("held_low_mv", "held_high_mv", "step_residue_mv", "coupling_low_mv", "coupling_high_mv",
+                "droop_low_mv_per_us",
                 "droop_high_mv_per_us", "open_delay_ns")
 COMPARATOR_FIGURES = ("delay_low_corner_ns", "delay_high_corner_ns", "delay_low_trim_ns", "delay_high_trim_ns")
 RAMP_FIGURES = ("slope_corner_v_per_us", "slope_trim_v_per_us", "start_corner_mv", "start_trim_mv")
@@ -345,10 +355,15 @@ def parameters(comparator, ramp, hold, conditions, at_trim):
     droop_low = hold["droop_low_mv_per_us"] * 1e3
     droop_high = hold["droop_high_mv_per_us"] * 1e3
 
-    # The held values were read HOLD_START after the opening, so the droop until then comes off
-    lead = HOLD_START * 1e-9
+    # The held values were read HELD_READ after the opening, so the droop until then comes off
+    lead = HELD_READ * 1e-9
     held_low -= droop_low * lead
     held_high -= droop_high * lead
+
+    # The table steps to the other end between the two reads; the droop over that time comes off
+    between = (DROOP_START - HELD_READ) * 1e-9
+    coupling_low = (hold["coupling_low_mv"] * 1e-3 - droop_low * between) / span
+    coupling_high = (hold["coupling_high_mv"] * 1e-3 - droop_high * between) / -span
 
     suffix = "trim" if at_trim else "corner"
     return {
@@ -366,6 +381,8 @@ def parameters(comparator, ramp, hold, conditions, at_trim):
         "settle_time": STEP_LEAD + hold["open_delay_ns"],
         "droop_low": droop_low,
         "droop_high": droop_high,
+        "coupling_low": coupling_low,
+        "coupling_high": coupling_high,
     }
 
 

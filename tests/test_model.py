@@ -12,7 +12,7 @@ class Conditions:
 IDEAL = {
     "vref_trim": 0.77, "vref_bottom": 0.8, "vref_top": 1.2, "slope": 0.25e6, "ramp_start": 0.0,
     "delay_low": 0.0, "delay_high": 0.0, "open_delay": 0.0, "held_offset": 0.0, "held_gain": 0.0, "settle_residue": 0.0,
-    "settle_time": 25.0, "droop_low": 0.0, "droop_high": 0.0,
+    "settle_time": 25.0, "droop_low": 0.0, "droop_high": 0.0, "coupling_low": 0.0, "coupling_high": 0.0,
 }
 
 
@@ -46,7 +46,8 @@ def block_figures():
               "delay_high_trim_ns": 9.0}
     ramp = {"slope_corner_v_per_us": 0.26, "slope_trim_v_per_us": 0.24, "start_corner_mv": 20.0,
             "start_trim_mv": 18.0}
-    hold = {"held_low_mv": 1.0, "held_high_mv": 3.0, "step_residue_mv": 0.4, "droop_low_mv_per_us": 0.0,
+    hold = {"held_low_mv": 1.0, "held_high_mv": 3.0, "step_residue_mv": 0.4, "coupling_low_mv": 0.8,
+            "coupling_high_mv": -1.0, "droop_low_mv_per_us": 0.0,
             "droop_high_mv_per_us": -2.0, "open_delay_ns": 1.5}
     return offset, ramp, hold
 
@@ -60,10 +61,14 @@ def test_parameters_take_each_condition_and_sign():
     assert (corner["delay_low"], corner["delay_high"]) == (12.0, 14.0)
     assert (trimmed["delay_low"], trimmed["delay_high"]) == (10.0, 9.0)
     assert corner["held_offset"] == pytest.approx(1e-3)
-    # 3 mV read 45 ns into a hold that falls 2 mV/us, so 3.09 mV at the opening
-    assert corner["held_gain"] == pytest.approx((3.09e-3 - 1e-3) / 0.4)
+    # 3 mV read 25 ns into a hold that falls 2 mV/us, so 3.05 mV at the opening
+    assert blocks.HELD_READ == 25.0
+    assert corner["held_gain"] == pytest.approx((3.05e-3 - 1e-3) / 0.4)
     assert corner["droop_high"] == pytest.approx(-2e3)
     assert corner["settle_residue"] == pytest.approx(1e-3)
+    # The high case steps down 0.4 V and drops 1 mV less 0.15 mV of droop
+    assert corner["coupling_low"] == pytest.approx(2e-3)
+    assert corner["coupling_high"] == pytest.approx(0.85e-3 / 0.4)
 
 
 # Point bench output
@@ -168,3 +173,12 @@ def test_settling_residue_follows_the_last_step(program):
     residue = 0.01
     conversion, = run_model(program, {"settle_residue": residue}, inputs=[frame.step_centre(1)], table=table)
     assert conversion["held"] == pytest.approx(1.2 - 0.4 * residue, abs=0.2e-3)
+
+
+def test_table_steps_after_the_opening_reach_the_held_value(program):
+    # Opened on entry 31 at step 15, then the table falls to entry 0 from step 16
+    table = [31] * 16 + [0] * 16
+    conversion, = run_model(program, {"coupling_high": 0.01}, inputs=[frame.step_centre(15)], table=table)
+    assert conversion["held"] == pytest.approx(1.2 - 0.4 * 0.01, abs=0.05e-3)
+    still, = run_model(program, {"coupling_low": 0.01}, inputs=[frame.step_centre(15)], table=table)
+    assert still["held"] == pytest.approx(1.2, abs=0.05e-3)
