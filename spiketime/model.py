@@ -70,8 +70,8 @@ class Model:
     """The compiled model with one parameter set."""
 
     def __init__(self, program, folder, parameters, name):
-        self.program = program
-        self.folder = Path(folder)
+        self.program = Path(program).resolve()
+        self.folder = Path(folder).resolve()
         self.parameters = write_parameters(self.folder / f"{name}.parameters", parameters)
         self.name = name
         self.runs = 0

@@ -69,11 +69,13 @@ def summary(rows):
     worst = {}
     for corner, name, state, step, vin, entry, held, error, crossing in rows:
         key = (corner, name, state)
-        errors, missed = worst.setdefault(key, ([], []))
+        errors, crossings, missed = worst.setdefault(key, ([], [], []))
         errors.append(error)
+        crossings.append(crossing)
         if abs(error) > frame.HALF_TAP * 1e3:
             missed.append(step)
-    return {key: (measure.worst_abs(errors), missed) for key, (errors, missed) in worst.items()}
+    return {key: (measure.worst_abs(errors), max(abs(value) for value in crossings), missed)
+            for key, (errors, crossings, missed) in worst.items()}
 
 
 def main(argv=None):
@@ -104,11 +106,11 @@ def main(argv=None):
                              f"{crossing:.3f}"])
 
     # Report the worst of each case
-    print("corner     table     trim    codes    worst held error (mV)  steps off their tap")
-    for (corner, name, state), (worst, missed) in summary(rows).items():
+    print("corner     table     trim    codes  worst held error (mV)  worst crossing error (mV)  steps off their tap")
+    for (corner, name, state), (worst, crossing, missed) in summary(rows).items():
         offset, slope = codes[corner] if state == "after" else UNTRIMMED
-        print(f"{corner:10s} {name:9s} {state:7s} {offset:2d}/{slope:2d}    {worst:8.3f}               "
-              f"{', '.join(map(str, missed)) or 'none'}")
+        print(f"{corner:10s} {name:9s} {state:7s} {offset:2d}/{slope:2d}  {worst:8.3f}               {crossing:8.3f}"
+              f"                   {', '.join(map(str, missed)) or 'none'}")
 
     plot(rows, arguments.plot)
 

@@ -91,6 +91,27 @@ make install check
 
 `make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. `.ci/run` does the same on a fresh machine and prints `signoff/pending`. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, outside CI.
 
+## Real-number model
+
+`model/spiketime_model.sv` models the analog unit in SystemVerilog with real-valued ports. It takes the sequencer's phases, `code` and the trim pins, and gives `trip_n`, the hold latch and `vout`. Its equations follow the blocks:
+
+- The ramp is released at `ramp_reset`'s fall and passes vreset + ramp_start + s (t - t0), where vreset = vref_trim + offset code x (vref_bottom - vref_trim)/15, t0 is 75 ns after the release, and s = slope x (336 + slope code)/368, because the mirror holds 10.5 units and the slope code adds code/32 of a unit.
+- `trip_n` falls at the crossing of the input sampled at `phi_sample`'s fall, plus the comparator delay, which is interpolated between its values at 0.8 and 1.2 V and holds the comparator's offset.
+- The latch is set as in the sampler (clear dominant), and S2 opens `open_delay` later.
+- The held value is the tap of `code` at the opening, plus held_offset + held_gain (tap - vcm), less the settling residue of the last table step, then moves with the droop rate and with a fraction of every table step after the opening.
+
+Its parameters come from block runs at the same corner, made by `spiketime/blocks.py`:
+
+| run | blocks | conditions | parameters |
+|---|---|---|---|
+| comparator | comparator (extracted) with an ideal ramp through 1 kohm, inputs 0.8 and 1.2 V | corner, then trim conditions, one mismatch draw | `delay_low`, `delay_high` |
+| ramp | ramp (schematic) driving the comparator, frames at 3 and 5 us | corner, then trim conditions, one mismatch draw | `slope`, `ramp_start` |
+| hold | ladder, sampler (extracted) and buffer, held at 0.8 and 1.2 V and after a 0.4 V step 25 ns before the opening | corner | `held_offset`, `held_gain`, `settle_residue`, `droop_low`, `droop_high`, `coupling_low`, `coupling_high`, `open_delay` |
+
+The `model` bench (`python3 -m spiketime.model`) runs these decks for each corner and sample, trims in the model with the parameters of the trim conditions, applies the codes that it finds with the corner's parameters, and converts the five logistic points. It prints `pass` (every point valid and held within 6 mV of its tap) and `worst_held_error_mv`. The `unit` bench runs the same decks beside its point runs and prints `model_agreement_mv`, the worst difference between the model's held outputs and the transistors' at the five points, with the unit's own trim codes. Without a parameter file the model takes the typical corner's figures, so the logic benches can use it alone.
+
+The model runs in Icarus Verilog. Icarus takes real-valued module ports and fractional `#` delays under `-g2012`, it runs the sequencer in d_cosim already, and the logic benches need it, so one simulator serves all three. The settling time constant beyond 25 ns (3 ns) is not measured, so inputs within a few millivolts of a step edge are modelled less closely than step centres.
+
 ## Interface
 
 | port | direction | description |
