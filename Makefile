@@ -5,7 +5,7 @@ CONFIG := signoff/spiketime.toml
 CORNER ?= typical
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all install rtl logic test check unit bench signoff pending table crossings clean
+.PHONY: all install rtl logic flow test check unit bench signoff pending table crossings clean
 
 all: rtl logic layout
 
@@ -26,6 +26,10 @@ logic: build/logic/sequencer_netlist.v
 build/logic/sequencer_netlist.v: rtl/sequencer.sv flow/synth_power.tcl
 	mkdir -p $(@D)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/logic/synth.log -c flow/synth_power.tcl
+
+# Sequencer through the stock flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) -m spiketime.flow build/flow
 
 # Drawn cells, one klayout.db script each
 LAYOUT_CELLS := comparator sampler
