@@ -5,7 +5,7 @@ CONFIG := signoff/spiketime.toml
 CORNER ?= typical
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all install rtl logic logic_bench logic_reset test check unit bench signoff pending table crossings noise transfer clean
+.PHONY: all install rtl logic logic_bench logic_reset flow test check unit bench signoff pending table crossings noise transfer clean
 
 all: rtl logic layout
 
@@ -30,6 +30,10 @@ build/logic/sequencer_netlist.v: rtl/sequencer.sv flow/synth_power.tcl
 # Sequencer benches in Icarus, with the real-number model
 logic_bench logic_reset:
 	$(PYTHON) -m spiketime.logic $@
+
+# Sequencer through the stock flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) -m spiketime.flow build/flow
 
 # Drawn cells, one klayout.db script each
 LAYOUT_CELLS := comparator sampler
