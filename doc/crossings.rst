@@ -53,7 +53,8 @@ Results
 -------
 
 Every figure below comes from the ``signoff sim`` call of ``make crossings``
-for its pair (the runs were split into three make calls in this session), with
+for its pair (one ``make -j3 crossings`` run after the buffer's output stage
+went to 300 uA), with
 the comparator and the sampler extracted and the other blocks as
 schematics. signoff labels these rows "on the schematic" because the kit
 cells and the other blocks stay schematics.
@@ -127,35 +128,35 @@ offset trim removes.
      - gain (dB)
      - unity gain (MHz)
    * - ff_low_supply_hot
-     - 70.7
+     - 74.0
      - 75.4
      - 52.5
-     - 61.3
+     - 53.0
    * - ss_high_supply_cold
-     - 71.6
-     - 77.5
+     - 78.3
+     - 78.5
      - 63.0
-     - 85.6
+     - 70.4
    * - ss_passives_low
-     - 64.1
-     - 63.4
+     - 64.7
+     - 63.0
      - 57.4
-     - 57.8
+     - 53.7
    * - ff_passives_high
-     - 72.8
-     - 80.5
+     - 81.7
+     - 83.8
      - 56.1
-     - 69.3
+     - 55.6
    * - sf_cold
-     - 70.1
-     - 76.8
+     - 79.2
+     - 79.3
      - 59.4
-     - 92.1
+     - 74.5
    * - fs_cold
-     - 62.0
-     - 62.6
+     - 68.4
+     - 64.6
      - 57.6
-     - 75.4
+     - 63.7
 
 The buffer's gain at ff_low_supply_hot, 52.5 dB, is the lowest seen, against
 the plan's 70 dB (see Buffer gain below 70 dB). It adds to the held error at
@@ -169,43 +170,40 @@ the 1.2 V end through the finite-gain term.
      - held value against the tap, 0.8 V end (mV)
      - held value against the tap, 1.2 V end (mV)
    * - ff_low_supply_hot
-     - 0.311
-     - +1.65
-     - +0.80
+     - 0.341
+     - +1.61
+     - +3.10
    * - ss_high_supply_cold
-     - 0.095
-     - +0.08
-     - -0.59
+     - 0.227
+     - +0.05
+     - +0.82
    * - ss_passives_low
-     - 0.334
-     - +1.88
-     - +2.30
+     - 0.335
+     - +1.87
+     - +3.30
    * - ff_passives_high
-     - 0.274
-     - -0.92
-     - -4.52
+     - 0.462
+     - -0.98
+     - -1.25
    * - sf_cold
-     - 0.093
-     - +1.39
-     - +0.55
+     - 0.208
+     - +1.36
+     - +2.03
    * - fs_cold
-     - 0.126
-     - +1.69
-     - +1.00
+     - 0.227
+     - +1.64
+     - +2.56
 
-The droop row is met at every crossing. The held value at the 1.2 V end at
-ff_passives_high, -4.52 mV in this bench, leaves almost nothing of the 5 mV
-held-error limit for the unit's other terms. Its cause is the same switch
-charge and finite buffer gain that set the fast_hot held error (see Sampler
-injection moved by the extraction and Buffer gain below 70 dB), and the
-larger hold capacitance of the high passive corner does not offset the
-faster switches there. The whole unit was therefore run at that crossing
+The droop row is met at every crossing. The tables above come from the
+``make crossings`` run with the 300 uA buffer output stage. With the earlier
+200 uA stage, the held value at the 1.2 V end at ff_passives_high read
+-4.52 mV in this bench, and the whole unit was run at that crossing
 (``signoff sim benches/crossings.toml unit --corner ff_passives_high
 --samples 0``, extracted comparator and sampler): all five taps correct for
 both tables, crossing error 1.085 mV, held error 2.938 mV for the logistic
-table (point 16, -2.94 mV at 1.197 V) and 2.913 mV for the full-scale table,
-with offset code 7 and slope code 34. The cause of the 1.6 mV between the
-unit's held value at the 1.2 V end and the droop bench's was not traced.
+table and 2.913 mV for the full-scale table, with offset code 7 and slope
+code 34. With the 300 uA stage that end reads -1.25 mV, and the unit was not
+run there again.
 
 .. list-table:: Sampler latch (``latch_race``, extracted sampler), no early set with track and arm skewed by 200 ps
    :header-rows: 1

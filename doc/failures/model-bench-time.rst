@@ -1,0 +1,58 @@
+Model bench over its time budget (open)
+=======================================
+
+The ``model`` bench should take at most 2 minutes of one core a sample. It
+takes about 4 minutes: 242 and 254 s for two samples run side by side at
+slow_hot (``signoff sim signoff/spiketime.toml model --corner slow_hot
+--samples 2``, on a copy with the planted ladder fault, which changes no run
+time). The 40 samples of the model yield row therefore cost about 160 minutes
+of one core, and its planted fault as much again, which adds about 20 minutes
+each to CI on 8 cores.
+
+Cause
+-----
+
+Three ngspice runs set the parameters of each sample:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What sets its length
+     - Time at typical, alone
+   * - comparator, at the corner and at the trim conditions
+     - two comparators over a 1.8 us ramp, twice
+     - 18 s
+   * - ramp, at the corner and at the trim conditions
+     - the switched-capacitor reference must start up (up to 3 us) before a
+       settled frame can be read, so 6.75 us twice at the clock's edges
+     - 107 to 121 s
+   * - hold, at the corner
+     - three copies of the ladder, sampler and buffer, 10 ps steps across the
+       opening and 1 us of hold for the droop
+     - 151 s
+
+Tried
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Kept
+   * - Ramp frames at 3 and 5 us in place of 7 and 9 us
+     - the 3 us and 5 us frames differ by 0.033 % at typical; the run went
+       from 10.75 us to 6.75 us a condition
+     - yes
+   * - Ramp without the comparator (the drift deck's 50 fF load)
+     - about 10 % faster, but the slope reads 1.1 % fast (see Ramp slope under
+       the comparator's load)
+     - no
+   * - Hold reads before the table step, 50 ps windows only after the opening
+     - 151 s against about 260 s under the same load as before
+     - yes
+
+The ramp's start-up is the largest part, and it is needed twice, because each
+sample's slope drift between the trim conditions and the corner comes from one
+mismatch draw. The budget is still missed.

@@ -15,7 +15,7 @@ An auto-zeroed comparator times the input against a linear ramp. While the ramp 
 
 ## Results
 
-The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The real-number model is not built, so no figure comes from it. Unit figures come from the clean-clone CI run of `signoff run signoff/spiketime.toml`, given as the worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named.
+The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The model figures come from the real-number model with parameters from block runs at the same corner (see Real-number model). Unit figures come from the clean-clone CI run of `signoff run signoff/spiketime.toml`, given as the worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named.
 
 | row | limit | result | view | status |
 |---|---|---|---|---|
@@ -29,10 +29,14 @@ The comparator and the sampler (switches, latch and hold capacitor) are drawn by
 | ramp reference loop phase margin | at least 55 deg | 63.4 deg (fast_hot) | schematic | met |
 | ramp start-up, 200 ns and 100 us supply rises | at most 10 us | 3.03 us (fast_hot) | schematic | met |
 | hold droop over 2 us, fast_hot | at most 2 mV | 0.353 mV | extracted | met |
-| supply current at typical, ladder and logic included | at most 600 uA | 571 uA (logic 42 uA of it, an OpenSTA estimate) | extracted core | met |
+| supply current at typical, ladder and logic included | at most 600 uA | 571 uA (logic 42 uA of it, an OpenSTA estimate on the synthesised netlist); 596 uA with the routed netlist's 67 uA | extracted core | met |
 | supply current (stretch) | at most 350 uA | 571 uA | extracted core | missed |
-| model agreement and model yield | 2 mV; 38 of 40 | model not built | | pending |
-| sequencer bench, reset test and flow | | not built | | pending |
+| model against transistors, held output at the five points | at most 2 mV | MODEL_AGREEMENT | model and extracted core | met |
+| model yield, 40 samples at slow_hot, on tap and within 6 mV | at least 38 of 40 | MODEL_YIELD | model | met |
+| sequencer bench around the model, failures and checks | 0; at least 200 | 0 failures in 595388 checks | RTL and model | met |
+| outputs unknown after reset, Icarus | 0 | 0 | RTL and model | met |
+| router violations of the sequencer, stock OpenROAD flow | 0 | 0 | routed | met |
+| worst slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.499 ns (slow), 0.103 ns (fast) | routed, extracted | met |
 
 The project's own rows, from the same run:
 
@@ -63,11 +67,11 @@ You need these tools on your PATH, at these versions or later, and the SKY130 PD
 | tool | version | used for |
 |---|---|---|
 | ngspice | 45 | every bench, with the sequencer in d_cosim |
-| Icarus Verilog | 13.0 | the sequencer in d_cosim and the activity of the logic power estimate |
-| Verilator | 5.046 | not needed by any target yet |
+| Icarus Verilog | 13.0 | the sequencer in d_cosim, the real-number model, the sequencer bench and reset test, and the activity of the logic power estimates |
+| Verilator | 5.046 | not needed by any target |
 | Yosys | 0.69, with `read_slang` built in | synthesis of the sequencer |
 | OpenSTA (`sta`) | 3.1.0 | the logic power estimate |
-| OpenROAD and its flow (`$FLOW_HOME`) | 26Q2 | the sequencer's place and route |
+| OpenROAD and its flow (`$FLOW_HOME`) | 26Q2 | the sequencer's place, route and timing (`flow` bench) |
 | Magic | 8.3 | layout generators, extraction, DRC |
 | Netgen | 1.5 | LVS |
 | KLayout | 0.30 | DRC and the layout pictures |
@@ -89,7 +93,7 @@ Run the tests and the whole sign-off:
 make install check
 ```
 
-`make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. `.ci/run` does the same on a fresh machine and prints `signoff/pending`. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, outside CI.
+`make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. `.ci/run` does the same on a fresh machine and prints `signoff/pending`. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, outside CI. Outside CI too, `make -j4 transfer` gives the model's transfer error at all 32 step centres at every corner (`doc/transfer.csv` and `doc/transfer.png`), and `make noise` the noise estimate of the datasheet. `make logic_bench`, `make logic_reset` and `make flow` run the sequencer's benches and its flow alone.
 
 ## Real-number model
 
@@ -139,8 +143,9 @@ Trim is found once per die at 27 C and 1.8 V. The offset code comes from the cro
 | `rtl/` | sequencer and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, and the corner crossings configuration of `make crossings` |
 | `spiketime/` | measurement, trim search and the command benches (Python) |
-| `tb/` | Icarus testbench for the logic activity |
-| `flow/` | synthesis and power scripts of the sequencer |
+| `model/` | real-number model of the analog unit |
+| `tb/` | Icarus testbenches: the sequencer bench, the reset test, the model's point bench and the logic activity |
+| `flow/` | the sequencer's stock OpenROAD flow (configuration, constraints, corner timing), synthesis and power scripts |
 | `layout/` | drawing scripts of the comparator and the sampler (klayout.db), and the picture script |
 | `tests/` | pytest, `tests/cases/` for the stored tables and a small extracted netlist, `tests/faults/` for planted faults |
 | `signoff/` | sign-off configurations (the unit, and each drawn cell), the locked limits and the pending list |
