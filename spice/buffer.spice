@@ -15,7 +15,7 @@ Xload_d  mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as
 Xload    stage1 mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the diode
 
 * output stage
-Xdrive   vout stage1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ about 2.4 mS, same current density as before
+Xdrive   vout stage1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ about 2.4 mS at the 300 uA of the sink
 
 * compensation
 Xzero    stage1 comp vssa sky130_fd_pr__res_high_po w=0.35 l=4 $ about 4 kohm, zero near the unity-gain frequency, not below it

@@ -50,7 +50,8 @@ Tried
        the comparator's load)
      - no
    * - Hold reads before the table step, 50 ps windows only after the opening
-     - 151 s against about 260 s under the same load as before
+     - 151 s alone; the earlier hold run took about 260 s, but under a
+       heavier load, so the gain was not measured cleanly
      - yes
 
 The ramp's start-up is the largest part, and it is needed twice, because each
