@@ -35,6 +35,9 @@ RAMP_CHANGES = (("tran 0.5n 10.75u", "tran 0.5n 6.75u"), ("let td = 6.9u + 2u*j"
                 ("Cload vramp 0 50f\nXdcomp icomp icomp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 "
                  "pd=4.58 ps=4.58\n", RAMP_COMPARATOR_LOAD))
 
+SUPPLIES = ("* supplies", "Vdda  vdda  0 {vdd}", "Vssa  vssa  0 0", "Vddd  vddd  0 {vdd}", "Vssd  vssd  0 0",
+            "Vhalf half  0 {vdd/2}")
+
 # Comparator inputs, V
 COMPARATOR_INPUTS = (0.8, 1.2)
 
@@ -96,12 +99,7 @@ def comparator_body(inputs=COMPARATOR_INPUTS):
     release, start, slope = 275e-9, 0.78, 0.25e6
     stop = release + (max(inputs) + 0.02 - start) / slope
     lines = [
-        "* supplies",
-        "Vdda  vdda  0 {vdd}",
-        "Vssa  vssa  0 0",
-        "Vddd  vddd  0 {vdd}",
-        "Vssd  vssd  0 0",
-        "Vhalf half  0 {vdd/2}",
+        *SUPPLIES,
         "Vtrimv trim_supply 0 {trim_vdd}",
         "Vtrimt trim_temperature 0 {trim_temp}",
         "",
@@ -247,12 +245,7 @@ def hold_body():
 
     low, high = "0", "{vdd}"
     lines = [
-        "* supplies",
-        "Vdda  vdda  0 {vdd}",
-        "Vssa  vssa  0 0",
-        "Vddd  vddd  0 {vdd}",
-        "Vssd  vssd  0 0",
-        "Vhalf half  0 {vdd/2}",
+        *SUPPLIES,
         "",
         "* controls through kit buffers",
         f"Vtrack track_src 0 {edge(TRACK_FALL, high, low)}",
