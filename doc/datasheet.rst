@@ -172,6 +172,11 @@ Characteristics
      - 1.94
      - 2.05
      - 3.58
+   * - model against transistors, held output at the five points (mV)
+     - 0.39
+     - 0.20
+     - 0.22
+     - 0.68
    * - held error, full-scale table (mV)
      - 1.62
      - 1.90
@@ -374,6 +379,15 @@ circuit, which gave 570.75 uA in all, the CI figure.
    * - total
      - 571
      - 2.06
+
+The logic figure is OpenSTA's power of the synthesised sequencer with the
+activity of an Icarus run of the same conversion, and it is an estimate. The
+routed sequencer of the ``flow`` bench, with its clock tree, hold buffers and
+extracted wires, gives 67.1 uA by the same method (``spiketime/routed_power.py``
+on one run of the flow), which is the better estimate. With it the total is
+596 uA, still under the specification's 600 uA, and the energy 2.15 nJ. The
+``current`` bench still uses the synthesised figure, because it would
+otherwise run the whole flow again.
 
 The ladder current is counted at 1.8 V, as if the reference were derived
 from the supply. Counted at its own 1.2 V, the total is 1.91 nJ. The
