@@ -103,3 +103,13 @@ buffer with the 300 uA output stage. The patch was rewritten afterwards. In
 patched buffer failed ``phase_margin`` at all four corners (-28.2 to
 -11.8 deg), but that run was stopped by a 15-minute time-out before its clean
 comparison ended, and the whole of CI was not run again. The 30-minute aim is still missed.
+
+The landing run of those commits passed in 2834 s (47 minutes). The model
+bench then added 40 samples at slow_hot of about 4 minutes each (see Model
+bench over its time budget), and its planted fault reruns them. In the next
+clean-clone run the drawn cells passed and the spec group of
+``signoff/spiketime.toml`` took 5958 s (99 minutes) from its start, and the
+fault group then took more than 25 minutes for 14 of the fault's 40 model
+samples. That run had not ended when this note was written. The 30-minute
+aim is missed by a factor of four or more, and the model samples are now the
+largest part of it.
