@@ -37,7 +37,7 @@ module spiketime_model (
   real coupling_low;     // V/V, held value per volt of table step after the opening, 0.8 V held
   real coupling_high;    // V/V, the same with 1.2 V held
 
-  // Take the typical corner's block figures (model bench at typical, schematic ramp,
+  // Take the typical corner's block figures (make transfer run at typical, schematic ramp,
   // ladder and buffer, extracted comparator and sampler), or the file named by
   // +model_parameters. The settling time constant beyond settle_time is not measured.
   initial begin
@@ -51,15 +51,15 @@ module spiketime_model (
     delay_low = 8.7036;
     delay_high = 8.71;
     open_delay = 0.4746;
-    held_offset = 0.00158477;
-    held_gain = -0.00377686;
-    settle_residue = 5.5e-05;
+    held_offset = 0.00158587;
+    held_gain = 0.000780075;
+    settle_residue = 2.5e-06;
     settle_time = 25.4746;
     settle_tau = 3.0;
-    droop_low = 60.6;
-    droop_high = -734;
-    coupling_low = 0.0;
-    coupling_high = 0.0;
+    droop_low = 45.2;
+    droop_high = 44;
+    coupling_low = 1.8275e-05;
+    coupling_high = 0.00561825;
     if ($value$plusargs("model_parameters=%s", path)) load_parameters(path);
   end
 
@@ -115,7 +115,7 @@ module spiketime_model (
     return slope * (336.0 + slope_code) / 368.0;
   endfunction
 
-  // The comparator's delay and offset move with the input level (switch charge on C1)
+  // Comparator delay, offset included, between its values at the two ends
   function automatic real comparator_delay(input real level);
     return delay_low + (delay_high - delay_low) * (level - vref_bottom) / (vref_top - vref_bottom);
   endfunction
