@@ -99,6 +99,14 @@ class Model:
         return measure.classify_opening(conversion["t_open"], conversion["t0"], vin, record_end=float("inf"))
 
 
+def slope_drift_pct(trim_parameters, corner_parameters):
+    """Ramp slope at the corner against the trim conditions, in percent."""
+    trim_slope, corner_slope = trim_parameters["slope"], corner_parameters["slope"]
+    if not trim_slope > 0 or not corner_slope > 0:
+        raise ModelError(f"ramp slopes must be positive, read {trim_slope!r} and {corner_slope!r}")
+    return 100 * (corner_slope / trim_slope - 1)
+
+
 def trim_in_model(model, conditions):
     """Trim codes that the model finds with the trim-condition parameters."""
     low, high = conditions.vref_bottom, conditions.vref_top
@@ -142,6 +150,9 @@ def main(argv=None):
     # Block parameters at the trim conditions and at the corner, one mismatch draw
     trim_parameters, corner_parameters = blocks.run_blocks(conditions, folder, log)
     log(f"block runs took {time.monotonic() - started:.0f} s")
+
+    # Slope at the corner against the trim conditions, same mismatch draw
+    print(f"slope_drift_pct = {slope_drift_pct(trim_parameters, corner_parameters):.5f}")
 
     # Trim in the model at the trim conditions
     trim_model = Model(program, folder, trim_parameters, "trim")

@@ -182,3 +182,19 @@ def test_table_steps_after_the_opening_reach_the_held_value(program):
     assert conversion["held"] == pytest.approx(1.2 - 0.4 * 0.01, abs=0.05e-3)
     still, = run_model(program, {"coupling_low": 0.01}, inputs=[frame.step_centre(15)], table=table)
     assert still["held"] == pytest.approx(1.2, abs=0.05e-3)
+
+
+# Slope drift
+
+def test_slope_drift_has_the_corner_over_the_trim_conditions():
+    assert model.slope_drift_pct({"slope": 0.25e6}, {"slope": 0.2525e6}) == pytest.approx(1.0)
+    assert model.slope_drift_pct({"slope": 0.2525e6}, {"slope": 0.25e6}) == pytest.approx(-0.990099, rel=1e-5)
+
+
+def test_slope_drift_fails_on_a_missing_or_non_positive_slope():
+    with pytest.raises(model.ModelError):
+        model.slope_drift_pct({"slope": 0.0}, {"slope": 0.25e6})
+    with pytest.raises(model.ModelError):
+        model.slope_drift_pct({"slope": 0.25e6}, {"slope": float("nan")})
+    with pytest.raises(KeyError):
+        model.slope_drift_pct({}, {"slope": 0.25e6})
