@@ -188,15 +188,18 @@ Characteristics
      - 6, 36
      - 7, 40
    * - supply current (uA)
-     - 571
+     - 596
      -
      -
      -
 
 The supply current is the mean over one frame after the load of ``vdda``,
 ``vddd`` and the references that source current (529 uA), plus the
-sequencer's 42 uA, which is an estimate from OpenSTA's ``report_power`` on the
-synthesised netlist with the activity of an Icarus run of the same frame.
+sequencer's 67 uA, which is an estimate from OpenSTA's ``report_power`` on the
+routed sequencer (the stock flow, run inside the ``current`` bench, with its
+clock tree, hold buffers and extracted wires) with the activity of an Icarus
+run of the same frame. The synthesised netlist gives 42 uA by the same
+method; the bench prints it beside the routed figure.
 The held error at fast_hot is mostly the charge that the
 extracted switches leave on the hold node (see Sampler injection moved by the
 extraction).
@@ -356,7 +359,7 @@ load, from the ``current`` bench at typical (comparator and sampler
 extracted, the ramp, the ladder and the buffer schematics). The split by
 source comes from a run of
 ``signoff sim signoff/spiketime.toml current --corner typical`` on the same
-circuit, which gave 570.75 uA in all, the CI figure.
+circuit, which gave 596.22 uA in all with the routed logic estimate.
 
 .. list-table:: Supply current and energy at typical
    :header-rows: 1
@@ -373,21 +376,21 @@ circuit, which gave 570.75 uA in all, the CI figure.
    * - ``vref_top`` (ladder)
      - 122.7
      - 0.44
-   * - logic, OpenSTA estimate
-     - 41.7
-     - 0.15
+   * - logic, OpenSTA estimate on the routed sequencer
+     - 67.1
+     - 0.24
    * - total
-     - 571
-     - 2.06
+     - 596
+     - 2.15
 
-The logic figure is OpenSTA's power of the synthesised sequencer with the
-activity of an Icarus run of the same conversion, and it is an estimate. The
-routed sequencer of the ``flow`` bench, with its clock tree, hold buffers and
-extracted wires, gives 67.1 uA by the same method (``spiketime/routed_power.py``
-on one run of the flow), which is the better estimate. With it the total is
-596 uA, still under the specification's 600 uA, and the energy 2.15 nJ. The
-``current`` bench still uses the synthesised figure, because it would
-otherwise run the whole flow again.
+The logic figure is OpenSTA's power of the routed sequencer with the activity
+of an Icarus run of the same conversion, and it is an estimate. The
+``current`` bench takes the sequencer through the stock flow in its own run
+folder, beside its ngspice run, because the routed netlist with its clock
+tree, hold buffers and extracted wires is the better estimate. The
+synthesised netlist gives 41.7 uA (0.15 nJ) by the same method, and the bench
+prints it as ``synthesised_logic_current_ua``. The total, 596 uA, is 4 uA
+under the specification's 600 uA.
 
 The ladder current is counted at 1.8 V, as if the reference were derived
 from the supply. Counted at its own 1.2 V, the total is 1.91 nJ. The

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +81,20 @@ def logic_power(folder, entries, log):
     return parse_total_power(result.stdout)
 
 
+def routed_logic_power(folder, entries, log):
+    """Power of the routed sequencer: the stock flow in folder, then OpenSTA with Icarus activity."""
+    from . import flow, routed_power
+
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        flow.run([str(flow.FLOW_SCRIPT), str(folder / "orfs")], folder / "flow.log")
+        power = routed_power.routed_power(folder, entries)
+    except flow.FlowError as error:
+        raise BenchError(f"routed logic power: {error}") from error
+    log(f"  routed sequencer from the stock flow in {folder}")
+    return power
+
+
 def main():
     started = time.monotonic()
     conditions, kit = prepare()
@@ -97,8 +112,13 @@ def main():
                               *load_sources(entries, load_start, supply), stop + 5e-9,
                               [f"i({name})" for name in SOURCES]))
     log(f"current run at {conditions.corner}: frame mean from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
-    result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
-                            capture_output=True, text=True)
+
+    # The sequencer goes through the flow beside the analog run
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        routed = pool.submit(routed_logic_power, conditions.folder / "flow", entries, log)
+        result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
+                                capture_output=True, text=True)
+        routed_power = routed.result()
     (conditions.folder / "current.log").write_text(result.stdout + result.stderr)
     check_run("current", result.returncode, conditions.folder / "current.log")
     data = rawfile.read_raw(raw)
@@ -113,10 +133,14 @@ def main():
         if name.startswith("Vref") and value < 0:
             continue
         total += value
-    power = logic_power(conditions.folder, entries, log)
-    logic = power / supply
-    log(f"  logic estimate {logic * 1e6:8.2f} uA ({power * 1e6:.1f} uW at {supply:g} V, OpenSTA report_power)")
+    # The routed sequencer, with its clock tree, hold buffers and extracted
+    # wires, is the better estimate; the synthesised one is printed beside it
+    synthesised = logic_power(conditions.folder, entries, log) / supply
+    logic = routed_power / supply
+    log(f"  logic estimate {logic * 1e6:8.2f} uA ({routed_power * 1e6:.1f} uW at {supply:g} V, OpenSTA report_power "
+        f"on the routed sequencer); {synthesised * 1e6:.2f} uA on the synthesised one")
     print(f"analog_current_ua = {total * 1e6:.2f}")
+    print(f"synthesised_logic_current_ua = {synthesised * 1e6:.2f}")
     print(f"logic_current_ua = {logic * 1e6:.2f}")
     print(f"supply_current_ua = {(total + logic) * 1e6:.2f}")
     log(f"current bench took {time.monotonic() - started:.0f} s")

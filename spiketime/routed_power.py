@@ -13,8 +13,9 @@ POWER_SCRIPT = flow.ROOT / "flow" / "routed_power.tcl"
 SUPPLY = 1.8
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else flow.ROOT / "build" / "flow").resolve()
+def routed_power(folder, entries):
+    """Power in W of the routed sequencer in folder (a flow.sh work folder) over one frame after the load."""
+    folder = Path(folder).resolve()
     work = folder / "orfs"
     results = Path(flow.flow_variable(work, "RESULTS_DIR"))
     netlist = results / "6_final.v"
@@ -27,7 +28,7 @@ def main():
     power_folder = folder / "power"
     power_folder.mkdir(exist_ok=True)
     table = power_folder / "table.hex"
-    table.write_text("".join(f"{entry:02x}\n" for entry in tables.read_table(TABLE)))
+    table.write_text("".join(f"{entry:02x}\n" for entry in entries))
     program = power_folder / "activity.vvp"
     vcd = power_folder / "frame.vcd"
     verilog = KIT / "verilog"
@@ -42,7 +43,12 @@ def main():
     report = flow.run(["sta", "-no_init", "-exit", str(POWER_SCRIPT)], power_folder / "power.log", env)
     if "Annotated" not in report:
         raise flow.FlowError("sta annotated no activity from the frame")
-    power = parse_total_power(report)
+    return parse_total_power(report)
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else flow.ROOT / "build" / "flow")
+    power = routed_power(folder, tables.read_table(TABLE))
     flow.log(f"routed power: {power * 1e6:.1f} uW at {SUPPLY:g} V, typical Liberty")
     print(f"routed_logic_current_ua = {power / SUPPLY * 1e6:.2f}")
 

@@ -173,3 +173,23 @@ def test_agreement_fails_on_unmatched_points():
         unit.agreement_mv([held_row(0, 0.8)], [held_row(8, 0.8)], lambda text: None)
     with pytest.raises(unit.BenchError):
         unit.agreement_mv([held_row(0, 0.8)], [], lambda text: None)
+
+
+def test_a_failed_flow_fails_the_routed_logic_power(tmp_path, monkeypatch):
+    from spiketime import flow
+
+    def failed_run(command, log_path, env=None):
+        raise flow.FlowError(f"{command[0]} exited with 2, see {log_path}")
+
+    monkeypatch.setattr(flow, "run", failed_run)
+    with pytest.raises(unit.BenchError, match="routed logic power"):
+        current.routed_logic_power(tmp_path / "flow", [0] * 32, lambda text: None)
+
+
+def test_a_flow_without_results_fails_the_routed_logic_power(tmp_path, monkeypatch):
+    from spiketime import flow
+
+    monkeypatch.setattr(flow, "run", lambda command, log_path, env=None: "")
+    monkeypatch.setattr(flow, "flow_variable", lambda work, name: str(tmp_path / "no_results"))
+    with pytest.raises(unit.BenchError, match="missing"):
+        current.routed_logic_power(tmp_path / "flow", [0] * 32, lambda text: None)

@@ -53,6 +53,24 @@ Tried
      - 151 s alone; the earlier hold run took about 260 s, but under a
        heavier load, so the gain was not measured cleanly
      - yes
+   * - Hold run without the 50 ps window after the opening (10 ps across the
+       opening only), slow_hot, nominal devices, two runs side by side
+       outside CI
+     - 10,643 transient iterations against 15,473, 84 s against 133 s; no
+       held figure moved by more than 0.016 mV
+     - yes
+   * - Ramp run with ``.option reltol=3e-3``, slow_hot, nominal devices,
+       outside CI
+     - 27 % fewer iterations, but the slope at the corner read 0.36 % low
+       (0.24752 against 0.24840 V/us)
+     - no
+   * - Ramp read in the frame at 3 us, stopping at 4.75 us; frames 1 to 9 us
+       of runs to 10.75 us at typical, slow_cold, slow_hot and fast_hot,
+       nominal devices, outside CI
+     - at fast_hot's trim conditions the 3 us frame read 0.31 % fast and
+       1.9 mV high against the frames at 7 and 9 us; the 5 us frame agreed
+       within 0.08 % and 0.02 mV at every corner
+     - no
 
 The ramp's start-up is the largest part, and it is needed twice, because each
 sample's slope drift between the trim conditions and the corner comes from one

@@ -1,9 +1,10 @@
 Supply current stretch row not met
 ==================================
 
-The stretch row asks for at most 350 uA at typical. The unit draws 571 uA
-(``current`` bench at typical, CI run, comparator and sampler extracted), so
-221 uA would have to go.
+The stretch row asks for at most 350 uA at typical. The unit draws 596 uA
+with the routed logic estimate (``current`` bench at typical, comparator and
+sampler extracted), so 246 uA would have to go. The split below was made
+with the synthesised logic estimate, 571 uA in all.
 
 Where the current goes
 ----------------------

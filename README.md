@@ -29,8 +29,8 @@ The comparator and the sampler (switches, latch and hold capacitor) are drawn by
 | ramp reference loop phase margin | at least 55 deg | 63.4 deg (fast_hot) | schematic | met |
 | ramp start-up, 200 ns and 100 us supply rises | at most 10 us | 3.03 us (fast_hot) | schematic | met |
 | hold droop over 2 us, fast_hot | at most 2 mV | 0.353 mV | extracted | met |
-| supply current at typical, ladder and logic included | at most 600 uA | 571 uA (logic 42 uA of it, an OpenSTA estimate on the synthesised netlist); 596 uA with the routed netlist's 67 uA | extracted core | met |
-| supply current (stretch) | at most 350 uA | 571 uA | extracted core | missed |
+| supply current at typical, ladder and logic included | at most 600 uA | 596 uA (logic 67 uA of it, an OpenSTA estimate on the routed sequencer; 42 uA on the synthesised netlist) | extracted core | met |
+| supply current (stretch) | at most 350 uA | 596 uA | extracted core | missed |
 | model against transistors, held output at the five points | at most 2 mV | 0.20 (slow_cold) to 0.68 mV (fast_hot) | model and extracted core | met |
 | model yield, 40 samples at slow_hot, on tap and within 6 mV | at least 38 of 40 | 40 of 40, worst held error 1.70 to 2.58 mV | model | met |
 | sequencer bench around the model, failures and checks | 0; at least 200 | 0 failures in 595388 checks | RTL and model | met |
