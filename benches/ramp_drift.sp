@@ -36,14 +36,16 @@ Xramp vdda vssa clk vref_top vref_bottom vreset ramp_reset
 + vramp icomp ibuf ramp
 
 * The ramp drives a real comparator with its phases, because the comparator's
-* switch and C1 slow the ramp by about 1 % against a 50 fF estimate; vin 1.0 V
+* switch and C1 slow the ramp by about 1 % against a 50 fF estimate. Its input
+* sits above the window, so that it does not trip and kick the ramp while the
+* slope is read, as in a trim reading at 1.2 V.
 Vph_ramp   ph_ramp_src   0 pulse({vdd} 0 700n 100p 100p 149.9n 2u)
 Vph_sample ph_sample_src 0 pulse(0 {vdd} 725n 100p 100p 99.9n 2u)
 Vph_zero   ph_zero_src   0 pulse(0 {vdd} 725n 100p 100p 74.9n 2u)
 Xbph_ramp   ph_ramp_src   vssd vssd vddd vddd phi_ramp   sky130_fd_sc_hd__buf_2
 Xbph_sample ph_sample_src vssd vssd vddd vddd phi_sample sky130_fd_sc_hd__buf_2
 Xbph_zero   ph_zero_src   vssd vssd vddd vddd phi_zero   sky130_fd_sc_hd__buf_2
-Vin vin_src 0 1.0
+Vin vin_src 0 1.3
 Rin vin_src vin 5k
 Xcomparator vdda vssa vin vramp phi_sample phi_zero phi_ramp icomp trip_n comparator
 Xtrip_load trip_n vssd vssd vddd vddd trip_out sky130_fd_sc_hd__inv_1

@@ -16,7 +16,61 @@ not the cause: the model's comparator run gave 8.70 ns at 0.8 V and 8.71 ns at
 The model's ramp run now drives the real comparator, and reads the slope over
 the whole range from 0.8 to 1.2 V. The model then trims to code 35 at typical
 (model bench at typical, schematic ramp, extracted comparator). The remaining
-two codes, about 0.5 % of slope, are not explained. The ``ramp_slope`` and
-``ramp_drift`` rows still use the 50 fF estimate, so their slopes read about
-1 % fast against the ramp in the unit; the trim absorbs that, and the drift
-between the trim conditions and the corner is a ratio of two runs with one load.
+two codes, about 0.5 % of slope, are not explained. The ``ramp_slope`` row
+still uses the 50 fF estimate, so its slope reads about 1 % fast against the
+ramp in the unit; the trim absorbs that. The ``ramp_drift`` deck is now the
+model's ramp run itself, with the comparator on ``vramp``.
+
+Readings compared
+-----------------
+
+The unit's trim readings at typical (clean-clone CI run of this change,
+``unit`` bench) were set beside the model's readings with the same codes and
+the trim-condition parameters of a ``model`` bench run at typical (outside
+CI). Both are crossing errors in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - offset, slope, input
+     - unit
+     - model
+   * - 7, 32, 0.8 V
+     - -0.615
+     - +0.355
+   * - 6, 32, 0.8 V
+     - +1.478
+     - +2.371
+   * - 7, 32, 1.2 V
+     - +5.527
+     - +3.420
+   * - 7, 36, 1.2 V
+     - +0.585
+     - -0.893
+   * - 7, 37, 1.2 V
+     - -0.272
+     - -1.957
+   * - 7, 38, 1.2 V
+     - -1.064
+     - -3.015
+
+Three things show in it:
+
+- The offset step agrees: 2.09 mV a code in the unit, 2.02 mV in the model.
+- The slope code moves the 1.2 V reading by 0.82 mV a code in the unit and by
+  1.06 mV in the model. The model takes the ideal law of the mirror, 10.5
+  units plus code/32 of a unit, so one code is 1/368 of the slope; in the unit
+  it is about 1/490. At fast_hot's trim conditions the unit read 2.57 mV
+  between codes 39 and 40, where four trim bits change at once, so the trim
+  units also carry their own mismatch of width. The model has neither.
+- At code 32 the span from the 0.8 V to the 1.2 V reading is 6.14 mV in the
+  unit and 3.07 mV in the model, so the unit's ramp is about 0.8 % slower than
+  the model's between those two crossings, or its comparator is slower at
+  1.2 V by about 12 ns. This part is not traced.
+
+Runs of the model's ramp deck at typical with the comparator input at 0.6,
+1.0 and 1.3 V (outside CI) gave 0.248365, 0.2481 and 0.248384 V/us: the
+comparator's trip in the middle of the ramp kicks it by about 0.4 mV, so the
+1.0 V input reads the slope 0.11 % low against a ramp that does not trip in
+the window, as in the trim readings. That is a fifth of the gap. The deck's
+comparator input is now 1.3 V.
