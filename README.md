@@ -109,12 +109,12 @@ Its parameters come from block runs at the same corner, made by `spiketime/block
 | run | blocks | conditions | parameters |
 |---|---|---|---|
 | comparator | comparator (extracted) with an ideal ramp through 1 kohm, inputs 0.8 and 1.2 V | corner, then trim conditions, one mismatch draw | `delay_low`, `delay_high` |
-| ramp | ramp (schematic) driving the comparator, frames at 3 and 5 us | corner, then trim conditions, one mismatch draw | `slope`, `ramp_start` |
+| ramp | the `ramp_drift` deck: ramp (schematic) driving the comparator with its input above the window, slope and start read in the frame at 5 us | corner, then trim conditions, one mismatch draw | `slope`, `ramp_start` |
 | hold | ladder, sampler (extracted) and buffer, held at 0.8 and 1.2 V and after a 0.4 V step 25 ns before the opening | corner | `held_offset`, `held_gain`, `settle_residue`, `droop_low`, `droop_high`, `coupling_low`, `coupling_high`, `open_delay` |
 
-The `model` bench (`python3 -m spiketime.model`) runs these decks for each corner and sample, trims in the model with the parameters of the trim conditions, applies the codes that it finds with the corner's parameters, and converts the five logistic points. It prints `pass` (every point valid and held within 6 mV of its tap) and `worst_held_error_mv`. The `unit` bench runs the same decks beside its point runs and prints `model_agreement_mv`, the worst difference between the model's held outputs and the transistors' at the five points, with the unit's own trim codes. Without a parameter file the model takes the typical corner's figures, so the logic benches can use it alone.
+The `model` bench (`python3 -m spiketime.model`) runs these decks for each corner and sample, trims in the model with the parameters of the trim conditions, applies the codes that it finds with the corner's parameters, and converts the five logistic points. It prints `pass` (every point valid and held within 6 mV of its tap), `worst_held_error_mv`, and `slope_drift_pct`, the ramp's slope at the corner against the trim conditions, which the slow_hot drift row reads. The `unit` bench runs the same decks beside its point runs and prints `model_agreement_mv`, the worst difference between the model's held outputs and the transistors' at the five points, with the unit's own trim codes. Without a parameter file the model takes the typical corner's figures, so the logic benches can use it alone.
 
-The model runs in Icarus Verilog. Icarus takes real-valued module ports and fractional `#` delays under `-g2012`, it runs the sequencer in d_cosim already, and the logic benches need it, so one simulator serves all three. The settling time constant beyond 25 ns (3 ns) is not measured, so inputs within a few millivolts of a step edge are modelled less closely than step centres.
+The model runs in Icarus Verilog. Icarus takes real-valued module ports and fractional `#` delays under `-g2012`, it runs the sequencer in d_cosim already, and the logic benches need it, so one simulator serves all three. The settling time constant beyond 25 ns (3 ns) is not measured, so inputs within a few millivolts of a step edge are modelled less closely than step centres. The slope law is the mirror's ideal ratio: in the unit's trim readings at typical one slope code moves the 1.2 V crossing by 0.82 mV, against 1.06 mV in the model, and the unit's ramp is about 0.8 % slower between the two crossings at code 32, which is not traced (design failure note "Ramp slope under the comparator's load"). The model's own trim therefore lands one or two slope codes below the unit's, and its crossing errors are less close than its held values.
 
 ## Interface
 
