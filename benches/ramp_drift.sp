@@ -78,17 +78,19 @@ while k < 2
 * 3 us was 0.31 % and 1.9 mV off at fast_hot's trim conditions.
   tran 0.5n 6.75u
 
-* slope from 0.8 to 1.2 V in the frame at 5 us
+* Slope from 0.8 to 1.15 V in the frame at 5 us. The ramp is reset at clock
+* 68, 1.70 us after t0, and at code 32 a sample 5 % slow at slow_cold reaches
+* 1.2 V only at that edge, so the read stops at 1.15 V.
   let slope = 0
   let t_low = 0
   let t_high = 0
   meas tran t_low when v(vramp)=0.8 rise=1 td=4.9u
-  meas tran t_high when v(vramp)=1.2 rise=1 td=4.9u
+  meas tran t_high when v(vramp)=1.15 rise=1 td=4.9u
   if t_low < 4.9u | t_high < t_low | t_high > 6.7u
     echo "no clean ramp in the frame at 5 us"
     let failed = failed + 1
   else
-    let slope = 0.4/(1e6*(t_high - t_low))
+    let slope = 0.35/(1e6*(t_high - t_low))
   end
 
 * ramp start at t0 against vreset

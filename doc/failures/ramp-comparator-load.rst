@@ -13,8 +13,8 @@ the frame's clocks and a 1.0 V input) gave 0.2481 V/us at typical against
 not the cause: the model's comparator run gave 8.70 ns at 0.8 V and 8.71 ns at
 1.2 V.
 
-The model's ramp run now drives the real comparator, and reads the slope over
-the whole range from 0.8 to 1.2 V. The model then trims to code 35 at typical
+The model's ramp run now drives the real comparator, and read the slope over
+the whole range from 0.8 to 1.2 V. The model then trimmed to code 35 at typical
 (model bench at typical, schematic ramp, extracted comparator). The remaining
 two codes, about 0.5 % of slope, are not explained. The ``ramp_slope`` row
 still uses the 50 fF estimate, so its slope reads about 1 % fast against the
@@ -74,3 +74,12 @@ comparator's trip in the middle of the ramp kicks it by about 0.4 mV, so the
 1.0 V input reads the slope 0.11 % low against a ramp that does not trip in
 the window, as in the trim readings. That is a fifth of the gap. The deck's
 comparator input is now 1.3 V.
+
+The read over 0.8 to 1.2 V failed on one sample: in a clean-clone CI run,
+``ramp_drift`` slow_cold sample 31 reached 1.2 V 0.3 ns after the limit of its
+window, because the ramp is reset at clock 68, 1.70 us after t0, and that
+sample's ramp is about 5 % slow at code 32. The deck now reads the slope from
+0.8 to 1.15 V. On the same sample (run outside CI) the slope to 1.15 V was
+0.236649 V/us and the slope to 1.2 V 0.236974 V/us at the corner, 0.238945
+and 0.238871 V/us at the trim conditions, so the shorter read moves the
+slope by at most 0.14 %.

@@ -109,7 +109,7 @@ Its parameters come from block runs at the same corner, made by `spiketime/block
 | run | blocks | conditions | parameters |
 |---|---|---|---|
 | comparator | comparator (extracted) with an ideal ramp through 1 kohm, inputs 0.8 and 1.2 V | corner, then trim conditions, one mismatch draw | `delay_low`, `delay_high` |
-| ramp | the `ramp_drift` deck: ramp (schematic) driving the comparator with its input above the window, slope and start read in the frame at 5 us | corner, then trim conditions, one mismatch draw | `slope`, `ramp_start` |
+| ramp | the `ramp_drift` deck: ramp (schematic) driving the comparator with its input above the window, slope from 0.8 to 1.15 V and start read in the frame at 5 us | corner, then trim conditions, one mismatch draw | `slope`, `ramp_start` |
 | hold | ladder, sampler (extracted) and buffer, held at 0.8 and 1.2 V and after a 0.4 V step 25 ns before the opening | corner | `held_offset`, `held_gain`, `settle_residue`, `droop_low`, `droop_high`, `coupling_low`, `coupling_high`, `open_delay` |
 
 The `model` bench (`python3 -m spiketime.model`) runs these decks for each corner and sample, trims in the model with the parameters of the trim conditions, applies the codes that it finds with the corner's parameters, and converts the five logistic points. It prints `pass` (every point valid and held within 6 mV of its tap), `worst_held_error_mv`, and `slope_drift_pct`, the ramp's slope at the corner against the trim conditions, which the slow_hot drift row reads. The `unit` bench runs the same decks beside its point runs and prints `model_agreement_mv`, the worst difference between the model's held outputs and the transistors' at the five points, with the unit's own trim codes. Without a parameter file the model takes the typical corner's figures, so the logic benches can use it alone.
