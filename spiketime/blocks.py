@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import unit
@@ -12,6 +13,13 @@ RAMP_DECK = ROOT / "benches" / "ramp_drift.sp"
 # The model's ramp run is the ramp_drift deck as it stands: the frame at 5 us
 # at the corner and at the trim conditions, one mismatch draw, with the ramp
 # driving a real comparator with its phases.
+
+# The ramp deck runs the corner, then the trim conditions, in one loop. The
+# model runs each condition in a process of its own, side by side: a run keeps
+# its mismatch draw across alterparam and reset, so the trim-condition process
+# sees the same draw as the second pass of the loop.
+RAMP_LOOP = "let k = 0\nwhile k < 2\n"
+RAMP_DRIFTS = "let slope_corner_v_per_us = $slope_corner\n"
 
 SUPPLIES = ("* supplies", "Vdda  vdda  0 {vdd}", "Vssa  vssa  0 0", "Vddd  vddd  0 {vdd}", "Vssd  vssd  0 0",
             "Vhalf half  0 {vdd/2}")
@@ -61,6 +69,29 @@ def bench_body(path):
     if not lines or not lines[0].startswith("*"):
         raise BlockError(f"{path} has no title line")
     return "\n".join(lines[1:]) + "\n"
+
+
+def ramp_condition_body(body, condition):
+    """The ramp deck at one condition, "corner" or "trim", printing that condition's slope and start."""
+    head, found, tail = body.partition(RAMP_DRIFTS)
+    if not found or head.count(RAMP_LOOP) != 1 or not tail.rstrip().endswith(".endc\n.end"):
+        raise BlockError("the ramp deck has no corner-then-trim loop followed by its drift lines")
+    first = {"corner": 0, "trim": 1}.get(condition)
+    if first is None:
+        raise BlockError(f"unknown ramp condition {condition!r}")
+    # The trim pass reads the trim conditions from the vectors of a run before
+    # it; k is set first, so that it stays in the constant plot
+    start = "tran 0.5n 1n\n" if condition == "trim" else ""
+    head = head.replace(RAMP_LOOP, f"let k = {first}\n{start}while k < {first + 1}\n")
+    lines = [
+        f"let slope_{condition}_v_per_us = $slope_{condition}",
+        f"let start_{condition}_mv = $start_{condition}",
+        f"echo \"slope_{condition}_v_per_us = $&slope_{condition}_v_per_us\"",
+        f"echo \"start_{condition}_mv = $&start_{condition}_mv\"",
+        ".endc",
+        ".end",
+    ]
+    return head + "\n".join(lines) + "\n"
 
 
 def comparator_body(inputs=COMPARATOR_INPUTS):
@@ -308,7 +339,7 @@ HOLD_FIGURES = ("held_low_mv", "held_high_mv", "step_residue_mv", "coupling_low_
                 "droop_low_mv_per_us",
                 "droop_high_mv_per_us", "open_delay_ns")
 COMPARATOR_FIGURES = ("delay_low_corner_ns", "delay_high_corner_ns", "delay_low_trim_ns", "delay_high_trim_ns")
-RAMP_FIGURES = ("slope_corner_v_per_us", "slope_trim_v_per_us", "start_corner_mv", "start_trim_mv")
+RAMP_FIGURES = {"corner": ("slope_corner_v_per_us", "start_corner_mv"), "trim": ("slope_trim_v_per_us", "start_trim_mv")}
 
 
 def parameters(comparator, ramp, hold, conditions, at_trim):
@@ -351,17 +382,24 @@ def parameters(comparator, ramp, hold, conditions, at_trim):
 
 
 def run_blocks(conditions, folder, log):
-    """Run the comparator, ramp and hold decks; return the model parameters at the trim conditions and the corner."""
+    """Run the comparator, ramp and hold decks side by side; return the model parameters at the trim conditions and
+    the corner."""
     kit = unit.kit_cells(folder, conditions.netlist, cells=["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"],
                          name="block_kit_cells.spice")
-    log("comparator run at the corner and the trim conditions")
-    comparator = run("comparator", deck("comparator delay at both ends", conditions, kit, comparator_body()),
-                     folder, COMPARATOR_FIGURES)
-    log("ramp run at the corner and the trim conditions")
-    ramp = run("ramp", deck("ramp slope and start", conditions, kit, bench_body(RAMP_DECK)), folder, RAMP_FIGURES)
-    log("hold run at the corner")
-    hold = run("hold", deck("held error, step residue and droop", conditions, kit, hold_body()), folder,
-               HOLD_FIGURES)
+    ramp_body = bench_body(RAMP_DECK)
+    runs = {
+        "comparator": (comparator_body(), COMPARATOR_FIGURES, "comparator delay at both ends"),
+        "ramp_corner": (ramp_condition_body(ramp_body, "corner"), RAMP_FIGURES["corner"], "ramp slope and start"),
+        "ramp_trim": (ramp_condition_body(ramp_body, "trim"), RAMP_FIGURES["trim"], "ramp slope and start"),
+        "hold": (hold_body(), HOLD_FIGURES, "held error, step residue and droop"),
+    }
+    log("comparator and ramp runs at the corner and the trim conditions, hold run at the corner, side by side")
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(run, name, deck(title, conditions, kit, body), folder, names)
+                   for name, (body, names, title) in runs.items()}
+        found = {name: future.result() for name, future in futures.items()}
+    comparator, hold = found["comparator"], found["hold"]
+    ramp = {**found["ramp_corner"], **found["ramp_trim"]}
     for name, values in (("comparator", comparator), ("ramp", ramp), ("hold", hold)):
         log(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
     return (parameters(comparator, ramp, hold, conditions, at_trim=True),

@@ -198,3 +198,27 @@ def test_slope_drift_fails_on_a_missing_or_non_positive_slope():
         model.slope_drift_pct({"slope": 0.25e6}, {"slope": float("nan")})
     with pytest.raises(KeyError):
         model.slope_drift_pct({}, {"slope": 0.25e6})
+
+
+# Ramp deck split by condition
+
+def test_ramp_deck_splits_into_one_pass_a_condition():
+    body = blocks.bench_body(blocks.RAMP_DECK)
+    corner = blocks.ramp_condition_body(body, "corner")
+    trim = blocks.ramp_condition_body(body, "trim")
+    assert "let k = 0\nwhile k < 1\n" in corner and "let k = 1\ntran 0.5n 1n\nwhile k < 2\n" in trim
+    assert 'echo "slope_corner_v_per_us = $&slope_corner_v_per_us"' in corner
+    assert "slope_trim" not in corner.split(".control")[1].split("let k = k + 1")[1]
+    assert 'echo "start_trim_mv = $&start_trim_mv"' in trim and "$slope_corner" not in trim
+    for text in (corner, trim):
+        assert text.rstrip().endswith(".endc\n.end") and "slope_drift_pct" not in text
+
+
+def test_ramp_deck_split_fails_on_a_changed_deck_or_an_unknown_condition():
+    body = blocks.bench_body(blocks.RAMP_DECK)
+    with pytest.raises(blocks.BlockError):
+        blocks.ramp_condition_body(body.replace("while k < 2", "while k < 3"), "corner")
+    with pytest.raises(blocks.BlockError):
+        blocks.ramp_condition_body(body.replace("let slope_corner_v_per_us = $slope_corner\n", ""), "trim")
+    with pytest.raises(blocks.BlockError):
+        blocks.ramp_condition_body(body, "hot")
