@@ -113,3 +113,40 @@ fault group then took more than 25 minutes for 14 of the fault's 40 model
 samples. That run had not ended when this note was written. The 30-minute
 aim is missed by a factor of four or more, and the model samples are now the
 largest part of it.
+
+Landing run over 7200 s
+-----------------------
+
+The landing CI of the model commits did not finish within its 7200 s. In a
+clean-clone run here at commit ad4dc4c (the ``ramp_drift`` rows and the hold
+run already shortened, see below), the spec group of
+``signoff/spiketime.toml`` took 3860 s. The ``unit`` bench took 2282 to
+2361 s a corner, its trim 700 to 831 s, and a ``model`` sample 276 to 429 s
+under that load. The fault group then ran its three faults side by side, and
+signoff gives each fault an equal share of the cores: two of eight. The
+buffer and sequencer faults were caught in 3 and 9 s, and the ladder fault's
+40 model samples then ran two at a time on an otherwise idle machine, about
+12 samples in 1071 s, so that fault alone would have taken about an hour. The
+run was stopped there; every ladder-fault sample it had run gave pass 0, with
+held errors of 12.2 to 12.7 mV.
+
+Changes made for it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Effect
+   * - The slow_hot drift row reads ``slope_drift_pct`` from the ``model``
+       samples, whose ramp run is the ``ramp_drift`` deck itself (frame at
+       5 us, the comparator on ``vramp``)
+     - 40 ``ramp_drift`` runs of 10.75 us twice fewer; the slow_cold row's
+       40 runs are 6.75 us twice (108 s each under load)
+   * - The hold run keeps 10 ps steps across the opening only
+     - 31 % fewer iterations (see Model bench over its time budget)
+   * - The model's four ngspice runs side by side
+     - a sample at slow_hot alone in 54 s instead of about 3 minutes, so the
+       two cores of the ladder fault carry 40 samples in about a third of the
+       time
+
+The result of the next clean-clone run is in the README.

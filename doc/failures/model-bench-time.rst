@@ -2,7 +2,7 @@ Model bench over its time budget (open)
 =======================================
 
 The ``model`` bench should take at most 2 minutes of one core a sample. It
-takes about 4 minutes: 242 and 254 s for two samples run side by side at
+took about 4 minutes: 242 and 254 s for two samples run side by side at
 slow_hot (``signoff sim signoff/spiketime.toml model --corner slow_hot
 --samples 2``, on a copy with the planted ladder fault, which changes no run
 time). The 40 samples of the model yield row therefore cost about 160 minutes
@@ -71,7 +71,19 @@ Tried
        1.9 mV high against the frames at 7 and 9 us; the 5 us frame agreed
        within 0.08 % and 0.02 mV at every corner
      - no
+   * - The comparator run, the ramp at the corner, the ramp at the trim
+       conditions and the hold run as four ngspice processes side by side
+       (the trim-condition ramp process repeats the loop's second pass, and
+       on slow_cold sample 31 it gave the same slope and start to the last
+       printed digit, so the mismatch draw is the same)
+     - one sample at slow_hot, alone, outside CI: 54 s from start to end and
+       2 min 39 s of processor time, against about 3 minutes before; it
+       shortens the sample, not its processor time
+     - yes
 
 The ramp's start-up is the largest part, and it is needed twice, because each
 sample's slope drift between the trim conditions and the corner comes from one
-mismatch draw. The budget is still missed.
+mismatch draw. The budget of 2 minutes of one core is still missed: a
+sample costs about 2 min 40 s of processor time. Running its decks side by
+side matters for CI because signoff shares the cores among its planted
+faults (see CI time over its aim).
