@@ -314,36 +314,37 @@ finds at 27 C and 1.8 V and applies at the corner. Every point of
    * - typical
      - 7 / 35
      - 1.69 / 1.69
-     - 1.95 / 1.95
-     - 1.61 / 0.37
+     - 1.96 / 1.96
+     - 1.62 / 0.36
    * - slow_cold
      - 7 / 34
      - 1.91 / 1.91
      - 1.60 / 1.60
-     - 2.34 / 2.22
+     - 1.90 / 1.78
    * - slow_hot
      - 7 / 34
      - 2.10 / 2.10
-     - 1.71 / 1.72
-     - 1.97 / 0.43
+     - 1.72 / 1.72
+     - 1.98 / 0.02
    * - fast_hot
-     - 7 / 37
-     - 51.8 / 3.44
-     - 12.2 / 0.64
-     - 7.08 / 3.76
+     - 7 / 36
+     - 3.43 / 3.43
+     - 0.64 / 0.64
+     - 6.45 / 4.19
 
-Before trim, the fast_hot ramp crosses the top of the range 7 mV late, so
-steps 29 and 30 of the logistic table and step 29 of the chaotic table hold
-the next entry. After trim every step centre of both tables holds its own
-entry at every corner, within 3.44 mV (fast_hot). Near the middle of the
-logistic table, at fast_hot, the held value sits 3.4 mV low, because the
-table falls from entry 31 to entry 2 over the rest of the ramp and a part of
-each later step reaches the held value.
+Before trim, the fast_hot ramp crosses the top of the range 6.4 mV late.
+Every step centre of both tables still holds its own entry at every corner,
+before and after trim, within 3.43 mV (fast_hot, logistic).
+Near the middle of the logistic table, at fast_hot, the held value sits
+3.4 mV low, because the table falls from entry 31 to entry 2 over the rest of
+the ramp and a part of each later step reaches the held value.
 
 The model trims the slope two codes lower than the transistor unit at
-typical (35 against 37), and reads a 3.76 mV crossing error at fast_hot where
+typical (35 against 37), and reads a 4.19 mV crossing error at fast_hot where
 the unit reads 0.34 mV, so its crossing figures are less close than its held
-values (see the ramp's load in the design failures).
+values: its slope law takes the mirror's ideal ratio, and one slope code
+moves the unit's 1.2 V crossing by 0.82 mV against the model's 1.06 mV (see
+Ramp slope under the comparator's load in the design failures).
 
 .. figure:: transfer.png
 
