@@ -68,7 +68,7 @@ The plot is drawn by `python3 -m spiketime.plots` from the raw files of the unit
 - Noise, an estimate from `.noise` at the operating point of each sampling phase (`make noise`): 263 to 317 uV rms input-referred on the comparator's C1, and 333 to 376 uV rms on C_h, against 200 to 235 uV of kT/C for C_h alone; transient runs hold no noise.
 - Energy per conversion: 2.15 nJ at typical (596 uA from 1.8 V for 2 us, the ladder and the routed logic estimate included).
 - Interface timing: 40 MHz clock, 80 clocks a conversion (500 kS/s); `vin` sampled at clocks 69 to 73; `vout` valid from clock 70 to clock 74 with `out_valid` high; serial table load over 160 clocks.
-- Layout pictures of the drawn comparator and sampler (below).
+- Layout pictures of the drawn comparator and sampler (under Results).
 
 ## Getting started
 
