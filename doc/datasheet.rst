@@ -8,7 +8,7 @@ trimmed once per die at 27 C and 1.8 V, and the codes are held at the trim
 pins by the system.
 
 Unless a section names its own run, the figures on this page come from the
-clean-clone CI run of
+clean-clone CI run at commit 64c4f59 of
 ``signoff run signoff/spiketime.toml`` at the corners typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot
 (ff, 1.98 V, 85 C). The comparator and the sampler are the extracted
@@ -173,10 +173,10 @@ Characteristics
      - 2.05
      - 3.58
    * - model against transistors, held output at the five points (mV)
-     - 0.39
-     - 0.20
-     - 0.22
-     - 0.68
+     - 0.40
+     - 0.23
+     - 0.23
+     - 0.69
    * - held error, full-scale table (mV)
      - 1.62
      - 1.90
@@ -277,7 +277,8 @@ Over 40 mismatch samples, the comparator offset after auto-zero has a sigma
 of 0.265 mV at typical (extracted), and the held output at the 0.8 V and
 1.2 V ends a sigma of 0.168 mV at slow_hot (extracted sampler). Each
 sample's slope drift between the trim conditions and the corner has a sigma
-of 0.270 % at slow_hot and 0.190 % at slow_cold, against the 0.1 % line
+of 0.238 % at slow_hot (read from the model samples) and 0.168 % at
+slow_cold, with the ramp driving the extracted comparator, against the 0.1 % line
 that the model yield needs, and its comparator delay drift 0.240 ns
 at slow_hot.
 

@@ -6,6 +6,13 @@ With the same mismatch draw at the corner and at the trim conditions (27 C,
 and 0.190 % at slow_cold over 40 samples, against 0.1 % (``ramp_drift``
 bench, schematic). The means were -0.025 % and -0.651 %.
 
+The deck now reads the frame at 5 us, from 0.8 to 1.15 V, with the ramp
+driving the extracted comparator in place of a 50 fF load, and the slow_hot
+row takes its 40 samples from the ``model`` bench, whose ramp run is that
+deck. In the clean-clone CI run at commit 64c4f59 the sigma was 0.238 % at
+slow_hot (mean -0.187 %) and 0.168 % at slow_cold (mean -0.677 %), still
+against 0.1 %.
+
 Cause
 -----
 

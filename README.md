@@ -15,7 +15,7 @@ An auto-zeroed comparator times the input against a linear ramp. While the ramp 
 
 ## Results
 
-The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The model figures come from the real-number model with parameters from block runs at the same corner (see Real-number model). Unit figures come from the clean-clone CI run of `signoff run signoff/spiketime.toml`, given as the worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named.
+The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The model figures come from the real-number model with parameters from block runs at the same corner (see Real-number model). Unit figures come from the clean-clone CI run of `signoff run signoff/spiketime.toml` at commit 64c4f59, given as the worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named.
 
 | row | limit | result | view | status |
 |---|---|---|---|---|
@@ -31,8 +31,8 @@ The comparator and the sampler (switches, latch and hold capacitor) are drawn by
 | hold droop over 2 us, fast_hot | at most 2 mV | 0.353 mV | extracted | met |
 | supply current at typical, ladder and logic included | at most 600 uA | 596 uA (logic 67 uA of it, an OpenSTA estimate on the routed sequencer; 42 uA on the synthesised netlist) | extracted core | met |
 | supply current (stretch) | at most 350 uA | 596 uA | extracted core | missed |
-| model against transistors, held output at the five points | at most 2 mV | 0.20 (slow_cold) to 0.68 mV (fast_hot) | model and extracted core | met |
-| model yield, 40 samples at slow_hot, on tap and within 6 mV | at least 38 of 40 | 40 of 40, worst held error 1.70 to 2.58 mV | model | met |
+| model against transistors, held output at the five points | at most 2 mV | 0.23 (slow_cold) to 0.69 mV (fast_hot) | model and extracted core | met |
+| model yield, 40 samples at slow_hot, on tap and within 6 mV | at least 38 of 40 | 40 of 40, worst held error 1.70 to 2.82 mV | model | met |
 | sequencer bench around the model, failures and checks | 0; at least 200 | 0 failures in 595388 checks | RTL and model | met |
 | outputs unknown after reset, Icarus | 0 | 0 | RTL and model | met |
 | router violations of the sequencer, stock OpenROAD flow | 0 | 0 | routed | met |
@@ -46,7 +46,7 @@ The project's own rows, from the same run:
 | held value 9 ns after a 0.4 V code step (`tap_settling`) | at most 0.8 mV | 1.42 (typical) to 3.26 mV (slow_hot) | missed, pending |
 | extracted coupling of the hold node, as held error at the 1.2 V tap | at most 0.5 mV | 0.64 to 0.92 mV (fast_hot) | missed, pending |
 | held error mismatch, 40 samples at slow_hot | sigma at most 0.5 mV | 0.168 mV (extracted sampler) | met |
-| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.270 % (slow_hot), 0.190 % (slow_cold), schematic | missed, pending |
+| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.238 % (slow_hot, read from the model samples), 0.168 % (slow_cold); schematic ramp driving the extracted comparator | missed, pending |
 | comparator delay drift against the trim conditions, 40 samples at slow_hot | sigma at most 1 ns | 0.240 ns (extracted) | met |
 | hold latch race, track and arm skewed by 200 ps | 0 early sets | 0 | met |
 
