@@ -149,4 +149,10 @@ Changes made for it:
        two cores of the ladder fault carry 40 samples in about a third of the
        time
 
-The result of the next clean-clone run is in the README.
+The next clean-clone run of ``.ci/run``, at commit 64c4f59 with an empty
+HOME, took 89 min 54 s from start to its last line and exited 0: the spec
+group 4076 s, with the ``unit`` bench at 3091 to 3125 s a corner (longer than
+before, because the model samples' side-by-side runs now share the cores with
+its point runs), then the fault group 1300 s, with the ladder fault's 40
+samples in 1299 s. The 30-minute aim is still missed by a factor of three;
+the run is within CI's 7200 s.
