@@ -10,14 +10,12 @@ from . import unit
 ROOT = Path(__file__).resolve().parents[1]
 RAMP_DECK = ROOT / "benches" / "ramp_drift.sp"
 
-# The model's ramp run is the ramp_drift deck as it stands: the frame at 5 us
-# at the corner and at the trim conditions, one mismatch draw, with the ramp
-# driving a real comparator with its phases.
-
-# The ramp deck runs the corner, then the trim conditions, in one loop. The
-# model runs each condition in a process of its own, side by side: a run keeps
-# its mismatch draw across alterparam and reset, so the trim-condition process
-# sees the same draw as the second pass of the loop.
+# The model's ramp runs are the ramp_drift deck, which reads the frame at 5 us
+# with the ramp driving a real comparator, and runs the corner, then the trim
+# conditions, in one loop. The model runs each condition in a process of its
+# own, side by side: a run keeps its mismatch draw across alterparam and
+# reset, so the trim-condition process sees the same draw as the second pass
+# of the loop.
 RAMP_LOOP = "let k = 0\nwhile k < 2\n"
 RAMP_DRIFTS = "let slope_corner_v_per_us = $slope_corner\n"
 
