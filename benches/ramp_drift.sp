@@ -72,10 +72,11 @@ while k < 2
   else
     echo "simulating at the corner"
   end
-* The frame at 5 us is read. In runs of this deck to 10.75 us (nominal devices
-* at typical, slow_cold, slow_hot and fast_hot, outside CI) its slope and start
-* agreed with the frames at 7 and 9 us within 0.08 % and 0.02 mV; the frame at
-* 3 us was 0.31 % and 1.9 mV off at fast_hot's trim conditions.
+* The frame at 5 us is read. In runs to 10.75 us of an earlier form of this
+* deck (slope to 1.2 V, comparator input at 1.0 V; nominal devices at typical,
+* slow_cold, slow_hot and fast_hot, outside CI) its slope and start agreed with
+* the frames at 7 and 9 us within 0.08 % and 0.02 mV; the frame at 3 us was
+* 0.31 % and 1.9 mV off at fast_hot's trim conditions.
   tran 0.5n 6.75u
 
 * Slope from 0.8 to 1.15 V in the frame at 5 us. The ramp is reset at clock
