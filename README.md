@@ -65,8 +65,8 @@ The plot is drawn by `python3 -m spiketime.plots` from the raw files of the unit
 `doc/datasheet.rst` holds the full figures, each with the run and the view that made it. In short:
 
 - Transfer error at all 32 step centres, from the real-number model with each corner's block parameters (`make transfer`): for the logistic table and for the non-monotone chaotic-neuron table of "Nonlinear Function Generators and Chaotic Signal Generators Based on Pulse-Phase Modulation" (Sec. 3.2), every step centre holds its own entry at every corner, before and after trim; after trim the worst held error is 3.43 mV (fast_hot, logistic table) and the worst crossing error 4.19 mV (fast_hot).
-- Noise, an estimate from `.noise` at the operating point of each sampling phase (`make noise`): 263 to 317 uV rms input-referred on the comparator's C1, and 333 to 376 uV rms on C_h, against 200 to 235 uV of kT/C for C_h alone; transient runs hold no noise.
-- Energy per conversion: 2.15 nJ at typical (596 uA from 1.8 V for 2 us, the ladder and the routed logic estimate included).
+- Noise, an estimate from `.noise` at the operating point of each sampling phase (`make noise` at typical, slow_hot and fast_hot; extracted comparator and sampler, schematic ladder and buffer): 263 to 317 uV rms input-referred on the comparator's C1, and 333 to 376 uV rms on C_h, against 200 to 235 uV of kT/C for C_h alone; transient runs hold no noise.
+- Energy per conversion: 2.15 nJ at typical (596 uA from 1.8 V for 2 us, the ladder and the routed logic estimate included; `current` bench in the clean-clone CI run at 64c4f59, extracted comparator and sampler, schematic ramp, ladder and buffer).
 - Interface timing: 40 MHz clock, 80 clocks a conversion (500 kS/s); `vin` sampled at clocks 69 to 73; `vout` valid from clock 70 to clock 74 with `out_valid` high; serial table load over 160 clocks.
 - Layout pictures of the drawn comparator and sampler (under Results).
 
