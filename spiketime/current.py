@@ -47,11 +47,15 @@ def parse_total_power(text):
         raise BenchError(f"cannot read the total power {match.group(4)!r}") from error
 
 
-def logic_power(folder, entries, log):
-    """Power of the synthesised sequencer over one frame after the load, from Icarus activity."""
-    for needed in (NETLIST, ACTIVITY_BENCH, POWER_SCRIPT, LIBERTY):
-        if not needed.exists():
+def frame_power(folder, netlist, script, entries, env=None):
+    """Power in W of a sequencer netlist over one frame after the load, from OpenSTA with Icarus activity.
+
+    The script reads LIBERTY, NETLIST and VCD, and any further names in env, from the environment.
+    """
+    for needed in (netlist, ACTIVITY_BENCH, script, LIBERTY):
+        if not Path(needed).is_file():
             raise BenchError(f"{needed} is missing; run make first")
+    folder.mkdir(parents=True, exist_ok=True)
     table = folder / "table.hex"
     table.write_text("".join(f"{entry:02x}\n" for entry in entries))
     program = folder / "activity.vvp"
@@ -59,7 +63,7 @@ def logic_power(folder, entries, log):
     verilog = KIT / "verilog"
     steps = [
         ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program), "-s",
-         "sequencer_activity_tb", str(ACTIVITY_BENCH), str(NETLIST), str(verilog / "primitives.v"),
+         "sequencer_activity_tb", str(ACTIVITY_BENCH), str(netlist), str(verilog / "primitives.v"),
          str(verilog / "sky130_fd_sc_hd.v")],
         ["vvp", "-n", str(program), f"+table={table}", f"+vcd={vcd}"],
     ]
@@ -67,18 +71,22 @@ def logic_power(folder, entries, log):
         result = subprocess.run(step, cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError(f"{step[0]} failed: {result.stderr.strip() or result.stdout.strip()}")
-    log("  activity of one frame recorded in Icarus")
-    script = folder / "logic_power.tcl"
-    script.write_text(POWER_SCRIPT.read_text().replace("build/logic/frame.vcd", str(vcd))
-                      .replace("build/logic/sequencer_netlist.v", str(NETLIST)))
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "LIBERTY": str(LIBERTY)})
-    (folder / "logic_power.log").write_text(result.stdout + result.stderr)
+                            env={**os.environ, "LIBERTY": str(LIBERTY), "NETLIST": str(netlist), "VCD": str(vcd),
+                                 **(env or {})})
+    (folder / "power.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"sta failed: {result.stderr.strip()}")
     if "Annotated" not in result.stdout:
         raise BenchError("sta annotated no activity from the frame")
     return parse_total_power(result.stdout)
+
+
+def logic_power(folder, entries, log):
+    """Power of the synthesised sequencer over one frame after the load, from Icarus activity."""
+    power = frame_power(folder / "synthesised", NETLIST, POWER_SCRIPT, entries)
+    log("  synthesised sequencer: activity of one frame recorded in Icarus")
+    return power
 
 
 def routed_logic_power(folder, entries, log):

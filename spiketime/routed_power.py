@@ -1,12 +1,10 @@
 """Routed sequencer power"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 from . import flow, tables
-from .current import ACTIVITY_BENCH, KIT, LIBERTY, parse_total_power
+from .current import frame_power
 from .unit import TABLE
 
 POWER_SCRIPT = flow.ROOT / "flow" / "routed_power.tcl"
@@ -20,30 +18,14 @@ def routed_power(folder, entries):
     results = Path(flow.flow_variable(work, "RESULTS_DIR"))
     netlist = results / "6_final.v"
     spef = results / "6_final.spef"
-    for needed in (netlist, spef, ACTIVITY_BENCH, POWER_SCRIPT, LIBERTY):
+    for needed in (netlist, spef):
         if not needed.is_file():
             raise flow.FlowError(f"{needed} is missing; run make flow first")
 
-    # Activity of one frame after the load
-    power_folder = folder / "power"
-    power_folder.mkdir(exist_ok=True)
-    table = power_folder / "table.hex"
-    table.write_text("".join(f"{entry:02x}\n" for entry in entries))
-    program = power_folder / "activity.vvp"
-    vcd = power_folder / "frame.vcd"
-    verilog = KIT / "verilog"
-    flow.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program), "-s",
-              "sequencer_activity_tb", str(ACTIVITY_BENCH), str(netlist), str(verilog / "primitives.v"),
-              str(verilog / "sky130_fd_sc_hd.v")], power_folder / "iverilog.log")
-    flow.run(["vvp", "-n", str(program), f"+table={table}", f"+vcd={vcd}"], power_folder / "vvp.log")
+    # Activity of one frame after the load, and the power with the extracted wires
+    power = frame_power(folder / "power", netlist, POWER_SCRIPT, entries, {"SPEF": str(spef)})
     flow.log("routed power: activity of one frame recorded in Icarus")
-
-    # Power with the extracted wires
-    env = {**os.environ, "LIBERTY": str(LIBERTY), "NETLIST": str(netlist), "SPEF": str(spef), "VCD": str(vcd)}
-    report = flow.run(["sta", "-no_init", "-exit", str(POWER_SCRIPT)], power_folder / "power.log", env)
-    if "Annotated" not in report:
-        raise flow.FlowError("sta annotated no activity from the frame")
-    return parse_total_power(report)
+    return power
 
 
 def main():

@@ -193,3 +193,8 @@ def test_a_flow_without_results_fails_the_routed_logic_power(tmp_path, monkeypat
     monkeypatch.setattr(flow, "flow_variable", lambda work, name: str(tmp_path / "no_results"))
     with pytest.raises(unit.BenchError, match="missing"):
         current.routed_logic_power(tmp_path / "flow", [0] * 32, lambda text: None)
+
+
+def test_frame_power_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(unit.BenchError, match="missing"):
+        current.frame_power(tmp_path / "power", tmp_path / "no_netlist.v", current.POWER_SCRIPT, [0] * 32)
