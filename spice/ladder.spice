@@ -1,7 +1,6 @@
 * Reference ladder and switch trees
 
-.subckt ladder vdda vssa vref_trim vref_bottom vref_top code4 code3 code2 code1 code0
-+ trim_offset3 trim_offset2 trim_offset1 trim_offset0 vtable vreset
+.subckt ladder_taps vdda vssa vref_bottom vref_top code4 code3 code2 code1 code0 vtable
 
 * tap string
 xr0a vref_bottom tap1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5 $ two 214 ohm strips in parallel give 107 ohm and 120 uA
@@ -185,6 +184,10 @@ cwire_group2 node_group2 vssa 10f
 cwire_group3 node_group3 vssa 10f
 cwire_vtable vtable vssa 20f
 
+.ends ladder_taps
+
+.subckt ladder_offset vdda vssa vref_trim vref_bottom trim_offset3 trim_offset2 trim_offset1 trim_offset0 vreset
+
 * offset segment
 xrtrim0 vref_trim level1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5 $ one strip, 214 ohm, 9.3 uA
 xrtrim1 level1 level2 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
@@ -273,4 +276,10 @@ xptrim3_0b trim2_1 trim_b3 vreset vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad
 * wire load estimate
 cwire_vreset vreset vssa 20f
 
+.ends ladder_offset
+
+.subckt ladder vdda vssa vref_trim vref_bottom vref_top code4 code3 code2 code1 code0
++ trim_offset3 trim_offset2 trim_offset1 trim_offset0 vtable vreset
+xtaps vdda vssa vref_bottom vref_top code4 code3 code2 code1 code0 vtable ladder_taps
+xoffset vdda vssa vref_trim vref_bottom trim_offset3 trim_offset2 trim_offset1 trim_offset0 vreset ladder_offset
 .ends ladder

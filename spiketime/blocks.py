@@ -5,7 +5,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import unit
+from . import deck
 
 ROOT = Path(__file__).resolve().parents[1]
 RAMP_DECK = ROOT / "benches" / "ramp_drift.sp"
@@ -382,7 +382,7 @@ def parameters(comparator, ramp, hold, conditions, at_trim):
 def run_blocks(conditions, folder, log):
     """Run the comparator, ramp and hold decks side by side; return the model parameters at the trim conditions and
     the corner."""
-    kit = unit.kit_cells(folder, conditions.netlist, cells=["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"],
+    kit = deck.kit_cells(folder, conditions.netlist, cells=["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"],
                          name="block_kit_cells.spice")
     ramp_body = bench_body(RAMP_DECK)
     runs = {

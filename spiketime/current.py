@@ -1,25 +1,20 @@
 """Supply current bench"""
 
-import os
-import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from . import frame, rawfile, tables
-from .session import SimulationError
-from .unit import (ROOT, TABLE, BenchError, check_run, deck_text, edge_time, load_sources, log, prepare,
+from .deck import (ROOT, TABLE, BenchError, check_run, deck_text, edge_time, load_sources, log, prepare,
                    schedule)
+from .power import frame_power
+from .session import SimulationError
 
 NETLIST = ROOT / "build" / "logic" / "sequencer_netlist.v"
-ACTIVITY_BENCH = ROOT / "tb" / "sequencer_activity_tb.sv"
 POWER_SCRIPT = ROOT / "flow" / "logic_power.tcl"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
-LIBERTY = KIT / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 _integrate = getattr(np, "trapezoid", None) or np.trapz
 SOURCES = ["Vdda", "Vddd", "Vref_trim", "Vref_bottom", "Vref_top"]
 
@@ -34,52 +29,6 @@ def mean_sourced(time_axis, current, start, stop):
         raise BenchError(f"window {start:.4g}..{stop:.4g} s is outside the record")
     grid = np.linspace(start, stop, 20001)
     return -float(_integrate(np.interp(grid, time_axis, current), grid) / (stop - start))
-
-
-def parse_total_power(text):
-    """Total power in W from OpenSTA's report_power."""
-    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
-    if not match:
-        raise BenchError("report_power has no Total line")
-    try:
-        return float(match.group(4))
-    except ValueError as error:
-        raise BenchError(f"cannot read the total power {match.group(4)!r}") from error
-
-
-def frame_power(folder, netlist, script, entries, env=None):
-    """Power in W of a sequencer netlist over one frame after the load, from OpenSTA with Icarus activity.
-
-    The script reads LIBERTY, NETLIST and VCD, and any further names in env, from the environment.
-    """
-    for needed in (netlist, ACTIVITY_BENCH, script, LIBERTY):
-        if not Path(needed).is_file():
-            raise BenchError(f"{needed} is missing; run make first")
-    folder.mkdir(parents=True, exist_ok=True)
-    table = folder / "table.hex"
-    table.write_text("".join(f"{entry:02x}\n" for entry in entries))
-    program = folder / "activity.vvp"
-    vcd = folder / "frame.vcd"
-    verilog = KIT / "verilog"
-    steps = [
-        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(program), "-s",
-         "sequencer_activity_tb", str(ACTIVITY_BENCH), str(netlist), str(verilog / "primitives.v"),
-         str(verilog / "sky130_fd_sc_hd.v")],
-        ["vvp", "-n", str(program), f"+table={table}", f"+vcd={vcd}"],
-    ]
-    for step in steps:
-        result = subprocess.run(step, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise BenchError(f"{step[0]} failed: {result.stderr.strip() or result.stdout.strip()}")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "LIBERTY": str(LIBERTY), "NETLIST": str(netlist), "VCD": str(vcd),
-                                 **(env or {})})
-    (folder / "power.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"sta failed: {result.stderr.strip()}")
-    if "Annotated" not in result.stdout:
-        raise BenchError("sta annotated no activity from the frame")
-    return parse_total_power(result.stdout)
 
 
 def logic_power(folder, entries, log):

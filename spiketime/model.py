@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import blocks, frame, measure, tables, trim, unit
+from . import blocks, deck, frame, measure, tables, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "spiketime_model.sv", ROOT / "tb" / "model_points.sv"]
@@ -142,7 +142,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
-    conditions = unit.Conditions()
+    conditions = deck.Conditions()
     folder = conditions.folder
     entries = tables.read_table(arguments.table)
     program = build(folder)
@@ -178,7 +178,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (ModelError, blocks.BlockError, unit.BenchError, trim.TrimError, measure.MeasureError,
+    except (ModelError, blocks.BlockError, deck.BenchError, trim.TrimError, measure.MeasureError,
             subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,25 +7,24 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
-from . import frame, rawfile, tables, unit
+from . import deck, frame, rawfile, tables
 
 
 def plot_unit(folder, target):
     """Held output and switch gate over the five conversions of each table."""
     folder = Path(folder)
     figure, axes = plt.subplots(2, 1, figsize=(8, 5.5), sharex=False)
-    for axis, (name, table) in zip(axes, (("points", unit.TABLE), ("fullscale", unit.STRESS_TABLE))):
+    for axis, (name, table) in zip(axes, (("points", deck.TABLE), ("fullscale", deck.STRESS_TABLE))):
         data = rawfile.read_raw(folder / f"{name}.raw")
         entries = tables.read_table(table)
         time_axis = data["time"] * 1e6
         axis.plot(time_axis, data["v(vout)"], lw=0.8, label="vout")
-        (_, t0_edges), = unit.schedule([len(unit.POINTS)])
-        for point, t0_edge in zip(unit.POINTS, t0_edges):
+        (_, t0_edges), = deck.schedule([len(frame.POINTS)])
+        for point, t0_edge in zip(frame.POINTS, t0_edges):
             vin = frame.step_centre(point)
             tap = frame.tap_voltage(entries[frame.step_of_input(vin)])
-            sample = unit.edge_time(t0_edge + frame.PHI_RAMP_RISE) * 1e6
+            sample = deck.edge_time(t0_edge + frame.PHI_RAMP_RISE) * 1e6
             axis.plot([sample], [tap], "rx")
         axis.set_xlim(time_axis[0], time_axis[-1])
         axis.set_ylabel("V")

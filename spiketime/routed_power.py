@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 from . import flow, tables
-from .current import frame_power
-from .unit import TABLE
+from .deck import TABLE
+from .power import frame_power
 
 POWER_SCRIPT = flow.ROOT / "flow" / "routed_power.tcl"
 SUPPLY = 1.8

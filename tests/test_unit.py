@@ -1,37 +1,37 @@
 import numpy as np
 import pytest
 
-from spiketime import current, frame, measure, unit
+from spiketime import current, deck, frame, measure, power, unit
 
 
 def test_edges_are_one_clock_apart_and_on_rising_clock():
-    first = unit.edge_time(1)
-    assert first > unit.RESET_RELEASE
-    assert first - unit.RESET_RELEASE < frame.CLOCK_PERIOD
-    assert unit.edge_time(81) - first == pytest.approx(80 * frame.CLOCK_PERIOD)
+    first = deck.edge_time(1)
+    assert first > deck.RESET_RELEASE
+    assert first - deck.RESET_RELEASE < frame.CLOCK_PERIOD
+    assert deck.edge_time(81) - first == pytest.approx(80 * frame.CLOCK_PERIOD)
     assert (first - 12.55e-9) / frame.CLOCK_PERIOD == pytest.approx(round((first - 12.55e-9) / frame.CLOCK_PERIOD))
 
 
 def test_next_falling_edge_follows_a_rising_one_by_half_a_clock():
-    rising = unit.edge_time(5)
-    assert unit.next_falling(rising) == pytest.approx(rising + frame.CLOCK_PERIOD / 2)
-    assert unit.next_falling(rising + 13e-9) == pytest.approx(rising + 1.5 * frame.CLOCK_PERIOD)
+    rising = deck.edge_time(5)
+    assert deck.next_falling(rising) == pytest.approx(rising + frame.CLOCK_PERIOD / 2)
+    assert deck.next_falling(rising + 13e-9) == pytest.approx(rising + 1.5 * frame.CLOCK_PERIOD)
 
 
 def test_bits_are_msb_first_and_range_checked():
-    assert unit.bits(5, 4) == [0, 1, 0, 1]
-    assert unit.bits(32, 6) == [1, 0, 0, 0, 0, 0]
-    with pytest.raises(unit.BenchError):
-        unit.bits(16, 4)
+    assert deck.bits(5, 4) == [0, 1, 0, 1]
+    assert deck.bits(32, 6) == [1, 0, 0, 0, 0, 0]
+    with pytest.raises(deck.BenchError):
+        deck.bits(16, 4)
 
 
 def test_logic_wave_changes_half_a_clock_before_its_edge():
-    text = unit.logic_wave([1, 0], [2, 4], 1.8)
+    text = deck.logic_wave([1, 0], [2, 4], 1.8)
     values = [float(word) for word in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert levels == [0, 0, 1.8, 1.8, 0]
-    assert times[1] == pytest.approx(unit.edge_time(2) - frame.CLOCK_PERIOD / 2)
-    assert times[3] == pytest.approx(unit.edge_time(4) - frame.CLOCK_PERIOD / 2)
+    assert times[1] == pytest.approx(deck.edge_time(2) - frame.CLOCK_PERIOD / 2)
+    assert times[3] == pytest.approx(deck.edge_time(4) - frame.CLOCK_PERIOD / 2)
 
 
 def test_print_value_is_read_and_a_failed_measure_is_none():
@@ -41,9 +41,9 @@ def test_print_value_is_read_and_a_failed_measure_is_none():
 
 
 def test_garbled_print_fails():
-    with pytest.raises(unit.BenchError):
+    with pytest.raises(deck.BenchError):
         unit.parse_print(["topen5 = 1.2.5e-06"], "topen5")
-    with pytest.raises(unit.BenchError):
+    with pytest.raises(deck.BenchError):
         unit.parse_print(["something else"], "topen6")
 
 
@@ -69,7 +69,7 @@ def test_mean_current_is_positive_when_sourced():
 
 def test_mean_current_window_must_lie_in_the_record():
     time = np.linspace(0, 1e-6, 11)
-    with pytest.raises(unit.BenchError):
+    with pytest.raises(deck.BenchError):
         current.mean_sourced(time, np.zeros(11), 0.5e-6, 2e-6)
 
 
@@ -83,31 +83,31 @@ Total                1.583194e-04 8.500004e-05 3.762747e-09 2.433232e-04 100.0%
 
 
 def test_total_power_is_the_last_column_of_the_total_line():
-    assert current.parse_total_power(REPORT) == pytest.approx(2.433232e-04)
+    assert power.parse_total_power(REPORT) == pytest.approx(2.433232e-04)
 
 
 def test_power_report_without_total_fails():
-    with pytest.raises(unit.BenchError):
-        current.parse_total_power(REPORT.replace("Total ", "Sum "))
-    with pytest.raises(unit.BenchError):
-        current.parse_total_power(REPORT.replace("2.433232e-04", "n/a"))
+    with pytest.raises(deck.BenchError):
+        power.parse_total_power(REPORT.replace("Total ", "Sum "))
+    with pytest.raises(deck.BenchError):
+        power.parse_total_power(REPORT.replace("2.433232e-04", "n/a"))
 
 
 def test_first_edge_after_reset_is_clock_68():
-    assert unit.frame_count(1) == frame.ARM_FALL
-    assert unit.frame_count(13) == 0
+    assert deck.frame_count(1) == frame.ARM_FALL
+    assert deck.frame_count(13) == 0
 
 
 def test_schedule_starts_each_table_after_its_load():
-    plan = unit.schedule([5, 5])
+    plan = deck.schedule([5, 5])
     (first_load, first_t0s), (second_load, second_t0s) = plan
-    assert first_load == unit.LOAD_FIRST_EDGE
+    assert first_load == deck.LOAD_FIRST_EDGE
     assert first_t0s[0] == 173
     assert [b - a for a, b in zip(first_t0s, first_t0s[1:])] == [80] * 4
     # The second load begins at clock 75, after the last sample of the first table.
     assert second_load == first_t0s[-1] + frame.TRACK_RISE
     # Its first clean conversion starts at the first clock 75 after the load.
-    assert all(unit.frame_count(t0) == 0 for t0 in first_t0s + second_t0s)
+    assert all(deck.frame_count(t0) == 0 for t0 in first_t0s + second_t0s)
     assert second_t0s[0] - frame.FRAME_CLOCKS + frame.TRACK_RISE > second_load + 160
     assert second_t0s[0] - frame.FRAME_CLOCKS * 2 + frame.TRACK_RISE <= second_load + 160
 
@@ -115,28 +115,28 @@ def test_schedule_starts_each_table_after_its_load():
 def test_run_check_fails_on_exit_code_or_error_line(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Circuit: * deck\nNo. of Data Rows : 10\n")
-    unit.check_run("clean", 0, log)
-    with pytest.raises(unit.SimulationError):
-        unit.check_run("crashed", 1, log)
+    deck.check_run("clean", 0, log)
+    with pytest.raises(deck.SimulationError):
+        deck.check_run("crashed", 1, log)
     log.write_text("Error: unknown subckt: x1\n")
-    with pytest.raises(unit.SimulationError):
-        unit.check_run("erroneous", 0, log)
+    with pytest.raises(deck.SimulationError):
+        deck.check_run("erroneous", 0, log)
 
 
 def test_load_sources_hold_load_en_for_160_clocks():
-    load, data = unit.load_sources([31] + [0] * 31, 2, 1.8)
+    load, data = deck.load_sources([31] + [0] * 31, 2, 1.8)
     values = [float(word) for word in load[4:-1].split()]
     times = values[0::2]
-    assert times[1] == pytest.approx(unit.edge_time(2) - frame.CLOCK_PERIOD / 2)
-    assert times[3] == pytest.approx(unit.edge_time(162) - frame.CLOCK_PERIOD / 2)
+    assert times[1] == pytest.approx(deck.edge_time(2) - frame.CLOCK_PERIOD / 2)
+    assert times[3] == pytest.approx(deck.edge_time(162) - frame.CLOCK_PERIOD / 2)
     data_values = [float(word) for word in data[4:-1].split()]
     # Entry 0 is 31, so load_data is high for its five bits and then falls.
     assert data_values[1::2] == [0, 0, 1.8, 1.8, 0]
-    assert data_values[6] == pytest.approx(unit.edge_time(7) - frame.CLOCK_PERIOD / 2)
+    assert data_values[6] == pytest.approx(deck.edge_time(7) - frame.CLOCK_PERIOD / 2)
 
 
 def test_guard_holds_breakpoints_at_its_step_inside_each_window_only():
-    text = unit.guard_source([(2e-6, 2.1e-9 + 2e-6), (1e-6, 1e-6 + 0.05e-9)], step=10e-12)
+    text = deck.guard_source([(2e-6, 2.1e-9 + 2e-6), (1e-6, 1e-6 + 0.05e-9)], step=10e-12)
     values = [float(word) for word in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert set(levels) == {0.0}
@@ -150,10 +150,10 @@ def test_guard_holds_breakpoints_at_its_step_inside_each_window_only():
 
 
 def test_guard_refuses_backward_or_overlapping_windows():
-    with pytest.raises(unit.BenchError):
-        unit.guard_source([(2e-6, 1e-6)])
-    with pytest.raises(unit.BenchError):
-        unit.guard_source([(1e-6, 2e-6), (1.5e-6, 3e-6)])
+    with pytest.raises(deck.BenchError):
+        deck.guard_source([(2e-6, 1e-6)])
+    with pytest.raises(deck.BenchError):
+        deck.guard_source([(1e-6, 2e-6), (1.5e-6, 3e-6)])
 
 
 def held_row(point, held):
@@ -169,9 +169,9 @@ def test_agreement_takes_the_worst_difference_in_either_order():
 
 
 def test_agreement_fails_on_unmatched_points():
-    with pytest.raises(unit.BenchError):
+    with pytest.raises(deck.BenchError):
         unit.agreement_mv([held_row(0, 0.8)], [held_row(8, 0.8)], lambda text: None)
-    with pytest.raises(unit.BenchError):
+    with pytest.raises(deck.BenchError):
         unit.agreement_mv([held_row(0, 0.8)], [], lambda text: None)
 
 
@@ -182,7 +182,7 @@ def test_a_failed_flow_fails_the_routed_logic_power(tmp_path, monkeypatch):
         raise flow.FlowError(f"{command[0]} exited with 2, see {log_path}")
 
     monkeypatch.setattr(flow, "run", failed_run)
-    with pytest.raises(unit.BenchError, match="routed logic power"):
+    with pytest.raises(deck.BenchError, match="routed logic power"):
         current.routed_logic_power(tmp_path / "flow", [0] * 32, lambda text: None)
 
 
@@ -191,10 +191,20 @@ def test_a_flow_without_results_fails_the_routed_logic_power(tmp_path, monkeypat
 
     monkeypatch.setattr(flow, "run", lambda command, log_path, env=None: "")
     monkeypatch.setattr(flow, "flow_variable", lambda work, name: str(tmp_path / "no_results"))
-    with pytest.raises(unit.BenchError, match="missing"):
+    with pytest.raises(deck.BenchError, match="missing"):
         current.routed_logic_power(tmp_path / "flow", [0] * 32, lambda text: None)
 
 
 def test_frame_power_fails_on_a_missing_netlist(tmp_path):
-    with pytest.raises(unit.BenchError, match="missing"):
-        current.frame_power(tmp_path / "power", tmp_path / "no_netlist.v", current.POWER_SCRIPT, [0] * 32)
+    with pytest.raises(deck.BenchError, match="missing"):
+        power.frame_power(tmp_path / "power", tmp_path / "no_netlist.v", current.POWER_SCRIPT, [0] * 32)
+
+
+def test_kit_root_needs_pdk_root(tmp_path):
+    with pytest.raises(deck.BenchError, match="PDK_ROOT is not set"):
+        deck.kit_root({})
+    with pytest.raises(deck.BenchError, match="is missing"):
+        deck.kit_root({"PDK_ROOT": str(tmp_path)})
+    library = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    library.mkdir(parents=True)
+    assert deck.kit_root({"PDK_ROOT": str(tmp_path)}) == library
