@@ -7,8 +7,8 @@ Xtail    tail ibias vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 p
 Xsink    vout ibias vssa vssa sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 300 uA, output pole well above the unity-gain frequency
 
 * input pair, non-inverting input on vcm
-Xinn     mirror vn tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, 30 fF on vn, offset cancels
-Xinp     stage1 vcm tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, 30 fF on vn, offset cancels
+Xinn     mirror vn tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ moderate inversion (gm/Id about 12), 30 fF on vn, offset cancels
+Xinp     stage1 vcm tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ moderate inversion (gm/Id about 12), 30 fF on vn, offset cancels
 
 * mirror load
 Xload_d  mirror mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long, for the first-stage gain

@@ -1,6 +1,8 @@
 * Reference ladder and switch trees
 
-.subckt ladder_taps vdda vssa vref_bottom vref_top code4 code3 code2 code1 code0 vtable
+.subckt ladder_string vssa vref_bottom vref_top tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26
++ tap27 tap28 tap29 tap30
 
 * tap string
 xr0a vref_bottom tap1 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5 $ two 214 ohm strips in parallel give 107 ohm and 120 uA
@@ -65,6 +67,15 @@ xr29a tap29 tap30 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
 xr29b tap29 tap30 vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
 xr30a tap30 vref_top vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
 xr30b tap30 vref_top vssa sky130_fd_pr__res_high_po w=5.73 l=2.5
+
+.ends ladder_string
+
+.subckt ladder_taps vdda vssa vref_bottom vref_top code4 code3 code2 code1 code0 vtable
+
+* tap string
+xstring vssa vref_bottom vref_top tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
++ tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28
++ tap29 tap30 ladder_string
 
 * code complements
 xcodeinv0 code0 vssa vssa vdda vdda code_b0 sky130_fd_sc_hd__inv_2

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import frame, rawfile, tables
+from . import frame, rawfile, tables, times
 from .deck import (ROOT, TABLE, BenchError, check_run, deck_text, edge_time, load_sources, log, prepare,
                    schedule)
 from .power import frame_power
@@ -17,6 +17,12 @@ NETLIST = ROOT / "build" / "logic" / "sequencer_netlist.v"
 POWER_SCRIPT = ROOT / "flow" / "logic_power.tcl"
 _integrate = getattr(np, "trapezoid", None) or np.trapz
 SOURCES = ["Vdda", "Vddd", "Vref_trim", "Vref_bottom", "Vref_top"]
+FRAME_SECONDS = frame.FRAME_CLOCKS * frame.CLOCK_PERIOD
+
+# Idle windows of six clocks each, the unit held in reset from a settled start; the
+# two means must agree, or the reference loop had not settled
+IDLE_WINDOWS = ((0.2e-6, 0.35e-6), (0.35e-6, 0.5e-6))
+IDLE_SETTLED_UA = 0.5
 
 
 def mean_sourced(time_axis, current, start, stop):
@@ -52,6 +58,48 @@ def routed_logic_power(folder, entries, log):
     return power
 
 
+def analog_current(data, start, stop, log):
+    """Mean current that the supplies and the sourcing reference pins deliver over [start, stop], in A."""
+    total = 0.0
+    for name in SOURCES:
+        key = f"i({name.lower()})"
+        if key not in data:
+            raise BenchError(f"{key} is not in the raw file")
+        value = mean_sourced(data["time"], data[key], start, stop)
+        log(f"  {name:12s} {value * 1e6:8.2f} uA")
+        if not (name.startswith("Vref") and value < 0):
+            total += value
+    return total
+
+
+def idle_main():
+    """Analog supply current of the unit held in reset, for the spread over mismatch."""
+    started = time.monotonic()
+    conditions, kit = prepare()
+    supply = conditions.vdd
+    stop = IDLE_WINDOWS[-1][1]
+    deck = conditions.folder / "idle.sp"
+    raw = conditions.folder / "idle.raw"
+    deck.write_text(deck_text(conditions, kit, supply, 8, 32, f"dc {frame.step_centre(16):g}", "dc 0", "dc 0",
+                              stop + 5e-9, [f"i({name})" for name in SOURCES], reset_source="dc 0", settled=True))
+    log(f"idle run at {conditions.corner}: unit in reset from a settled start, to {stop * 1e6:.2f} us")
+    result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
+                            capture_output=True, text=True)
+    (conditions.folder / "idle.log").write_text(result.stdout + result.stderr)
+    check_run("idle", result.returncode, conditions.folder / "idle.log")
+    data = rawfile.read_raw(raw)
+
+    means = []
+    for start, end in IDLE_WINDOWS:
+        log(f"idle mean from {start * 1e6:.2f} to {end * 1e6:.2f} us")
+        means.append(analog_current(data, start, end, log))
+    if abs(means[1] - means[0]) > IDLE_SETTLED_UA * 1e-6:
+        raise BenchError(f"the idle current moved by {abs(means[1] - means[0]) * 1e6:.2f} uA between its windows; "
+                         "the reference loop had not settled")
+    print(f"idle_analog_current_ua = {means[-1] * 1e6:.2f}")
+    log(f"idle current bench took {time.monotonic() - started:.0f} s")
+
+
 def main():
     started = time.monotonic()
     conditions, kit = prepare()
@@ -80,16 +128,11 @@ def main():
     check_run("current", result.returncode, conditions.folder / "current.log")
     data = rawfile.read_raw(raw)
 
-    total = 0.0
-    for name in SOURCES:
-        key = f"i({name.lower()})"
-        if key not in data:
-            raise BenchError(f"{key} is not in the raw file")
-        value = mean_sourced(data["time"], data[key], start, stop)
-        log(f"  {name:12s} {value * 1e6:8.2f} uA")
-        if name.startswith("Vref") and value < 0:
-            continue
-        total += value
+    # Reference pins print the current that each sources, negative where it sinks
+    total = analog_current(data, start, stop, log)
+    for name in SOURCES[2:]:
+        value = mean_sourced(data["time"], data[f"i({name.lower()})"], start, stop)
+        print(f"{name[1:].lower()}_current_ua = {value * 1e6:.2f}")
     # The routed sequencer, with its clock tree, hold buffers and extracted
     # wires, is the better estimate; the synthesised one is printed beside it
     synthesised = logic_power(conditions.folder, entries, log) / supply
@@ -100,12 +143,20 @@ def main():
     print(f"synthesised_logic_current_ua = {synthesised * 1e6:.2f}")
     print(f"logic_current_ua = {logic * 1e6:.2f}")
     print(f"supply_current_ua = {(total + logic) * 1e6:.2f}")
+    print(f"energy_per_conversion_nj = {(total + logic) * supply * FRAME_SECONDS * 1e9:.3f}")
     log(f"current bench took {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["idle"]:
+            idle_main()
+        elif sys.argv[1:]:
+            raise BenchError(f"unknown arguments {sys.argv[1:]}; the idle run is 'idle'")
+        else:
+            main()
     except (BenchError, SimulationError, rawfile.RawFileError) as error:
         print(f"current bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        times.report_processor_time(print)

@@ -12,6 +12,8 @@ from .session import SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
 UNIT_NETLIST = ROOT / "spice" / "spiketime.spice"
+TRIM_NETLIST = ROOT / "benches" / "unit_trim.spice"
+TOPS = {"spiketime": UNIT_NETLIST, "spiketime_trim": TRIM_NETLIST}
 TABLE = ROOT / "tests" / "cases" / "logistic.txt"
 STRESS_TABLE = ROOT / "tests" / "cases" / "fullscale.txt"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
@@ -23,6 +25,20 @@ GUARD_STEP = 10e-12
 
 # Start-up and reset
 SUPPLY_RISE = 200e-9
+
+# A settled start takes the operating point with a resistor from the summing
+# node of the ramp's reference to 2 vref_bottom - vref_top in place of the
+# switched-capacitor unit (five MIM units of 3.8 um), 1.02/(C f) because the
+# switch charge leaves the unit 1.4 to 2.4 % short of C f. The resistor is cut
+# off at 10 ps, and the loop takes up the rest.
+SETTLED_START = [
+    "* settled start of the ramp's reference loop",
+    ".param standin_res = {1.02/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}",
+    "Vstandin_level standin_level 0 {2*vref_bottom - vref_top}",
+    "Vstandin_on standin_on 0 pwl(0 1 10p 0)",
+    "Bstandin xunit.xramp.sum standin_level i = v(xunit.xramp.sum, standin_level)*v(standin_on)/{standin_res}",
+    "",
+]
 RESET_RELEASE = 1.0e-6 + 2e-9
 FIRST_T0_EDGE = 13
 LOAD_FIRST_EDGE = 2
@@ -179,23 +195,31 @@ def guard_source(windows, step=GUARD_STEP):
 
 
 def deck_text(conditions, kit, supply, offset_code, slope_code, vin_source, load_source, data_source,
-              stop, saves, reset_source=None, guard=None):
-    """One unit deck; the sources of vin, load_en, load_data and rst_n are given whole."""
+              stop, saves, reset_source=None, guard=None, top="spiketime", held_capacitance=None, settled=False):
+    """One unit deck; the sources of vin, load_en, load_data and rst_n are given whole.
+
+    top is the unit (spiketime) or its reduced form for the trim (spiketime_trim).
+    held_capacitance adds a held input capacitor, left disconnected until the bench connects it.
+    settled starts from the operating point at full supply with the ramp's reference loop settled.
+    """
+    if top not in TOPS:
+        raise BenchError(f"unknown top cell {top!r}")
     if reset_source is None:
         reset_source = f"pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 100e-12:.6e} {supply:g})"
     offset_bits = bits(offset_code, 4)
     slope_bits = bits(slope_code, 6)
+    supply_source = f"dc {supply:g}" if settled else f"pwl(0 0 {SUPPLY_RISE:g} {supply:g})"
     lines = [
         "* spiketime unit run",
         f".include {conditions.header}",
         f".include {conditions.netlist}",
         f".include {kit}",
-        f".include {UNIT_NETLIST}",
+        f".include {TOPS[top]}",
         f".model sequencer_model d_cosim simulation=\"ivlng\" sim_args=[\"{COSIM}\"]",
         "",
         "* supplies",
-        f"Vdda vdda 0 pwl(0 0 {SUPPLY_RISE:g} {supply:g})",
-        f"Vddd vddd 0 pwl(0 0 {SUPPLY_RISE:g} {supply:g})",
+        f"Vdda vdda 0 {supply_source}",
+        f"Vddd vddd 0 {supply_source}",
         "Vssa vssa 0 0",
         "Vssd vssd 0 0",
         "",
@@ -234,13 +258,24 @@ def deck_text(conditions, kit, supply, offset_code, slope_code, vin_source, load
         "* input through 5 kohm",
         f"Vin vin_source 0 {vin_source}",
         "Rin vin_source vin 5k",
+    ]
+    if held_capacitance:
+        lines += [
+            "Cheld vin held_plate {:g}".format(held_capacitance),
+            "Rheld held_plate 0 1e12",
+        ]
+    lines += [
         "",
         "* unit and its load",
         "Xunit vdda vssa vddd vssd clk rst_n load_en load_data vin vref_trim vref_bottom vref_top",
         "+ trim_slope5 trim_slope4 trim_slope3 trim_slope2 trim_slope1 trim_slope0",
-        f"+ trim_offset3 trim_offset2 trim_offset1 trim_offset0 vout out_valid spiketime vlogic={supply:g}",
+        f"+ trim_offset3 trim_offset2 trim_offset1 trim_offset0 vout out_valid {top} vlogic={supply:g}",
         "Cout vout 0 2p",
         "",
+    ]
+    if settled:
+        lines += SETTLED_START
+    lines += [
         ".option klu",
         ".save " + " ".join(saves),
         f".tran {STEP} {stop:.6e}",

@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+from . import times
+
 ROOT = Path(__file__).resolve().parents[1]
 FLOW_SCRIPT = ROOT / "flow" / "flow.sh"
 CONFIG = ROOT / "flow" / "config.mk"
@@ -130,3 +132,5 @@ if __name__ == "__main__":
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        times.report_processor_time(print)

@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 
-from . import blocks, frame, measure, model, rawfile, tables, trim
+from . import blocks, frame, measure, model, rawfile, tables, times, trim
 from .deck import (STEP, STRESS_TABLE, TABLE, BenchError, bits, check_run, deck_text, edge_time,
                    FIRST_T0_EDGE, guard_source, load_sources, log, next_falling, prepare, pwl,
                    RESET_RELEASE, schedule)
@@ -25,6 +25,11 @@ GUARD_AFTER = 6e-9
 # Codes below the slope trim at which the 1.2 V crossing is read once more
 LOW_CHECK = 8
 
+# Held input source of the input case, charged from a stiff source and floated
+# before the sampling phase, so C1's charge comes from it alone
+HELD_CAPACITANCE = 20e-12
+PRECHARGE_RESISTANCE = 10
+
 
 class TrimSession:
     """Readings at the trim conditions in one running simulation.
@@ -41,10 +46,12 @@ class TrimSession:
         self.vin = conditions.vref_bottom
         self.readings = 0
         self.measures = 0
+        self.known = {}
         self.log = log
         deck = conditions.folder / "trim.sp"
         deck.write_text(deck_text(conditions, kit, self.supply, *self.codes, f"dc {self.vin:g}", "dc 0", "dc 0",
-                                  1e-3, [GATE], reset_source="dc 0"))
+                                  1e-3, [GATE], reset_source="dc 0", top="spiketime_trim",
+                                  held_capacitance=HELD_CAPACITANCE))
         self.session = Session(deck, conditions.folder / "trim.log")
 
         # Run at the trim temperature; the header's .temp holds the corner's
@@ -109,10 +116,29 @@ class TrimSession:
         """Signed crossing error of one conversion with these codes and this input."""
         self._set(offset_code, slope_code, vin)
         t_open, t0 = self._convert(vin)
+        return self._reading(t_open, t0, offset_code, slope_code, vin, "trim reading")
+
+    def read_held(self, offset_code, slope_code, vin):
+        """Signed crossing error with the input held on HELD_CAPACITANCE from before the sampling phase."""
+        self._set(offset_code, slope_code, vin)
+
+        # Charge the held capacitor stiffly in the half clock before clock 69, then float it
+        clock_69 = self.now + frame.CLOCK_PERIOD / 2
+        self.session.command("alter rheld = 1e-3")
+        self.session.command(f"alter rin = {PRECHARGE_RESISTANCE:g}")
+        self._run(clock_69 - 1e-9)
+        self.session.command("alter rin = 1e12")
+        t_open, t0 = self._convert(vin)
+        self.session.command("alter rin = 5k")
+        self.session.command("alter rheld = 1e12")
+        return self._reading(t_open, t0, offset_code, slope_code, vin, "held input reading")
+
+    def _reading(self, t_open, t0, offset_code, slope_code, vin, name):
         self.readings += 1
         reading = measure.classify_opening(t_open, t0, vin, record_end=self.record_end)
-        self.log(f"  trim reading {self.readings}: offset {offset_code:2d} slope {slope_code:2d} "
+        self.log(f"  {name} {self.readings}: offset {offset_code:2d} slope {slope_code:2d} "
                  f"vin {vin:.4f} V -> {reading!r} at {self.now * 1e6:.2f} us")
+        self.known[(offset_code, slope_code, vin, name)] = reading
         return reading
 
     def _opening(self, start, stop):
@@ -155,7 +181,12 @@ def run_trim(conditions, kit, log, low_check=LOW_CHECK):
             lambda offset, slope: session.read(offset, slope, high),
         )
         low_reading = session.read(offset, max(slope - low_check, 0), high) if low_check else None
-        return offset, slope, history, session.readings, low_reading
+
+        # Input case: the 0.8 V crossing with the trimmed codes, from a stiff and from a held source. C1's
+        # input plate is left at the top of the ramp at clock 68, so the low end draws the most charge.
+        stiff = session.known.get((offset, slope, low, "trim reading")) or session.read(offset, slope, low)
+        held = session.read_held(offset, slope, low)
+        return offset, slope, history, session.readings, low_reading, (stiff, held)
     finally:
         session.close()
 
@@ -268,13 +299,16 @@ def main(argv=None):
     # Trim at the trim conditions
     if arguments.offset_code is None or arguments.slope_code is None:
         log(f"trim at {conditions.trim_vdd:g} V, {conditions.trim_temp:g} C, {conditions.corner} process")
-        offset, slope, history, count, low_reading = run_trim(conditions, kit, log)
+        offset, slope, history, count, low_reading, (stiff, held) = run_trim(conditions, kit, log)
         log(f"trim done: offset {offset}, slope {slope}, {count} readings, {time.monotonic() - started:.0f} s")
         print(f"trim_readings = {count}")
         if low_reading is not None:
             log(f"slope code {max(slope - LOW_CHECK, 0)} ({LOW_CHECK} below the trim) reads {low_reading!r} at 1.2 V")
             if not low_reading.clipped:
                 print(f"slope_low8_error_mv = {low_reading.error_mv:.3f}")
+        if stiff.clipped or held.clipped:
+            raise BenchError(f"the input case clipped: {stiff!r} from the stiff source, {held!r} from the held one")
+        print(f"held_input_error_mv = {held.error_mv - stiff.error_mv:.3f}")
     else:
         offset, slope = arguments.offset_code, arguments.slope_code
         log(f"codes given: offset {offset}, slope {slope}")
@@ -306,3 +340,5 @@ if __name__ == "__main__":
             blocks.BlockError, model.ModelError) as error:
         print(f"unit bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        times.report_processor_time(print)

@@ -208,3 +208,26 @@ def test_kit_root_needs_pdk_root(tmp_path):
     library = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
     library.mkdir(parents=True)
     assert deck.kit_root({"PDK_ROOT": str(tmp_path)}) == library
+
+
+class FakeConditions:
+    header = "header.spice"
+    netlist = "cells.spice"
+    vref_trim, vref_bottom, vref_top = 0.77, 0.8, 1.2
+
+
+def test_deck_text_picks_the_top_cell_and_the_held_input():
+    unit_deck = deck.deck_text(FakeConditions, "kit.spice", 1.8, 7, 37, "dc 0.8", "dc 0", "dc 0", 1e-6, ["v(vout)"])
+    assert ".include " + str(deck.UNIT_NETLIST) in unit_deck
+    assert "vout out_valid spiketime vlogic=1.8" in unit_deck
+    assert "Cheld" not in unit_deck
+
+    trim_deck = deck.deck_text(FakeConditions, "kit.spice", 1.8, 7, 37, "dc 0.8", "dc 0", "dc 0", 1e-6, ["v(vout)"],
+                               top="spiketime_trim", held_capacitance=20e-12)
+    assert ".include " + str(deck.TRIM_NETLIST) in trim_deck
+    assert "vout out_valid spiketime_trim vlogic=1.8" in trim_deck
+    assert "Cheld vin held_plate 2e-11" in trim_deck
+    assert "Rheld held_plate 0 1e12" in trim_deck
+
+    with pytest.raises(deck.BenchError, match="unknown top cell"):
+        deck.deck_text(FakeConditions, "kit.spice", 1.8, 7, 37, "dc 0.8", "dc 0", "dc 0", 1e-6, [], top="nokit_top")
