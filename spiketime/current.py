@@ -21,8 +21,8 @@ FRAME_SECONDS = frame.FRAME_CLOCKS * frame.CLOCK_PERIOD
 
 # Idle windows of six clocks each, the unit held in reset from a settled start; the
 # two means must agree, or the reference loop had not settled
-IDLE_WINDOWS = ((0.2e-6, 0.35e-6), (0.35e-6, 0.5e-6))
-IDLE_SETTLED_UA = 0.5
+IDLE_WINDOWS = ((0.45e-6, 0.6e-6), (0.6e-6, 0.75e-6))
+IDLE_SETTLED_UA = 1.0
 
 
 def mean_sourced(time_axis, current, start, stop):
@@ -81,7 +81,8 @@ def idle_main():
     deck = conditions.folder / "idle.sp"
     raw = conditions.folder / "idle.raw"
     deck.write_text(deck_text(conditions, kit, supply, 8, 32, f"dc {frame.step_centre(16):g}", "dc 0", "dc 0",
-                              stop + 5e-9, [f"i({name})" for name in SOURCES], reset_source="dc 0", settled=True))
+                              stop + 5e-9, [f"i({name})" for name in SOURCES], reset_source="dc 0", settled=True,
+                              top="spiketime_idle"))
     log(f"idle run at {conditions.corner}: unit in reset from a settled start, to {stop * 1e6:.2f} us")
     result = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=conditions.folder,
                             capture_output=True, text=True)

@@ -12,8 +12,8 @@ from .session import SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 COSIM = ROOT / "build" / "rtl" / "sequencer_cosim.vvp"
 UNIT_NETLIST = ROOT / "spice" / "spiketime.spice"
-TRIM_NETLIST = ROOT / "benches" / "unit_trim.spice"
-TOPS = {"spiketime": UNIT_NETLIST, "spiketime_trim": TRIM_NETLIST}
+REDUCED_NETLIST = ROOT / "benches" / "unit_reduced.spice"
+TOPS = {"spiketime": UNIT_NETLIST, "spiketime_trim": REDUCED_NETLIST, "spiketime_idle": REDUCED_NETLIST}
 TABLE = ROOT / "tests" / "cases" / "logistic.txt"
 STRESS_TABLE = ROOT / "tests" / "cases" / "fullscale.txt"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
@@ -198,7 +198,8 @@ def deck_text(conditions, kit, supply, offset_code, slope_code, vin_source, load
               stop, saves, reset_source=None, guard=None, top="spiketime", held_capacitance=None, settled=False):
     """One unit deck; the sources of vin, load_en, load_data and rst_n are given whole.
 
-    top is the unit (spiketime) or its reduced form for the trim (spiketime_trim).
+    top is the unit (spiketime) or a reduced form, for the trim (spiketime_trim) or the idle current
+    (spiketime_idle).
     held_capacitance adds a held input capacitor, left disconnected until the bench connects it.
     settled starts from the operating point at full supply with the ramp's reference loop settled.
     """

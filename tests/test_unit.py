@@ -224,7 +224,7 @@ def test_deck_text_picks_the_top_cell_and_the_held_input():
 
     trim_deck = deck.deck_text(FakeConditions, "kit.spice", 1.8, 7, 37, "dc 0.8", "dc 0", "dc 0", 1e-6, ["v(vout)"],
                                top="spiketime_trim", held_capacitance=20e-12)
-    assert ".include " + str(deck.TRIM_NETLIST) in trim_deck
+    assert ".include " + str(deck.REDUCED_NETLIST) in trim_deck
     assert "vout out_valid spiketime_trim vlogic=1.8" in trim_deck
     assert "Cheld vin held_plate 2e-11" in trim_deck
     assert "Rheld held_plate 0 1e12" in trim_deck
