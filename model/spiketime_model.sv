@@ -22,8 +22,9 @@ module spiketime_model (
   real vref_bottom;      // V, tap 0 and the buffer's vcm
   real vref_top;         // V, tap 31
   real slope;            // V/s at slope code 32
-  real ramp_start;       // V, ramp at t0 above vreset
-  real ramp_lead;        // ns, ramp release ahead of t0
+  real slope_step;       // V/s a slope code
+  real ramp_start;       // V, ramp at t0 above vreset, slope code 32
+  real ramp_lead;        // ns, time the ramp has risen at t0
   real delay_low;        // ns, ramp crossing to the trip_n fall at 0.8 V, offset included
   real delay_high;       // ns, the same at 1.2 V
   real open_delay;       // ns, latch set to the S2 opening
@@ -37,29 +38,30 @@ module spiketime_model (
   real coupling_low;     // V/V, held value per volt of table step after the opening, 0.8 V held
   real coupling_high;    // V/V, the same with 1.2 V held
 
-  // Take the typical corner's block figures (make transfer run at typical, schematic ramp,
-  // ladder and buffer, extracted comparator and sampler), or the file named by
-  // +model_parameters. The settling time constant beyond settle_time is not measured.
+  // Take the typical corner's block parameters at the 8.0 uA bias bound (model
+  // bench at typical, nominal devices, schematic ramp, ladder and buffer,
+  // extracted comparator and sampler), or the file named by +model_parameters.
   initial begin
     string path;
     vref_trim = 0.77;
     vref_bottom = 0.8;
     vref_top = 1.2;
-    slope = 248100;
-    ramp_start = 0.0179246;
-    ramp_lead = 75.0;
-    delay_low = 8.7036;
-    delay_high = 8.71;
-    open_delay = 0.4746;
-    held_offset = 0.00158587;
-    held_gain = 0.000780075;
-    settle_residue = 2.5e-06;
-    settle_time = 25.4746;
-    settle_tau = 3.0;
-    droop_low = 45.2;
-    droop_high = 44;
-    coupling_low = 1.8275e-05;
-    coupling_high = 0.00561825;
+    slope = 248400;
+    slope_step = 737.375;
+    ramp_start = 0.0179273;
+    ramp_lead = 72.1711;
+    delay_low = 9.3605;
+    delay_high = 9.405;
+    open_delay = 0.4667;
+    held_offset = 0.00155345;
+    held_gain = 0.00260131;
+    settle_residue = -0.0003225;
+    settle_time = 15.4667;
+    settle_tau = 3.91049;
+    droop_low = 42;
+    droop_high = 41;
+    coupling_low = 2.6125e-05;
+    coupling_high = 0.00736769;
     if ($value$plusargs("model_parameters=%s", path)) load_parameters(path);
   end
 
@@ -84,6 +86,7 @@ module spiketime_model (
     else if (name == "vref_bottom") vref_bottom = value;
     else if (name == "vref_top") vref_top = value;
     else if (name == "slope") slope = value;
+    else if (name == "slope_step") slope_step = value;
     else if (name == "ramp_start") ramp_start = value;
     else if (name == "ramp_lead") ramp_lead = value;
     else if (name == "delay_low") delay_low = value;
@@ -110,9 +113,9 @@ module spiketime_model (
     return vref_trim + offset_code * (vref_bottom - vref_trim) / 15.0;
   endfunction
 
-  // The mirror holds 10.5 units and the slope code adds code/32 of a unit
+  // Slope law through the ramp runs at codes 32 and 40
   function automatic real ramp_slope(input logic [5:0] slope_code);
-    return slope * (336.0 + slope_code) / 368.0;
+    return slope + (slope_code - 32.0) * slope_step;
   endfunction
 
   // Comparator delay, offset included, between its values at the two ends
@@ -125,9 +128,13 @@ module spiketime_model (
   always @(negedge phi_sample) sampled = vin;
 
   // Ramp release and comparator trip
-  // The ramp is vreset + ramp_start + s (t - t0), with t0 ramp_lead after the
-  // release, and trip_n falls delay after it passes the sampled input. An input
-  // below the held reset level trips as soon as the comparator compares.
+  // t0 is three clocks after the release. The ramp has risen for ramp_lead at
+  // t0, so a slope code turns it about t0 - ramp_lead: at slope s it passes
+  // vreset + ramp_start + (s - slope) ramp_lead + s (t - t0). trip_n falls
+  // delay after the ramp passes the sampled input, and an input below the held
+  // reset level trips as soon as the comparator compares.
+  localparam real T0_AFTER_RELEASE = 75.0;
+
   real t_release;
   real t_compare;
   real t_trip;
@@ -144,11 +151,13 @@ module spiketime_model (
   always @(negedge ramp_reset) begin
     real level;
     real t0;
+    real s;
     real crossing;
     t_release = $realtime;
-    t0 = t_release + ramp_lead;
+    t0 = t_release + T0_AFTER_RELEASE;
     level = reset_level(trim_offset);
-    crossing = t0 + (sampled - level - ramp_start) / ramp_slope(trim_slope) * 1e9;
+    s = ramp_slope(trim_slope);
+    crossing = t0 + (sampled - level - ramp_start - (s - slope) * ramp_lead * 1e-9) / s * 1e9;
     if (crossing < t_release) crossing = t_release;
     if (sampled < level) crossing = t_compare;
     t_trip = (crossing > t_compare ? crossing : t_compare) + comparator_delay(sampled);

@@ -1,5 +1,6 @@
-"""Block runs that set the model's parameters."""
+"""Block runs that set the model's parameters"""
 
+import math
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -10,31 +11,59 @@ from . import deck
 ROOT = Path(__file__).resolve().parents[1]
 RAMP_DECK = ROOT / "benches" / "ramp_drift.sp"
 
-# The model's ramp runs are the ramp_drift deck, which reads the frame at 5 us
-# with the ramp driving a real comparator, and runs the corner, then the trim
-# conditions, in one loop. The model runs each condition in a process of its
-# own, side by side: a run keeps its mismatch draw across alterparam and
-# reset, so the trim-condition process sees the same draw as the second pass
-# of the loop.
-RAMP_LOOP = "let k = 0\nwhile k < 2\n"
-RAMP_DRIFTS = "let slope_corner_v_per_us = $slope_corner\n"
-
 SUPPLIES = ("* supplies", "Vdda  vdda  0 {vdd}", "Vssa  vssa  0 0", "Vddd  vddd  0 {vdd}", "Vssd  vssd  0 0",
             "Vhalf half  0 {vdd/2}")
 
+# The chip's bias comes from the ramp's outputs, which an own row holds
+# between these bounds at every corner, uA
+BIAS_BOUNDS_UA = (8.0, 11.5)
+
+CONDITIONS = ("corner", "trim")
+
 # Comparator inputs, V
-COMPARATOR_INPUTS = (0.8, 1.2)
+COMPARATOR_INPUTS = {"low": 0.8, "high": 1.2}
+
+# Comparator ramp: held, then released at clock 77, ns, V and V/us
+RAMP_RELEASE = 275.0
+RAMP_FROM = 0.78
+RAMP_SLOPE = 0.25
+
+# Comparator time steps: 0.02 ns across SW2's opening, whose charge split is
+# the offset after auto-zero and moved the delay by over 1 ns at 0.1 ns steps,
+# 0.1 ns from 10 ns before the ideal crossing to 40 ns after it, and up to
+# 2 ns elsewhere, ns
+PHASE_WINDOWS = ((149.5, 152.0, 0.02),)
+TRIP_WINDOW = (-10.0, 40.0)
+TRIP_STEP = 0.1
+COMPARATOR_MAX_STEP = "2n"
 
 # Hold deck timing, ns
 TRACK_FALL = 75.0
 ARM_RISE = 50.0
 TRIP = 150.0
 STEP_LEAD = 25.0
+TAU_LEAD = 15.0
 TABLE_STEP = 180.0
 HELD_READ = 25.0
 DROOP_START = 100.0
 HOLD_SPAN = 1000.0
 STOP = TRIP + DROOP_START + HOLD_SPAN + 20.0
+SHORT_STOP = TABLE_STEP - 1.0
+HOLD_MAX_STEP = "0.5n"
+
+# Steps of 20 ps across the opening moved no held value by more than 0.03 mV
+# against 10 ps steps (slow_hot, typical and slow_cold, nominal devices, run
+# outside CI) and take a seventh less time, ns
+GUARD_STEP = 0.02
+
+# Step residues below this are under the hold run's resolution, mV
+RESIDUE_FLOOR_MV = 0.01
+
+# Slope codes and figures of the ramp run
+SLOPE_CODE = 32
+SECOND_SLOPE_CODE = 40
+RAMP_FIGURES = ("slope_corner_v_per_us", "slope_trim_v_per_us", "start_corner_mv", "start_trim_mv",
+                "slope_drift_pct", "slope_corner_code40_v_per_us", "slope_trim_code40_v_per_us")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -44,7 +73,7 @@ class BlockError(RuntimeError):
 
 
 def figures(text, names):
-    """Values of 'name = number' lines; every name must be there exactly once."""
+    """Values of 'name = number' lines; every name must be there exactly once, as a finite number."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -52,136 +81,30 @@ def figures(text, names):
             if match.group(1) in found:
                 raise BlockError(f"{match.group(1)} is printed twice")
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError as error:
                 raise BlockError(f"cannot read {line.strip()!r}") from error
+            if not math.isfinite(value):
+                raise BlockError(f"{match.group(1)} is {match.group(2)}")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise BlockError(f"no value for {', '.join(missing)}")
     return found
 
 
-def bench_body(path):
-    """A bench deck without its title line."""
-    lines = Path(path).read_text().splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise BlockError(f"{path} has no title line")
-    return "\n".join(lines[1:]) + "\n"
+def bias_tag(bias_ua):
+    """Name part of one bias, 8u0 for 8.0 uA."""
+    return f"{bias_ua:.1f}".replace(".", "u")
 
 
-def ramp_condition_body(body, condition):
-    """The ramp deck at one condition, "corner" or "trim", printing that condition's slope and start."""
-    head, found, tail = body.partition(RAMP_DRIFTS)
-    if not found or head.count(RAMP_LOOP) != 1 or not tail.rstrip().endswith(".endc\n.end"):
-        raise BlockError("the ramp deck has no corner-then-trim loop followed by its drift lines")
-    first = {"corner": 0, "trim": 1}.get(condition)
-    if first is None:
-        raise BlockError(f"unknown ramp condition {condition!r}")
-    # The trim pass reads the trim conditions from the vectors of a run before
-    # it; k is set first, so that it stays in the constant plot
-    start = "tran 0.5n 1n\n" if condition == "trim" else ""
-    head = head.replace(RAMP_LOOP, f"let k = {first}\n{start}while k < {first + 1}\n")
-    lines = [
-        f"let slope_{condition}_v_per_us = $slope_{condition}",
-        f"let start_{condition}_mv = $start_{condition}",
-        f"echo \"slope_{condition}_v_per_us = $&slope_{condition}_v_per_us\"",
-        f"echo \"start_{condition}_mv = $&start_{condition}_mv\"",
-        ".endc",
-        ".end",
-    ]
-    return head + "\n".join(lines) + "\n"
+def named(figure, condition, bias_ua):
+    return f"{figure}_{condition}_{bias_tag(bias_ua)}"
 
 
-def comparator_body(inputs=COMPARATOR_INPUTS):
-    """Comparator delay at each input, at the corner and at the trim conditions, one mismatch draw."""
-    release, start, slope = 275e-9, 0.78, 0.25e6
-    stop = release + (max(inputs) + 0.02 - start) / slope
-    lines = [
-        *SUPPLIES,
-        "Vtrimv trim_supply 0 {trim_vdd}",
-        "Vtrimt trim_temperature 0 {trim_temp}",
-        "",
-        "* phases through kit buffers, t0 at 350 ns",
-        "Vramp_ph  ramp_src   0 pwl(0 {vdd} 50n {vdd} 50.1n 0 200n 0 200.1n {vdd})",
-        "Vsample   sample_src 0 pwl(0 0 75n 0 75.1n {vdd} 175n {vdd} 175.1n 0)",
-        "Vzero     zero_src   0 pwl(0 0 75n 0 75.1n {vdd} 150n {vdd} 150.1n 0)",
-        "Xbramp    ramp_src   vssd vssd vddd vddd phi_ramp   sky130_fd_sc_hd__buf_2",
-        "Xbsample  sample_src vssd vssd vddd vddd phi_sample sky130_fd_sc_hd__buf_2",
-        "Xbzero    zero_src   vssd vssd vddd vddd phi_zero   sky130_fd_sc_hd__buf_2",
-        "",
-        f"* ramp held at {start:g} V, released at clock 77, 0.25 V/us",
-        f"Vramp ramp_ideal 0 pwl(0 {start:g} {release * 1e9:g}n {start:g} {stop * 1e9:.1f}n "
-        f"{start + slope * (stop - release):.4f})",
-    ]
-    for index, vin in enumerate(inputs):
-        lines += [
-            "",
-            f"* comparator at {vin:g} V",
-            f"Rramp{index} ramp_ideal vramp{index} 1k",
-            f"Vin{index} vin_src{index} 0 {vin:g}",
-            f"Rin{index} vin_src{index} vin{index} 5k",
-            f"Ibias{index} vdda ibias{index} 10u",
-            f"Xdut{index} vdda vssa vin{index} vramp{index} phi_sample phi_zero phi_ramp ibias{index} trip_n{index}"
-            " comparator",
-            f"Xload{index} trip_n{index} vssd vssd vddd vddd load_out{index} sky130_fd_sc_hd__inv_1",
-        ]
-    saves = " ".join(f"v(trip_n{index})" for index in range(len(inputs)))
-    lines += [
-        "",
-        f".save v(half) v(trim_supply) v(trim_temperature) {saves}",
-        f".tran 0.1n {stop * 1e9 + 50:.0f}n",
-        "",
-        ".control",
-        "set num_threads=1",
-        "let trim_v = 0",
-        "let trim_t = 0",
-        "run",
-        "let trim_v = v(trim_supply)[0]",
-        "let trim_t = v(trim_temperature)[0]",
-    ]
-    for condition in ("corner", "trim"):
-        if condition == "trim":
-            lines += ["alterparam vdd = $&trim_v", "reset", "option temp = $&trim_t", "run"]
-        lines.append("let vh = v(half)[0]")
-        for index, vin in enumerate(inputs):
-            name = f"delay_{('low', 'high')[index]}_{condition}_ns"
-            ideal = release + (vin - start) / slope
-            lines += [
-                "let t_fall = 0",
-                f"meas tran t_fall when v(trip_n{index})=$&vh fall=last",
-                f"if t_fall < {release:.4e}",
-                f"  echo \"trip_n{index} did not fall on the ramp\"",
-                "  quit 1",
-                "end",
-                f"let {name} = 1e9*(t_fall - {ideal:.6e})",
-                f"echo \"{name} = $&{name}\"",
-            ]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def deck(title, conditions, kit, body):
-    return "\n".join([
-        f"* {title}",
-        f".include {conditions.header}",
-        f".include {conditions.netlist}",
-        f".include {kit}",
-        body,
-    ])
-
-
-def run(name, text, folder, names):
-    """Run one deck in batch mode and return its figures."""
-    path = Path(folder) / f"{name}.sp"
-    log = Path(folder) / f"{name}.log"
-    path.write_text(text)
-    with open(log, "w") as output:
-        code = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
-                              stderr=subprocess.STDOUT, text=True).returncode
-    text = log.read_text()
-    if code != 0 or re.search(r"^\s*Error", text, re.M):
-        raise BlockError(f"{name} run failed, see {log}")
-    return figures(text, names)
+def trim_lines(condition, trim_temp):
+    """Lines after each reset; a reset sets the header's temperature again."""
+    return [f"option temp = {trim_temp:g}"] if condition == "trim" else []
 
 
 def guard(windows):
@@ -198,46 +121,158 @@ def guard(windows):
     return "pwl(" + " ".join(points) + ")"
 
 
-def hold_case(name, code_source):
-    """Ladder, sampler and buffer holding one case; code_source drives all five code bits."""
+# Comparator
+
+def comparator_stop(vin):
+    """End of a comparator run for one input, ns: the ramp 20 mV past it, and 50 ns more."""
+    return RAMP_RELEASE + (vin + 0.02 - RAMP_FROM) / RAMP_SLOPE * 1e3 + 50.0
+
+
+def ideal_crossing(vin):
+    """Instant at which the ideal ramp passes vin, ns."""
+    return RAMP_RELEASE + (vin - RAMP_FROM) / RAMP_SLOPE * 1e3
+
+
+def comparator_figures(condition, bias_ua, inputs=COMPARATOR_INPUTS):
+    return tuple(named(f"delay_{side}_ns", condition, bias_ua) for side in inputs)
+
+
+def comparator_body(trim_vdd, trim_temp, biases_ua=BIAS_BOUNDS_UA, inputs=COMPARATOR_INPUTS,
+                    max_step=COMPARATOR_MAX_STEP, window=TRIP_WINDOW, phase_windows=PHASE_WINDOWS):
+    """One comparator timed at each input and bias, at the corner, then at the trim conditions."""
+    ramp_stop = max(comparator_stop(vin) for vin in inputs.values())
+    ramp_end = RAMP_FROM + RAMP_SLOPE * (ramp_stop - RAMP_RELEASE) * 1e-3
+    count = int(round((window[1] - window[0]) / TRIP_STEP))
+    guard_points = " ".join(f"{{guard_from+{index * TRIP_STEP:.1f}e-9}} 0" for index in range(count + 1))
     lines = [
-        f"* case {name}",
-        f"Vtop_{name}     top_src_{name}     0 {{vref_top}}",
-        f"Vbottom_{name}  bottom_src_{name}  0 {{vref_bottom}}",
-        f"Vtrimref_{name} trimref_src_{name} 0 {{vref_trim}}",
-        f"Rtop_{name}     top_src_{name}     top_{name}     5",
-        f"Rbottom_{name}  bottom_src_{name}  bottom_{name}  5",
-        f"Rtrimref_{name} trimref_src_{name} trimref_{name} 5",
-        f"Ctop_{name}     top_{name}     vssa 100p",
-        f"Cbottom_{name}  bottom_{name}  vssa 100p",
-        f"Ctrimref_{name} trimref_{name} vssa 100p",
-        f"Vcode_{name} code_src_{name} 0 {code_source}",
-    ]
-    for bit in range(4, -1, -1):
-        lines += [
-            f"Xdrv_{name}_{bit} code_src_{name} vssd vssd vddd vddd code{bit}_{name} sky130_fd_sc_hd__buf_2",
-            f"Cw_{name}_{bit} code{bit}_{name} vssd 10f",
-        ]
-    lines += [
-        f"Xladder_{name} vdda vssa trimref_{name} bottom_{name} top_{name} "
-        + " ".join(f"code{bit}_{name}" for bit in range(4, -1, -1)),
-        f"+ trim_high trim_low trim_low trim_low vtable_{name} vreset_{name} ladder",
-        f"Cw_vtable_{name} vtable_{name} vssa 10f",
-        f"Xsampler_{name} vdda vssa vtable_{name} vn_{name} vout_{name} trip_n track arm hold_{name} sampler",
-        f"Ibias_{name} vdda ibias_{name} 10u",
-        f"Xbuffer_{name} vdda vssa bottom_{name} vn_{name} vout_{name} ibias_{name} buffer",
-        f"Cout_{name} vout_{name} vssa 2p",
+        *SUPPLIES,
         "",
+        "* phases through kit buffers, t0 at 350 ns",
+        "Vramp_ph  ramp_src   0 pwl(0 {vdd} 50n {vdd} 50.1n 0 200n 0 200.1n {vdd})",
+        "Vsample   sample_src 0 pwl(0 0 75n 0 75.1n {vdd} 175n {vdd} 175.1n 0)",
+        "Vzero     zero_src   0 pwl(0 0 75n 0 75.1n {vdd} 150n {vdd} 150.1n 0)",
+        "Xbramp    ramp_src   vssd vssd vddd vddd phi_ramp   sky130_fd_sc_hd__buf_2",
+        "Xbsample  sample_src vssd vssd vddd vddd phi_sample sky130_fd_sc_hd__buf_2",
+        "Xbzero    zero_src   vssd vssd vddd vddd phi_zero   sky130_fd_sc_hd__buf_2",
+        "",
+        f"* ramp held at {RAMP_FROM:g} V, released at clock 77",
+        f"Vramp ramp_ideal 0 pwl(0 {RAMP_FROM:g} {RAMP_RELEASE:g}n {RAMP_FROM:g} {ramp_stop:.1f}n {ramp_end:.4f})",
+        "Rramp ramp_ideal vramp 1k",
+        "",
+        "* comparator, its input and bias set by each case",
+        ".param vin_level=0.8 bias=10e-6 guard_from=300e-9",
+        "Vin vin_src 0 {vin_level}",
+        "Rin vin_src vin 5k",
+        "Ibias vdda ibias {bias}",
+        "Xdut vdda vssa vin vramp phi_sample phi_zero phi_ramp ibias trip_n comparator",
+        "Xload trip_n vssd vssd vddd vddd load_out sky130_fd_sc_hd__inv_1",
+        "",
+        "* time-step guards across SW2's opening and around the trip",
+        f"Vphases phases 0 {guard(phase_windows)}",
+        "Rphases phases 0 1k",
+        f"Vguard guard 0 pwl(0 0 {guard_points})",
+        "Rguard guard 0 1k",
+        "",
+        ".save v(half) v(trip_n)",
+        "",
+        ".control",
+        "set num_threads=1",
     ]
-    return lines
+    for condition in CONDITIONS:
+        if condition == "trim":
+            lines += [f"alterparam vdd = {trim_vdd:g}", f"echo \"trim conditions, {trim_vdd:g} V and {trim_temp:g} C\""]
+        for bias in biases_ua:
+            for side, vin in inputs.items():
+                name = named(f"delay_{side}_ns", condition, bias)
+                ideal = ideal_crossing(vin)
+                first, last = ((ideal + edge) * 1e-9 for edge in window)
+                lines += [
+                    f"alterparam vin_level = {vin:g}",
+                    f"alterparam bias = {bias * 1e-6:.4e}",
+                    f"alterparam guard_from = {first:.6e}",
+                    "reset",
+                    *trim_lines(condition, trim_temp),
+                    f"tran 0.1n {comparator_stop(vin):.0f}n 0 {max_step}",
+                    "let vh = v(half)[0]",
+                    "let t_fall = 0",
+                    "meas tran t_fall when v(trip_n)=$&vh fall=last",
+                    f"if t_fall < {first:.6e} or t_fall > {last:.6e}",
+                    f"  echo \"trip_n did not fall inside its window, {side} input, {bias:g} uA, {condition}\"",
+                    "  quit 1",
+                    "end",
+                    f"let {name} = t_fall*1e9 - {ideal:.4f}",
+                    f"echo \"{name} = $&{name}\"",
+                ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def hold_body():
-    """Held error at both ends, droop over a hold with vtable at the other end, and the residue of a step.
+# Hold
 
-    The held values are read before vtable steps to the other end, and the droop
-    is read after that step has settled.
+class HoldCase:
+    """The code steps from one end to the other at step_at, and the run ends at stop; reads are after the opening.
+
+    Times in ns.
     """
+
+    def __init__(self, name, rising, step_at, stop, reads):
+        self.name = name
+        self.rising = rising
+        self.step_at = step_at
+        self.stop = stop
+        self.reads = reads
+
+    @property
+    def held_high(self):
+        """Whether the held value is read on the 1.2 V tap."""
+        return self.rising == (self.step_at < TRIP)
+
+
+# Held values are read HELD_READ after the opening, before the table steps to
+# the other end; coupling and droop are read after that step has settled.
+LONG_READS = {"held": HELD_READ, "start": DROOP_START, "stop": DROOP_START + HOLD_SPAN}
+COUPLING_READS = {"held": HELD_READ, "start": DROOP_START}
+SHORT_READS = {"held": HELD_READ}
+COUPLING_STOP = TRIP + DROOP_START + 10.0
+
+
+def hold_cases(condition, first):
+    """Hold cases of one condition and bias; first marks the first bias of the run.
+
+    The trim reads only the opening, and the opening delay is the sampler's
+    own, whatever the buffer's bias, so the trim conditions need one case at
+    the first bias. The droop moved by at most 0.011 mV/us between the bias
+    bounds (typical, slow_cold, slow_hot and fast_hot, nominal devices, run
+    outside CI), 0.02 mV over the longest hold, so it is read at the first
+    bias only.
+    """
+    if condition == "trim":
+        return (HoldCase("low", True, TABLE_STEP, SHORT_STOP, SHORT_READS),) if first else ()
+    reads, stop = (LONG_READS, STOP) if first else (COUPLING_READS, COUPLING_STOP)
+    return (
+        HoldCase("low", True, TABLE_STEP, stop, reads),
+        HoldCase("high", False, TABLE_STEP, stop, reads),
+        HoldCase("step", True, TRIP - STEP_LEAD, SHORT_STOP, SHORT_READS),
+        HoldCase("tau", True, TRIP - TAU_LEAD, SHORT_STOP, SHORT_READS),
+    )
+
+
+def hold_figures(condition, bias_ua, first):
+    """Names that the hold run prints for one condition and bias."""
+    names = []
+    for case in hold_cases(condition, first):
+        names += [named(f"{case.name}_held_error_mv", condition, bias_ua),
+                  named(f"{case.name}_open_delay_ns", condition, bias_ua)]
+        if "start" in case.reads:
+            names.append(named(f"{case.name}_coupling_mv", condition, bias_ua))
+        if "stop" in case.reads:
+            names.append(named(f"{case.name}_droop_mv_per_us", condition, bias_ua))
+    return tuple(names)
+
+
+def hold_body(trim_vdd, trim_temp, biases_ua=BIAS_BOUNDS_UA, max_step=HOLD_MAX_STEP, guard_step=GUARD_STEP,
+              solver="klu"):
+    """One ladder, sampler and buffer through each hold case and bias, at the corner, then at the trim conditions."""
     def edge(when, start, end):
         return f"pwl(0 {start} {when:g}n {start} {when + 0.1:g}n {end})"
 
@@ -258,120 +293,180 @@ def hold_body():
         "Vtrim_high trim_high 0 {vdd}",
         "Vtrim_low  trim_low  0 0",
         "",
+        "* references through 5 ohm with 100 pF",
+        "Vtop     top_src     0 {vref_top}",
+        "Vbottom  bottom_src  0 {vref_bottom}",
+        "Vtrimref trimref_src 0 {vref_trim}",
+        "Rtop     top_src     top     5",
+        "Rbottom  bottom_src  bottom  5",
+        "Rtrimref trimref_src trimref 5",
+        "Ctop     top     vssa 100p",
+        "Cbottom  bottom  vssa 100p",
+        "Ctrimref trimref vssa 100p",
+        "",
+        "* code step and bias of each case, one source on all five code bits",
+        ".param code_from=0 code_to=1 code_at=180e-9 bias=10e-6",
+        "Vcode code_src 0 pwl(0 {code_from*vdd} {code_at} {code_from*vdd} {code_at+0.1e-9} {code_to*vdd})",
     ]
-    lines += hold_case("low", edge(TABLE_STEP, low, high))
-    lines += hold_case("high", edge(TABLE_STEP, high, low))
-    lines += hold_case("step", edge(TRIP - STEP_LEAD, low, high))
-
-    # Hold 10 ps across the opening. A further 50 ps window until the held
-    # values were read cost 45 % more iterations and moved no held figure by
-    # more than 0.016 mV (slow_hot, nominal devices, run outside CI).
-    windows = [(TRIP - 0.2, TRIP + 2.5, 0.01)]
+    for bit in range(4, -1, -1):
+        lines += [
+            f"Xdrv{bit} code_src vssd vssd vddd vddd code{bit} sky130_fd_sc_hd__buf_2",
+            f"Cw_code{bit} code{bit} vssd 10f",
+        ]
     lines += [
-        "* time-step guard",
-        f"Vguard guard 0 {guard(windows)}",
+        "",
+        "* ladder, sampler and buffer",
+        "Xladder vdda vssa trimref bottom top " + " ".join(f"code{bit}" for bit in range(4, -1, -1)),
+        "+ trim_high trim_low trim_low trim_low vtable vreset ladder",
+        "Cw_vtable vtable vssa 10f",
+        "Xsampler vdda vssa vtable vn vout trip_n track arm hold sampler",
+        "Ibias vdda ibias {bias}",
+        "Xbuffer vdda vssa bottom vn vout ibias buffer",
+        "Cout vout vssa 2p",
+        "",
+        "* time-step guard across the opening",
+        f"Vguard guard 0 {guard([(TRIP - 0.2, TRIP + 2.5, guard_step)])}",
         "Rguard guard 0 1k",
         "",
-        ".save v(half) v(trip_n) v(xsampler_low.gate_s2) v(top_src_low) v(bottom_src_low)"
-        " v(vout_low) v(vout_high) v(vout_step)",
-        f".tran 0.5n {STOP:g}n",
+        ".save v(half) v(trip_n) v(xsampler.gate_s2) v(top_src) v(bottom_src) v(vout)",
+        *([f".option {solver}"] if solver else []),
         "",
         ".control",
         "set num_threads=1",
-        "run",
+    ]
+    for condition in CONDITIONS:
+        if condition == "trim":
+            lines += [f"alterparam vdd = {trim_vdd:g}", f"echo \"trim conditions, {trim_vdd:g} V and {trim_temp:g} C\""]
+        for index, bias in enumerate(biases_ua):
+            for case in hold_cases(condition, index == 0):
+                lines += hold_case_lines(case, condition, bias, max_step, trim_temp)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hold_case_lines(case, condition, bias_ua, max_step, trim_temp):
+    """Control lines of one hold case: set it up, run it and print its figures in mV and ns."""
+    tag = f"{case.name}, {bias_ua:g} uA, {condition}"
+    tap = "top_src" if case.held_high else "bottom_src"
+    lines = [
+        f"alterparam code_from = {0 if case.rising else 1}",
+        f"alterparam code_to = {1 if case.rising else 0}",
+        f"alterparam code_at = {case.step_at * 1e-9:.4e}",
+        f"alterparam bias = {bias_ua * 1e-6:.4e}",
+        "reset",
+        *trim_lines(condition, trim_temp),
+        f"tran 0.5n {case.stop:g}n 0 {max_step}",
         "let vh = v(half)[0]",
         "let t_trip = 0",
         "let t_open = 0",
         "meas tran t_trip when v(trip_n)=$&vh fall=1",
-        "meas tran t_open when v(xsampler_low.gate_s2)=$&vh fall=1",
+        "meas tran t_open when v(xsampler.gate_s2)=$&vh fall=1",
         f"if t_trip < {TRIP - 1:g}n or t_open < t_trip or t_open > t_trip + 5n",
-        "  echo \"sampler did not open after trip_n\"",
+        f"  echo \"sampler did not open after trip_n, case {tag}\"",
         "  quit 1",
         "end",
-        f"let t_held = t_open + {HELD_READ:g}n",
-        f"let t_start = t_open + {DROOP_START:g}n",
-        f"let t_stop = t_start + {HOLD_SPAN:g}n",
-        "let failed = 0",
     ]
-    reads = [("low_held", "low", "t_held"), ("high_held", "high", "t_held"), ("step_held", "step", "t_held"),
-             ("low_start", "low", "t_start"), ("high_start", "high", "t_start"),
-             ("low_stop", "low", "t_stop"), ("high_stop", "high", "t_stop")]
-    for name, trace, when in reads:
+    for read, after in case.reads.items():
         lines += [
-            f"let {name} = 0",
-            f"meas tran {name} find v(vout_{trace}) at=$&{when}",
-            f"if {name} = 0",
-            "  let failed = failed + 1",
+            f"let read_at = t_open + {after:g}n",
+            f"let vout_{read} = 0",
+            f"meas tran vout_{read} find v(vout) at=$&read_at",
+            f"if vout_{read} = 0",
+            f"  echo \"vout was not read {after:g} ns after the opening, case {tag}\"",
+            "  quit 1",
             "end",
         ]
-    lines += [
-        "if failed > 0",
-        "  echo \"a held value was not read\"",
-        "  quit 1",
-        "end",
-        "let tap_low = v(bottom_src_low)[0]",
-        "let tap_high = v(top_src_low)[0]",
-        "let held_low_mv = 1000*(low_held - tap_low)",
-        "let held_high_mv = 1000*(high_held - tap_high)",
-        "let step_residue_mv = 1000*(high_held - step_held)",
-        "let coupling_low_mv = 1000*(low_start - low_held)",
-        "let coupling_high_mv = 1000*(high_start - high_held)",
-        f"let droop_low_mv_per_us = 1000*(low_stop - low_start)/{HOLD_SPAN / 1000:g}",
-        f"let droop_high_mv_per_us = 1000*(high_stop - high_start)/{HOLD_SPAN / 1000:g}",
-        "let open_delay_ns = 1e9*(t_open - t_trip)",
-        "echo \"held_low_mv = $&held_low_mv\"",
-        "echo \"held_high_mv = $&held_high_mv\"",
-        "echo \"step_residue_mv = $&step_residue_mv\"",
-        "echo \"coupling_low_mv = $&coupling_low_mv\"",
-        "echo \"coupling_high_mv = $&coupling_high_mv\"",
-        "echo \"droop_low_mv_per_us = $&droop_low_mv_per_us\"",
-        "echo \"droop_high_mv_per_us = $&droop_high_mv_per_us\"",
-        "echo \"open_delay_ns = $&open_delay_ns\"",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    figures = {
+        "held_error_mv": f"1000*(vout_held - v({tap})[0])",
+        "open_delay_ns": "1e9*(t_open - t_trip)",
+    }
+    if "start" in case.reads:
+        figures["coupling_mv"] = "1000*(vout_start - vout_held)"
+    if "stop" in case.reads:
+        span = (case.reads["stop"] - case.reads["start"]) * 1e-3
+        figures["droop_mv_per_us"] = f"1000*(vout_stop - vout_start)/{span:g}"
+    for figure, expression in figures.items():
+        name = named(f"{case.name}_{figure}", condition, bias_ua)
+        lines += [f"let {name} = {expression}", f"echo \"{name} = $&{name}\""]
+    return lines
 
 
-HOLD_FIGURES = ("held_low_mv", "held_high_mv", "step_residue_mv", "coupling_low_mv", "coupling_high_mv",
-                "droop_low_mv_per_us",
-                "droop_high_mv_per_us", "open_delay_ns")
-COMPARATOR_FIGURES = ("delay_low_corner_ns", "delay_high_corner_ns", "delay_low_trim_ns", "delay_high_trim_ns")
-RAMP_FIGURES = {"corner": ("slope_corner_v_per_us", "start_corner_mv"), "trim": ("slope_trim_v_per_us", "start_trim_mv")}
+# Model parameters
+
+def settling(stepped_mv, settled_mv, tau_stepped_mv):
+    """Step residue at TAU_LEAD as a fraction of the 0.4 V step, and its time constant towards STEP_LEAD, ns.
+
+    The residue rings with the buffer, so the time constant is taken from the
+    magnitudes at the two leads, each at least RESIDUE_FLOOR_MV.
+    """
+    early = settled_mv - tau_stepped_mv
+    late = settled_mv - stepped_mv
+    ratio = max(abs(early), 2 * RESIDUE_FLOOR_MV) / max(abs(late), RESIDUE_FLOOR_MV)
+    if ratio <= 1:
+        raise BlockError(f"the step residue grows from {early:+.3f} mV at {TAU_LEAD:g} ns to {late:+.3f} mV at "
+                         f"{STEP_LEAD:g} ns")
+    return early, (STEP_LEAD - TAU_LEAD) / math.log(ratio)
 
 
-def parameters(comparator, ramp, hold, conditions, at_trim):
-    """Model parameters from the block figures, at the corner or at the trim conditions."""
+def ramp_parameters(ramp, condition):
+    """Slope at code 32, its step a code from the second code, start and lead at t0."""
+    slope = ramp[f"slope_{condition}_v_per_us"] * 1e6
+    second = ramp[f"slope_{condition}_code{SECOND_SLOPE_CODE}_v_per_us"] * 1e6
+    start = ramp[f"start_{condition}_mv"] * 1e-3
+    if not slope > 0 or not second > slope:
+        raise BlockError(f"ramp slopes at codes {SLOPE_CODE} and {SECOND_SLOPE_CODE} read {slope:.6g} and "
+                         f"{second:.6g} V/s at the {condition} conditions")
+    if not start > 0:
+        raise BlockError(f"the ramp start reads {start * 1e3:.3f} mV at the {condition} conditions")
+    return {
+        "slope": slope,
+        "slope_step": (second - slope) / (SECOND_SLOPE_CODE - SLOPE_CODE),
+        "ramp_start": start,
+        "ramp_lead": start / slope * 1e9,
+    }
+
+
+def parameters(comparator, ramp, hold, conditions, condition, bias_ua, first_bias_ua):
+    """Model parameters of one condition ("corner" or "trim") and bias from the block figures.
+
+    The droop, and the opening delay at the trim conditions, are read at the
+    run's first bias, first_bias_ua. The trim reads only the opening, so the
+    trim set takes every parameter that sets the held value after the
+    opening from the corner.
+    """
     span = conditions.vref_top - conditions.vref_bottom
-    held_low = hold["held_low_mv"] * 1e-3
-    held_high = hold["held_high_mv"] * 1e-3
-    droop_low = hold["droop_low_mv_per_us"] * 1e3
-    droop_high = hold["droop_high_mv_per_us"] * 1e3
+
+    def held(figure):
+        return hold[named(figure, "corner", bias_ua)]
+
+    droop_low = hold[named("low_droop_mv_per_us", "corner", first_bias_ua)] * 1e3
+    droop_high = hold[named("high_droop_mv_per_us", "corner", first_bias_ua)] * 1e3
 
     # The held values were read HELD_READ after the opening, so the droop until then comes off
     lead = HELD_READ * 1e-9
-    held_low -= droop_low * lead
-    held_high -= droop_high * lead
+    held_low = held("low_held_error_mv") * 1e-3 - droop_low * lead
+    held_high = held("high_held_error_mv") * 1e-3 - droop_high * lead
 
     # The table steps to the other end between the two reads; the droop over that time comes off
     between = (DROOP_START - HELD_READ) * 1e-9
-    coupling_low = (hold["coupling_low_mv"] * 1e-3 - droop_low * between) / span
-    coupling_high = (hold["coupling_high_mv"] * 1e-3 - droop_high * between) / -span
+    coupling_low = (held("low_coupling_mv") * 1e-3 - droop_low * between) / span
+    coupling_high = (held("high_coupling_mv") * 1e-3 - droop_high * between) / -span
 
-    suffix = "trim" if at_trim else "corner"
+    residue_mv, tau = settling(held("step_held_error_mv"), held("high_held_error_mv"), held("tau_held_error_mv"))
+    opening = named("low_open_delay_ns", condition, bias_ua if condition == "corner" else first_bias_ua)
     return {
         "vref_trim": conditions.vref_trim,
         "vref_bottom": conditions.vref_bottom,
         "vref_top": conditions.vref_top,
-        "slope": ramp[f"slope_{suffix}_v_per_us"] * 1e6,
-        "ramp_start": ramp[f"start_{suffix}_mv"] * 1e-3,
-        "delay_low": comparator[f"delay_low_{suffix}_ns"],
-        "delay_high": comparator[f"delay_high_{suffix}_ns"],
-        "open_delay": hold["open_delay_ns"],
+        **ramp_parameters(ramp, condition),
+        "delay_low": comparator[named("delay_low_ns", condition, bias_ua)],
+        "delay_high": comparator[named("delay_high_ns", condition, bias_ua)],
+        "open_delay": hold[opening],
         "held_offset": held_low,
         "held_gain": (held_high - held_low) / span,
-        "settle_residue": hold["step_residue_mv"] * 1e-3 / span,
-        "settle_time": STEP_LEAD + hold["open_delay_ns"],
+        "settle_residue": residue_mv * 1e-3 / span,
+        "settle_time": TAU_LEAD + held("low_open_delay_ns"),
+        "settle_tau": tau,
         "droop_low": droop_low,
         "droop_high": droop_high,
         "coupling_low": coupling_low,
@@ -379,26 +474,110 @@ def parameters(comparator, ramp, hold, conditions, at_trim):
     }
 
 
-def run_blocks(conditions, folder, log):
-    """Run the comparator, ramp and hold decks side by side; return the model parameters at the trim conditions and
-    the corner."""
-    kit = deck.kit_cells(folder, conditions.netlist, cells=["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"],
-                         name="block_kit_cells.spice")
-    ramp_body = bench_body(RAMP_DECK)
-    runs = {
-        "comparator": (comparator_body(), COMPARATOR_FIGURES, "comparator delay at both ends"),
-        "ramp_corner": (ramp_condition_body(ramp_body, "corner"), RAMP_FIGURES["corner"], "ramp slope and start"),
-        "ramp_trim": (ramp_condition_body(ramp_body, "trim"), RAMP_FIGURES["trim"], "ramp slope and start"),
-        "hold": (hold_body(), HOLD_FIGURES, "held error, step residue and droop"),
+# Runs
+
+def deck_text(title, conditions, kit, body):
+    return "\n".join([
+        f"* {title}",
+        f".include {conditions.header}",
+        f".include {conditions.netlist}",
+        f".include {kit}",
+        body,
+    ])
+
+
+def ramp_deck_text(text, conditions, kit):
+    """The ramp deck, whole, with the run's models, cells and corner parameters.
+
+    A default that the deck gives to a parameter of the header is overridden
+    after the deck, as in signoff's own deck runs. ngspice can then lose the
+    last of the twice-defined parameters, so spare ones follow them.
+    """
+    lines = text.rstrip().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BlockError("the ramp deck has no title line")
+    if lines[-1].strip().lower() != ".end":
+        raise BlockError("the ramp deck does not end with .end")
+    own = {name.lower() for line in lines if line.lower().startswith(".param")
+           for name in re.findall(r"(\w+)\s*=", line)}
+    header = Path(conditions.header).read_text().splitlines()
+    given = [line for line in header if line.lower().startswith(".param ")
+             and re.match(r"\.param\s+(\w+)", line, re.I).group(1).lower() in own]
+    if given:
+        given.append(".param " + " ".join(f"block_spare{index}=0" for index in range(len(given) + 10)))
+    return "\n".join([lines[0], f".include {conditions.header}", f".include {conditions.netlist}", f".include {kit}",
+                      *lines[1:-1], *given, ".end"]) + "\n"
+
+
+def run(name, text, folder, names, temperatures=None):
+    """Run one deck in batch mode and return its figures.
+
+    temperatures, when given, lists the temperature of each analysis in order;
+    a reset can drop an option, so a run at any other temperature fails.
+    """
+    path = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    path.write_text(text)
+    with open(log, "w") as output:
+        code = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=output,
+                              stderr=subprocess.STDOUT, text=True).returncode
+    text = log.read_text()
+    if code != 0 or re.search(r"^\s*Error", text, re.M):
+        raise BlockError(f"{name} run failed, see {log}")
+    if temperatures is not None:
+        found = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+        if len(found) != len(temperatures) or any(abs(a - b) > 1e-6 for a, b in zip(found, temperatures)):
+            raise BlockError(f"{name} ran at {found} C, not {list(temperatures)} C, see {log}")
+    return figures(text, names)
+
+
+class Blocks:
+    """Figures of the block runs; parameters maps each bias (uA) to the parameter sets (trim, corner)."""
+
+    def __init__(self, figures, parameters):
+        self.figures = figures
+        self.parameters = parameters
+
+
+def run_blocks(conditions, folder, log, ramp_deck=RAMP_DECK, biases_ua=BIAS_BOUNDS_UA):
+    """Run the comparator, hold and ramp decks side by side, each one sample of its block."""
+    trim_vdd, trim_temp = conditions.trim_vdd, conditions.trim_temp
+    bodies = {
+        "comparator": ("comparator delay at both ends", comparator_body(trim_vdd, trim_temp, biases_ua)),
+        "hold": ("held error, step residue, droop and coupling", hold_body(trim_vdd, trim_temp, biases_ua)),
     }
-    log("comparator and ramp runs at the corner and the trim conditions, hold run at the corner, side by side")
+    ramp_text = Path(ramp_deck).read_text()
+
+    # Copy the kit cells that any of the decks uses
+    used = set(re.findall(r"sky130_fd_sc_hd__\w+", ramp_text + "".join(body for _, body in bodies.values())))
+    kit = deck.kit_cells(folder, conditions.netlist, cells=sorted(used), name="block_kit_cells.spice")
+
+    # Every case runs at the corner, then at the trim conditions
+    comparator_cases = len(biases_ua) * len(COMPARATOR_INPUTS)
+    hold_count = {condition: sum(len(hold_cases(condition, index == 0)) for index in range(len(biases_ua)))
+                  for condition in CONDITIONS}
+    runs = {
+        "comparator": ([name for condition in CONDITIONS for bias in biases_ua
+                        for name in comparator_figures(condition, bias)],
+                       [conditions.temp] * comparator_cases + [trim_temp] * comparator_cases),
+        "hold": ([name for condition in CONDITIONS for index, bias in enumerate(biases_ua)
+                  for name in hold_figures(condition, bias, index == 0)],
+                 [conditions.temp] * hold_count["corner"] + [trim_temp] * hold_count["trim"]),
+    }
+    texts = {name: deck_text(title, conditions, kit, body) for name, (title, body) in bodies.items()}
+    texts["ramp"] = ramp_deck_text(ramp_text, conditions, kit)
+    runs["ramp"] = (RAMP_FIGURES, None)
+
+    log(f"comparator and hold runs at {' and '.join(f'{bias:g}' for bias in biases_ua)} uA and the ramp run, "
+        "each at the corner and then at the trim conditions, side by side")
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(run, name, deck(title, conditions, kit, body), folder, names)
-                   for name, (body, names, title) in runs.items()}
+        futures = {name: pool.submit(run, name, texts[name], folder, names, expected)
+                   for name, (names, expected) in runs.items()}
         found = {name: future.result() for name, future in futures.items()}
-    comparator, hold = found["comparator"], found["hold"]
-    ramp = {**found["ramp_corner"], **found["ramp_trim"]}
-    for name, values in (("comparator", comparator), ("ramp", ramp), ("hold", hold)):
-        log(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
-    return (parameters(comparator, ramp, hold, conditions, at_trim=True),
-            parameters(comparator, ramp, hold, conditions, at_trim=False))
+    for name, values in found.items():
+        log(f"{name}: " + ", ".join(f"{key} {value:.5g}" for key, value in values.items()))
+
+    return Blocks(found, {
+        bias: tuple(parameters(found["comparator"], found["ramp"], found["hold"], conditions, condition, bias,
+                               biases_ua[0]) for condition in ("trim", "corner"))
+        for bias in biases_ua})

@@ -7,6 +7,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import times
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tb"
 SEQUENCER = ROOT / "rtl" / "sequencer.sv"
@@ -135,4 +137,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    try:
+        main(sys.argv)
+    finally:
+        times.report_processor_time(print)

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import blocks, deck, frame, measure, tables, trim
+from . import blocks, deck, frame, measure, tables, times, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "spiketime_model.sv", ROOT / "tb" / "model_points.sv"]
@@ -99,14 +99,6 @@ class Model:
         return measure.classify_opening(conversion["t_open"], conversion["t0"], vin, record_end=float("inf"))
 
 
-def slope_drift_pct(trim_parameters, corner_parameters):
-    """Ramp slope at the corner against the trim conditions, in percent."""
-    trim_slope, corner_slope = trim_parameters["slope"], corner_parameters["slope"]
-    if not trim_slope > 0 or not corner_slope > 0:
-        raise ModelError(f"ramp slopes must be positive, read {trim_slope!r} and {corner_slope!r}")
-    return 100 * (corner_slope / trim_slope - 1)
-
-
 def trim_in_model(model, conditions):
     """Trim codes that the model finds with the trim-condition parameters."""
     low, high = conditions.vref_bottom, conditions.vref_top
@@ -136,9 +128,33 @@ def verdict(results, limit_mv=HELD_LIMIT_MV):
     return int(passed), worst
 
 
+def combine(verdicts):
+    """A sample passes only if it passes at every bias; its held error is the worst of them.
+
+    verdicts is a list of (pass, worst held error in mV), one a bias.
+    """
+    if not verdicts:
+        raise ModelError("no bias to judge")
+    return min(passed for passed, _ in verdicts), max(worst for _, worst in verdicts)
+
+
+def judge(program, folder, trim_parameters, corner_parameters, entries, conditions, name):
+    """Trim in the model with the trim-condition parameters, then convert the five points at the corner."""
+    trim_model = Model(program, folder, trim_parameters, f"trim_{name}")
+    offset, slope, history = trim_in_model(trim_model, conditions)
+    log(f"{name}: model trim gives offset {offset}, slope {slope} in {len(history)} readings")
+    results = points(Model(program, folder, corner_parameters, f"corner_{name}"), offset, slope, entries, conditions)
+    log(f"{name}: point  vin (V)  opening  entry  held (V)  error (mV)  out_valid")
+    for step, vin, reading, entry, held, error, valid in results:
+        log(f"  {step:5d}  {vin:.5f}  {reading!r:>18}  {entry:5d}  {held:.5f}  {error:+8.3f}  {int(valid)}")
+    passed, worst = verdict(results)
+    return offset, slope, results, passed, worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--ramp-deck", default=str(blocks.RAMP_DECK), help="deck of the ramp run")
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -147,29 +163,29 @@ def main(argv=None):
     entries = tables.read_table(arguments.table)
     program = build(folder)
 
-    # Block parameters at the trim conditions and at the corner, one mismatch draw
-    trim_parameters, corner_parameters = blocks.run_blocks(conditions, folder, log)
+    # Block parameters at each bias bound, one sample of each block
+    found = blocks.run_blocks(conditions, folder, log, ramp_deck=arguments.ramp_deck)
     log(f"block runs took {time.monotonic() - started:.0f} s")
+    print(f"slope_drift_pct = {found.figures['ramp']['slope_drift_pct']:.5f}")
 
-    # Slope at the corner against the trim conditions, same mismatch draw
-    print(f"slope_drift_pct = {slope_drift_pct(trim_parameters, corner_parameters):.5f}")
+    # Trim and five points at each bias, for the parameters of that bias at both conditions
+    verdicts = []
+    for bias, (trim_parameters, corner_parameters) in found.parameters.items():
+        name = blocks.bias_tag(bias)
+        offset, slope, results, passed, worst = judge(program, folder, trim_parameters, corner_parameters, entries,
+                                                      conditions, name)
+        print(f"offset_code_{name} = {offset}")
+        print(f"slope_code_{name} = {slope}")
+        if any(reading.clipped for _, _, reading, *_ in results):
+            log(f"crossing_error_mv_{name} is not printed: a point opened at a window edge")
+        else:
+            print(f"crossing_error_mv_{name} = {measure.worst_abs([r.signed for _, _, r, *_ in results]):.3f}")
+        print(f"worst_held_error_mv_{name} = {worst:.3f}")
+        print(f"pass_{name} = {passed}")
+        verdicts.append((passed, worst))
 
-    # Trim in the model at the trim conditions
-    trim_model = Model(program, folder, trim_parameters, "trim")
-    offset, slope, history = trim_in_model(trim_model, conditions)
-    log(f"model trim: offset {offset}, slope {slope}, {len(history)} readings")
-    print(f"offset_code = {offset}")
-    print(f"slope_code = {slope}")
-
-    # Five points at the corner with those codes
-    corner_model = Model(program, folder, corner_parameters, "corner")
-    results = points(corner_model, offset, slope, entries, conditions)
-    log("point  vin (V)  opening  entry  held (V)  error (mV)  out_valid")
-    for step, vin, reading, entry, held, error, valid in results:
-        log(f"  {step:5d}  {vin:.5f}  {reading!r:>18}  {entry:5d}  {held:.5f}  {error:+8.3f}  {int(valid)}")
-    passed, worst = verdict(results)
-    if not any(reading.clipped for _, _, reading, *_ in results):
-        print(f"crossing_error_mv = {measure.worst_abs([r.signed for _, _, r, *_ in results]):.3f}")
+    # Pass at both bounds only
+    passed, worst = combine(verdicts)
     print(f"worst_held_error_mv = {worst:.3f}")
     print(f"pass = {passed}")
     log(f"model bench took {time.monotonic() - started:.0f} s")
@@ -182,3 +198,5 @@ if __name__ == "__main__":
             subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        times.report_processor_time(print)

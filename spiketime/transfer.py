@@ -5,7 +5,7 @@ import csv
 import sys
 from pathlib import Path
 
-from . import frame, measure, model, tables, trim
+from . import blocks, frame, measure, model, tables, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = {"logistic": ROOT / "tests" / "cases" / "logistic.txt", "chaotic": ROOT / "tests" / "cases" / "chaotic.txt"}
@@ -39,43 +39,71 @@ def read_parameters(path):
     return parameters
 
 
+def bias_tags(run):
+    """Bias tags of the parameter sets that a model run wrote; every bound must be there."""
+    tags = [blocks.bias_tag(bias) for bias in blocks.BIAS_BOUNDS_UA]
+    for tag in tags:
+        for condition in ("trim", "corner"):
+            if not (Path(run) / f"{condition}_{tag}.parameters").exists():
+                raise model.ModelError(f"{run} has no {condition}_{tag}.parameters")
+    return tags
+
+
+def crossing_of(reading):
+    """Crossing error in mV, or the kind of a reading clipped at a window edge."""
+    return reading.error_mv if not reading.clipped else reading.kind
+
+
 def corner_rows(folder, corner, program, work):
-    """Rows of (corner, table, state, step, vin, entry, held, error_mv, crossing_mv) for one corner."""
+    """Rows of (corner, bias, table, state, step, vin, entry, held, error_mv, crossing) for one corner.
+
+    crossing is in mV, or "late" or "early" for a reading clipped at a window edge.
+    """
     run = Path(folder) / corner / "spec" / "model" / corner
-    trim_parameters = read_parameters(run / "trim.parameters")
-    corner_parameters = read_parameters(run / "corner.parameters")
-    conditions = Conditions(corner_parameters)
-
-    trim_model = model.Model(program, work, trim_parameters, f"{corner}_trim")
-    offset, slope, _ = model.trim_in_model(trim_model, conditions)
-    print(f"{corner}: model trim gives offset {offset}, slope {slope}", flush=True)
-
-    corner_model = model.Model(program, work, corner_parameters, f"{corner}_corner")
     rows = []
-    for name, path in TABLES.items():
-        entries = tables.read_table(path)
-        for state, codes in (("before", UNTRIMMED), ("after", (offset, slope))):
-            results = model.points(corner_model, *codes, entries, conditions, point_steps=range(frame.ENTRIES))
-            for step, vin, reading, entry, held, error, valid in results:
-                if not valid:
-                    raise model.ModelError(f"{corner} {name} {state}: step {step} was not valid")
-                crossing = reading.error_mv if reading.kind == "ok" else float("nan")
-                rows.append((corner, name, state, step, vin, entry, held, error, crossing))
-    return rows, (offset, slope)
+    codes = {}
+    for tag in bias_tags(run):
+        trim_parameters = read_parameters(run / f"trim_{tag}.parameters")
+        corner_parameters = read_parameters(run / f"corner_{tag}.parameters")
+        conditions = Conditions(corner_parameters)
+
+        trim_model = model.Model(program, work, trim_parameters, f"{corner}_{tag}_trim")
+        offset, slope, _ = model.trim_in_model(trim_model, conditions)
+        codes[tag] = (offset, slope)
+        print(f"{corner}, {tag} A: model trim gives offset {offset}, slope {slope}", flush=True)
+
+        corner_model = model.Model(program, work, corner_parameters, f"{corner}_{tag}_corner")
+        for name, path in TABLES.items():
+            entries = tables.read_table(path)
+            for state, state_codes in (("before", UNTRIMMED), ("after", (offset, slope))):
+                results = model.points(corner_model, *state_codes, entries, conditions,
+                                       point_steps=range(frame.ENTRIES))
+                for step, vin, reading, entry, held, error, valid in results:
+                    if not valid:
+                        raise model.ModelError(f"{corner} {tag} {name} {state}: step {step} was not valid")
+                    rows.append((corner, tag, name, state, step, vin, entry, held, error, crossing_of(reading)))
+    return rows, codes
 
 
 def summary(rows):
-    """Worst held error a corner, table and trim state, and the steps off their tap."""
-    worst = {}
-    for corner, name, state, step, vin, entry, held, error, crossing in rows:
-        key = (corner, name, state)
-        errors, crossings, missed = worst.setdefault(key, ([], [], []))
+    """Worst held and crossing error of each corner, bias, table and trim state, steps off their tap, and clipped
+    readings.
+
+    The worst crossing error is taken over the readings that were not clipped,
+    and is None when every reading was.
+    """
+    cases = {}
+    for corner, tag, name, state, step, vin, entry, held, error, crossing in rows:
+        errors, crossings, missed, clipped = cases.setdefault((corner, tag, name, state), ([], [], [], []))
         errors.append(error)
-        crossings.append(crossing)
+        if isinstance(crossing, str):
+            clipped.append((step, crossing))
+        else:
+            crossings.append(crossing)
         if abs(error) > frame.HALF_TAP * 1e3:
             missed.append(step)
-    return {key: (measure.worst_abs(errors), max(abs(value) for value in crossings), missed)
-            for key, (errors, crossings, missed) in worst.items()}
+    return {key: (measure.worst_abs(errors), measure.worst_abs(crossings) if crossings else None, missed, clipped)
+            for key, (errors, crossings, missed, clipped) in cases.items()}
 
 
 def main(argv=None):
@@ -97,26 +125,30 @@ def main(argv=None):
     # Write the table
     with open(arguments.csv, "w", newline="") as output:
         output.write("# Generated by make transfer (python3 -m spiketime.transfer) from the model with each corner's\n"
-                     "# block parameters; held and crossing errors in mV.\n")
+                     "# block parameters at each bias bound; held and crossing errors in mV, a crossing clipped at\n"
+                     "# a window edge as late or early.\n")
         writer = csv.writer(output)
-        writer.writerow(["corner", "table", "trim", "step", "vin_v", "entry", "held_v", "held_error_mv",
+        writer.writerow(["corner", "bias", "table", "trim", "step", "vin_v", "entry", "held_v", "held_error_mv",
                          "crossing_error_mv"])
-        for corner, name, state, step, vin, entry, held, error, crossing in rows:
-            writer.writerow([corner, name, state, step, f"{vin:.5f}", entry, f"{held:.6f}", f"{error:.3f}",
-                             f"{crossing:.3f}"])
+        for corner, tag, name, state, step, vin, entry, held, error, crossing in rows:
+            writer.writerow([corner, tag, name, state, step, f"{vin:.5f}", entry, f"{held:.6f}", f"{error:.3f}",
+                             crossing if isinstance(crossing, str) else f"{crossing:.3f}"])
 
-    # Report the worst of each case
-    print("corner     table     trim    codes  worst held error (mV)  worst crossing error (mV)  steps off their tap")
-    for (corner, name, state), (worst, crossing, missed) in summary(rows).items():
-        offset, slope = codes[corner] if state == "after" else UNTRIMMED
-        print(f"{corner:10s} {name:9s} {state:7s} {offset:2d}/{slope:2d}  {worst:8.3f}               {crossing:8.3f}"
-              f"                   {', '.join(map(str, missed)) or 'none'}")
+    # Report the worst of each case, and every clipped reading
+    print("corner     bias  table     trim    codes  worst held error (mV)  worst crossing error (mV)  "
+          "steps off their tap  clipped readings")
+    for (corner, tag, name, state), (worst, crossing, missed, clipped) in summary(rows).items():
+        offset, slope = codes[corner][tag] if state == "after" else UNTRIMMED
+        crossing_text = f"{crossing:8.3f}" if crossing is not None else "    none"
+        clipped_text = ", ".join(f"{step} {kind}" for step, kind in clipped) or "none"
+        print(f"{corner:10s} {tag:5s} {name:9s} {state:7s} {offset:2d}/{slope:2d}  {worst:8.3f}               "
+              f"{crossing_text}                   {', '.join(map(str, missed)) or 'none':19s}  {clipped_text}")
 
     plot(rows, arguments.plot)
 
 
 def plot(rows, path):
-    """Held error against step for each table, before and after trim, one line a corner."""
+    """Held error against step for each table, before and after trim, one line a corner and bias."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -126,9 +158,10 @@ def plot(rows, path):
         for line, state in enumerate(("before", "after")):
             axis = axes[line][column]
             for corner in CORNERS:
-                points = [(step, error) for c, n, s, step, _, _, _, error, _ in rows
-                          if (c, n, s) == (corner, name, state)]
-                axis.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=corner)
+                for tag in sorted({row[1] for row in rows}):
+                    points = [(step, error) for c, b, n, s, step, _, _, _, error, _ in rows
+                              if (c, b, n, s) == (corner, tag, name, state)]
+                    axis.plot([p[0] for p in points], [p[1] for p in points], marker=".", label=f"{corner}, {tag}A")
             axis.axhline(5, color="grey", linewidth=0.5)
             axis.axhline(-5, color="grey", linewidth=0.5)
             axis.set_title(f"{name} table, {state} trim")

@@ -321,15 +321,20 @@ def main(argv=None):
         block_runs = pool.submit(blocks.run_blocks, conditions, conditions.folder, log)
         results = run_points(conditions, kit, offset, slope,
                              [("points", entries, POINTS), ("fullscale", stress, POINTS)], log)
-        _, corner_parameters = block_runs.result()
+        found = block_runs.result()
     report("", results["points"], conditions, log)
     report("fullscale", results["fullscale"], conditions, log)
 
-    # Model at this corner with the unit's own codes
+    # Model at this corner with the unit's own codes, at each bias bound; the unit's bias lies between them
     program = model.build(conditions.folder)
-    model_results = model.points(model.Model(program, conditions.folder, corner_parameters, "corner"),
-                                 offset, slope, entries, conditions)
-    print(f"model_agreement_mv = {agreement_mv(results['points'], model_results, log):.3f}")
+    agreements = []
+    for bias, (_, corner_parameters) in found.parameters.items():
+        name = blocks.bias_tag(bias)
+        modelled = model.points(model.Model(program, conditions.folder, corner_parameters, f"corner_{name}"),
+                                offset, slope, entries, conditions)
+        agreements.append(agreement_mv(results["points"], modelled, log))
+        print(f"model_agreement_mv_{name} = {agreements[-1]:.3f}")
+    print(f"model_agreement_mv = {max(agreements):.3f}")
     log(f"unit bench took {time.monotonic() - started:.0f} s")
 
 

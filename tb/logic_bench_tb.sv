@@ -6,7 +6,8 @@ module logic_bench_tb;
   localparam int TABLE_BITS = 160;
   localparam real STEP = 0.4 / 32;
   localparam real TAP = 0.4 / 31;
-  localparam real HELD_LIMIT = 6.45e-3;
+  localparam real HELD_LIMIT = 6.0e-3;
+  localparam int SHOWN_MISMATCHES = 3;
   localparam real EDGE_OFFSET = 0.6e-3;
 
   logic clk = 1'b0;
@@ -26,12 +27,15 @@ module logic_bench_tb;
 
   spiketime_model model (
       .ramp_reset, .phi_sample, .phi_zero, .phi_ramp, .track, .arm, .code,
-      .trim_slope(6'd37), .trim_offset(4'd7), .vin, .trip_n, .hold, .vout
+      .trim_slope(6'd35), .trim_offset(4'd7), .vin, .trip_n, .hold, .vout
   );
 
   always #12.5 clk = !clk;
 
   // Results
+  // A check is one behaviour: one frame's phase sequence, one reset, one load
+  // or one held value. The output comparisons of a frame or a reset are
+  // gathered and counted once, and the first few mismatches are shown.
   int checks = 0;
   int failures = 0;
 
@@ -42,6 +46,38 @@ module logic_bench_tb;
       $display("FAIL at %0.1f ns: %s", $realtime, what);
     end
   endfunction
+
+  // Frame, reset and load comparisons are gathered apart
+  localparam int FRAME = 0;
+  localparam int RESET = 1;
+  localparam int LOAD = 2;
+  int comparisons[3] = '{0, 0, 0};
+  int mismatches[3] = '{0, 0, 0};
+
+  function automatic void compare(input int group, input bit pass, input string what);
+    comparisons[group]++;
+    if (!pass) begin
+      mismatches[group]++;
+      if (mismatches[group] <= SHOWN_MISMATCHES) $display("  mismatch at %0.1f ns: %s", $realtime, what);
+    end
+  endfunction
+
+  int closed[3] = '{0, 0, 0};
+
+  function automatic void close(input int group, input string what);
+    closed[group]++;
+    check(mismatches[group] == 0, $sformatf("%s: %0d of %0d comparisons missed", what, mismatches[group],
+                                            comparisons[group]));
+    comparisons[group] = 0;
+    mismatches[group] = 0;
+  endfunction
+
+  // Loads under check
+  logic [4:0] stimulus[32];
+  int load_number = 0;
+  bit load_waiting = 1'b0;
+  bit load_frame = 1'b0;
+  bit load_cut = 1'b0;
 
   // Reference frame
   // Reset enters the frame at clock 68, with the ramp in reset and the hold
@@ -64,6 +100,8 @@ module logic_bench_tb;
   logic [4:0] expect_code = 5'd0;
   int last_edge = 68;
   bit reset_seen = 1'b1;
+  int frame_start = 68;
+  string reset_cause = "at power-up";
 
   function automatic logic [4:0] entry(input int index);
     return shifted[TABLE_BITS-1-5*index-:5];
@@ -132,36 +170,62 @@ module logic_bench_tb;
     return $sformatf("after clock %0d", last_edge);
   endfunction
 
-  function automatic void check_output(input string name, input logic [4:0] actual, input logic [4:0] expected);
-    check(actual === expected, $sformatf("%s is %0d %s, expected %0d", name, actual, moment(), expected));
+  function automatic void compare_outputs(input int group);
+    string now = moment();
+    compare(group, ramp_reset === expect_ramp_reset,
+            $sformatf("ramp_reset is %b %s, expected %b", ramp_reset, now, expect_ramp_reset));
+    compare(group, phi_sample === expect_phi_sample,
+            $sformatf("phi_sample is %b %s, expected %b", phi_sample, now, expect_phi_sample));
+    compare(group, phi_zero === expect_phi_zero,
+            $sformatf("phi_zero is %b %s, expected %b", phi_zero, now, expect_phi_zero));
+    compare(group, phi_ramp === expect_phi_ramp,
+            $sformatf("phi_ramp is %b %s, expected %b", phi_ramp, now, expect_phi_ramp));
+    compare(group, track === expect_track, $sformatf("track is %b %s, expected %b", track, now, expect_track));
+    compare(group, arm === expect_arm, $sformatf("arm is %b %s, expected %b", arm, now, expect_arm));
+    compare(group, out_valid === expect_out_valid,
+            $sformatf("out_valid is %b %s, expected %b", out_valid, now, expect_out_valid));
+    compare(group, code === expect_code, $sformatf("code is %0d %s, expected %0d", code, now, expect_code));
   endfunction
 
+  // Outputs at each falling edge, into the frame or the reset that holds it
   always @(negedge clk) begin
-    check_output("ramp_reset", ramp_reset, expect_ramp_reset);
-    check_output("phi_sample", phi_sample, expect_phi_sample);
-    check_output("phi_zero", phi_zero, expect_phi_zero);
-    check_output("phi_ramp", phi_ramp, expect_phi_ramp);
-    check_output("track", track, expect_track);
-    check_output("arm", arm, expect_arm);
-    check_output("out_valid", out_valid, expect_out_valid);
-    check_output("code", code, expect_code);
+    if (!rst_n) compare_outputs(RESET);
+    else begin
+      compare_outputs(FRAME);
 
-    // Sampler controls, one change an edge
-    // Reset forces track and arm low together, so the edge check skips the
-    // half cycles that hold a reset.
-    if (rst_n && !reset_seen && (track !== track_before || arm !== arm_before))
-      check(track === track_before || arm === arm_before,
-            $sformatf("track and arm both changed on clock %0d, expected one change", last_edge));
+      // Sampler controls, one change an edge
+      // Reset forces track and arm low together, so the edge check skips the
+      // half cycles that hold a reset.
+      if (!reset_seen && (track !== track_before || arm !== arm_before))
+        compare(FRAME, track === track_before || arm === arm_before,
+                $sformatf("track and arm both changed on clock %0d, expected one change", last_edge));
 
-    // No out_valid in a conversion that overlapped a load
-    if (rst_n && overlapped && last_edge >= 70 && last_edge <= 73)
-      check(out_valid === 1'b0,
-            $sformatf("out_valid is %b after clock %0d of a conversion that overlapped load_en, expected 0",
-                      out_valid, last_edge));
+      // No out_valid in a conversion that overlapped a load
+      if (overlapped && last_edge >= 70 && last_edge <= 73)
+        compare(FRAME, out_valid === 1'b0,
+                $sformatf("out_valid is %b after clock %0d of a conversion that overlapped load_en, expected 0",
+                          out_valid, last_edge));
 
+      if (last_edge == 67) begin
+        close(FRAME, $sformatf("frame from clock %0d to clock 67", frame_start));
+        frame_start = 68;
+      end
+    end
     track_before = track;
     arm_before = arm;
     reset_seen = !rst_n;
+  end
+
+  // A reset ends the frame that it cuts, and is one check from its assertion to its release
+  always @(negedge rst_n) begin
+    if (comparisons[FRAME] > 0) close(FRAME, $sformatf("frame from clock %0d, cut by a reset", frame_start));
+    if (load_waiting || load_frame) end_load_check();
+    #1 compare_outputs(RESET);
+  end
+
+  always @(posedge rst_n) begin
+    close(RESET, $sformatf("reset %s", reset_cause));
+    frame_start = 68;
   end
 
   // Input points
@@ -177,6 +241,7 @@ module logic_bench_tb;
   int point_last_step;
   int points_checked = 0;
   real worst_centre_mv = 0.0;
+  real worst_edge_mv = 0.0;
 
   task automatic push_point(input real voltage, input int first_step, input int last_step);
     point_vin.push_back(voltage);
@@ -184,37 +249,29 @@ module logic_bench_tb;
     point_last.push_back(last_step);
   endtask
 
+  // A held value passes within 6 mV of its entry's tap. Near a step edge it
+  // must sit within 6 mV of one of the two neighbouring entries' taps, which
+  // are 12.9 mV apart or equal, and never between them.
   function automatic void check_point();
-    bit pass = 1'b0;
-    real error;
-    real best = 1.0;
-    for (int step = point_first_step; step <= point_last_step; step++) begin
-      error = vout - tap(step);
-      if (error < 0.0) error = -error;
-      if (error < best) best = error;
-    end
-    pass = best <= HELD_LIMIT;
-
-    // Near a step edge the switch can open while the tap still moves from one
-    // entry to the next, so any value between the two taps is right there.
-    if (point_first_step != point_last_step) begin
-      real low = tap(point_first_step);
-      real high = tap(point_last_step);
-      if (low > high) begin
-        low = tap(point_last_step);
-        high = tap(point_first_step);
-      end
-      pass = vout >= low - HELD_LIMIT && vout <= high + HELD_LIMIT;
-    end
-    if (point_first_step == point_last_step && best * 1e3 > worst_centre_mv) worst_centre_mv = best * 1e3;
+    real first_error = vout - tap(point_first_step);
+    real last_error = vout - tap(point_last_step);
+    real nearest;
+    if (first_error < 0.0) first_error = -first_error;
+    if (last_error < 0.0) last_error = -last_error;
+    nearest = first_error < last_error ? first_error : last_error;
     points_checked++;
-    if (point_first_step == point_last_step)
-      check(pass, $sformatf("held %.4f V for vin %.4f V, expected %.4f V (entry %0d of step %0d) within 6.45 mV",
-                            vout, vin, tap(point_first_step), entry(point_first_step), point_first_step));
-    else
-      check(pass, $sformatf("held %.4f V for vin %.4f V, expected %.4f V to %.4f V (steps %0d and %0d) within 6.45 mV",
-                            vout, vin, tap(point_first_step), tap(point_last_step), point_first_step,
-                            point_last_step));
+    if (point_first_step == point_last_step) begin
+      if (nearest * 1e3 > worst_centre_mv) worst_centre_mv = nearest * 1e3;
+      check(nearest <= HELD_LIMIT,
+            $sformatf("held %.4f V for vin %.4f V, expected %.4f V (entry %0d of step %0d) within 6 mV",
+                      vout, vin, tap(point_first_step), entry(point_first_step), point_first_step));
+    end else begin
+      if (nearest * 1e3 > worst_edge_mv) worst_edge_mv = nearest * 1e3;
+      check(nearest <= HELD_LIMIT,
+            $sformatf("held %.4f V for vin %.4f V, expected %.4f V or %.4f V (steps %0d and %0d) within 6 mV",
+                      vout, vin, tap(point_first_step), tap(point_last_step), point_first_step,
+                      point_last_step));
+    end
   endfunction
 
   function automatic void conversion_end();
@@ -263,6 +320,52 @@ module logic_bench_tb;
     $display("%s: %0d points checked", what, points_checked - first_count);
   endtask
 
+  // Loads
+  // A complete load is one check: the first clean frame after it holds the
+  // loaded entries, taken from the stimulus, at every edge, and raises
+  // out_valid at clocks 70 to 73. A load cut by a reset is one check too:
+  // out_valid stays low until the next load.
+  function automatic logic [4:0] stimulus_entry(input int edge_number);
+    if (edge_number < 64) return stimulus[edge_number / 2];
+    if (edge_number < 75) return stimulus[31];
+    return stimulus[0];
+  endfunction
+
+  always @(negedge clk) begin
+    if (load_cut && rst_n)
+      compare(LOAD, out_valid === 1'b0,
+              $sformatf("out_valid is %b after clock %0d, after a load cut by a reset, expected 0", out_valid,
+                        last_edge));
+    if (load_waiting && rst_n && last_edge == 75 && clean) begin
+      load_waiting = 1'b0;
+      load_frame = 1'b1;
+    end
+    if (load_frame) begin
+      compare(LOAD, code === stimulus_entry(last_edge),
+              $sformatf("code is %0d after clock %0d, expected entry %0d of table %0d", code, last_edge,
+                        stimulus_entry(last_edge), load_number));
+      compare(LOAD, out_valid === (last_edge >= 70 && last_edge <= 73),
+              $sformatf("out_valid is %b after clock %0d of the first frame of table %0d", out_valid, last_edge,
+                        load_number));
+      if (last_edge == 74) begin
+        close(LOAD, $sformatf("load of table %0d, first frame after it", load_number));
+        load_frame = 1'b0;
+      end
+    end
+  end
+
+  // End a load check that is still open before another load or at the end of the run
+  function automatic void end_load_check();
+    if (load_cut) close(LOAD, $sformatf("load of table %0d, cut by a reset", load_number));
+    else if (load_waiting || load_frame) begin
+      compare(LOAD, 1'b0, $sformatf("no complete clean frame after the load of table %0d", load_number));
+      close(LOAD, $sformatf("load of table %0d, first frame after it", load_number));
+    end
+    load_cut = 1'b0;
+    load_waiting = 1'b0;
+    load_frame = 1'b0;
+  endfunction
+
   // Stimulus
   task automatic wait_clock(input int number);
     do @(negedge clk); while (coming != number);
@@ -281,9 +384,13 @@ module logic_bench_tb;
     int seed = seed_value;
     for (int index = 0; index < 32; index++) entries[index] = 1 + $unsigned($random(seed)) % 31;
     wait_clock(start);
+    end_load_check();
     $display("loading table %0d from clock %0d at %0.1f ns", seed_value, start, $realtime);
     for (int bit_count = 0; bit_count < TABLE_BITS; bit_count++) begin
-      if (bit_count == reset_bit) #3 rst_n = 1'b0;
+      if (bit_count == reset_bit) begin
+        reset_cause = $sformatf("at bit %0d of the load of table %0d", reset_bit, seed_value);
+        #3 rst_n = 1'b0;
+      end
       if (bit_count == reset_bit + 2) rst_n = 1'b1;
       load_en = 1'b1;
       load_data = entries[bit_count / 5][4 - bit_count % 5];
@@ -291,10 +398,15 @@ module logic_bench_tb;
     end
     load_en = 1'b0;
     load_data = 1'b0;
+    for (int index = 0; index < 32; index++) stimulus[index] = entries[index];
+    load_number = seed_value;
+    if (reset_bit >= 0) load_cut = 1'b1;
+    else load_waiting = 1'b1;
   endtask
 
   task automatic reset_at(input int number);
     wait_clock(number);
+    reset_cause = $sformatf("at clock %0d", number);
     #3 rst_n = 1'b0;
     $display("reset at clock %0d, %0.1f ns", number, $realtime);
     repeat (3) @(negedge clk);
@@ -349,7 +461,11 @@ module logic_bench_tb;
       finish_points($sformatf("reset at clock %0d", resets[index]));
     end
 
-    $display("worst held error of step centres %.3f mV over the run", worst_centre_mv);
+    end_load_check();
+    $display("worst held error of step centres %.3f mV, of points near a step edge %.3f mV", worst_centre_mv,
+             worst_edge_mv);
+    $display("checks: %0d frames, %0d resets, %0d loads, %0d held values", closed[FRAME], closed[RESET],
+             closed[LOAD], points_checked);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -23,7 +23,7 @@ module logic_reset_tb;
 
   spiketime_model model (
       .ramp_reset, .phi_sample, .phi_zero, .phi_ramp, .track, .arm, .code,
-      .trim_slope(6'd37), .trim_offset(4'd7), .vin, .trip_n, .hold, .vout
+      .trim_slope(6'd35), .trim_offset(4'd7), .vin, .trip_n, .hold, .vout
   );
 
   always #12.5 clk = !clk;
