@@ -1,5 +1,17 @@
 * Track disturbance from late table steps
 
+* buffer bias bounds, held by the ramp's bias output rows
+.param ibias_low = 8u
+.param ibias_high = 11.5u
+
+* case under run, set by the control block: table before and after its step,
+* and the step's lead on trip_n
+.param tab_start = 0.8
+.param tab_final = 1.2
+.param lead = 10n
+.param bias_select = 0
+.param t_trip = 60n
+
 * supplies
 Vdda  vdda  0 {vdd}
 Vssa  vssa  0 0
@@ -11,102 +23,129 @@ Rcm   cm_src vcm 5
 Ccm   vcm vssa 100p
 
 * controls through kit buffers
-Vtrack track_src 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
-Varm   arm_src   0 pwl(0 0 50n 0 50.1n {vdd})
-Vtrip  trip_src  0 pwl(0 {vdd} 500n {vdd} 500.1n 0)
-Xbtrack track_src vssd vssd vddd vddd track sky130_fd_sc_hd__buf_2
-Xbarm   arm_src   vssd vssd vddd vddd arm   sky130_fd_sc_hd__buf_2
+Varm   arm_src   0 pwl(0 0 2n 0 2.1n {vdd})
+Vtrack track_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+Vtrip  trip_src  0 pwl(0 {vdd} {t_trip} {vdd} {t_trip + 0.1n} 0)
+Xbarm   arm_src   vssd vssd vddd vddd arm    sky130_fd_sc_hd__buf_2
+Xbtrack track_src vssd vssd vddd vddd track  sky130_fd_sc_hd__buf_2
 Xbtrip  trip_src  vssd vssd vddd vddd trip_n sky130_fd_sc_hd__buf_2
 
-* table steps 10, 25 and 200 ns before trip_n, through the ladder impedance
-Vrise10  rise10_src  0 pwl(0 0.8 490n 0.8 491n 1.2)
-Vrise25  rise25_src  0 pwl(0 0.8 475n 0.8 476n 1.2)
-Vrise200 rise200_src 0 pwl(0 0.8 300n 0.8 301n 1.2)
-Vfall10  fall10_src  0 pwl(0 1.2 490n 1.2 491n 0.8)
-Vfall25  fall25_src  0 pwl(0 1.2 475n 1.2 476n 0.8)
-Vfall200 fall200_src 0 pwl(0 1.2 300n 1.2 301n 0.8)
-Rrise10  rise10_src  vtable_rise10  1k
-Rrise25  rise25_src  vtable_rise25  1k
-Rrise200 rise200_src vtable_rise200 1k
-Rfall10  fall10_src  vtable_fall10  1k
-Rfall25  fall25_src  vtable_fall25  1k
-Rfall200 fall200_src vtable_fall200 1k
+* table step through the ladder impedance, sampler and buffer into 2 pF
+.subckt kick_case vdda vssa vcm trip_n track arm vtable vn vout start=0.8 final=1.2 t_step=50n ibias=10u
+Vtab    tab_src 0 pwl(0 {start} {t_step} {start} {t_step + 1n} {final})
+Rtab    tab_src vtable 1k
+Xsampler vdda vssa vtable vn vout trip_n track arm hold sampler
+Ibias   vdda ibias {ibias}
+Xbuffer vdda vssa vcm vn vout ibias buffer
+Cload   vout vssa 2p
+.ends kick_case
 
-* samplers
-Xsrise10  vdda vssa vtable_rise10 vn_rise10 vout_rise10 trip_n track arm hold_rise10 sampler
-Xsrise25  vdda vssa vtable_rise25 vn_rise25 vout_rise25 trip_n track arm hold_rise25 sampler
-Xsrise200 vdda vssa vtable_rise200 vn_rise200 vout_rise200 trip_n track arm hold_rise200 sampler
-Xsfall10  vdda vssa vtable_fall10 vn_fall10 vout_fall10 trip_n track arm hold_fall10 sampler
-Xsfall25  vdda vssa vtable_fall25 vn_fall25 vout_fall25 trip_n track arm hold_fall25 sampler
-Xsfall200 vdda vssa vtable_fall200 vn_fall200 vout_fall200 trip_n track arm hold_fall200 sampler
+Xcase vdda vssa vcm trip_n track arm vtable vn vout kick_case
++ start={tab_start} final={tab_final} t_step={t_trip - lead} ibias={bias_select ? ibias_high : ibias_low}
 
-* buffers with their bias and 2 pF each, vcm on the 0.8 V reference
-Ibrise10  vdda ibias_rise10  10u
-Ibrise25  vdda ibias_rise25  10u
-Ibrise200 vdda ibias_rise200 10u
-Ibfall10  vdda ibias_fall10  10u
-Ibfall25  vdda ibias_fall25  10u
-Ibfall200 vdda ibias_fall200 10u
-Xbrise10  vdda vssa vcm vn_rise10 vout_rise10  ibias_rise10  buffer
-Xbrise25  vdda vssa vcm vn_rise25 vout_rise25  ibias_rise25  buffer
-Xbrise200 vdda vssa vcm vn_rise200 vout_rise200 ibias_rise200 buffer
-Xbfall10  vdda vssa vcm vn_fall10 vout_fall10  ibias_fall10  buffer
-Xbfall25  vdda vssa vcm vn_fall25 vout_fall25  ibias_fall25  buffer
-Xbfall200 vdda vssa vcm vn_fall200 vout_fall200 ibias_fall200 buffer
-Clrise10  vout_rise10  vssa 2p
-Clrise25  vout_rise25  vssa 2p
-Clrise200 vout_rise200 vssa 2p
-Clfall10  vout_fall10  vssa 2p
-Clfall25  vout_fall25  vssa 2p
-Clfall200 vout_fall200 vssa 2p
+* Hold the time step to 50 ps from the earliest table step to just past the
+* opening, where the buffer recovers, and tighten reltol for the held values.
+Vfine fine 0 pulse(0 0 {t_trip - 25n} 50p 50p 50p 200p 140)
+Rfine fine 0 1k
+.option reltol=1e-5
 
-.save v(half) v(trip_n) v(xsrise10.gate_s2) v(vn_rise10) v(vn_fall10)
-+ v(vout_rise10) v(vout_rise25) v(vout_rise200) v(vout_fall10) v(vout_fall25) v(vout_fall200)
-.tran 0.05n 750n
+.save v(half) v(trip_n) v(xcase.xsampler.gate_s2) v(vn) v(vout)
+.tran 0.05n 270n 0 0.5n
 
 .control
 set num_threads=1
-run
-let vh = v(half)[0]
+set bounds = ( low_bias high_bias )
+set names = ( rise fall )
+set starts = ( 0.8 1.2 )
+set finals = ( 1.2 0.8 )
+set leads = ( 10n 25n )
+set lead_names = ( 10 25 )
+let kick_mv = 0
 
-* sampling instant, where gate_s2 passes half supply
-let t_open = 0
-meas tran t_open when v(xsrise10.gate_s2)=$&vh fall=1
-if t_open < 500n
-  echo "switch did not open after trip_n"
-  quit 1
-end
-if t_open > 510n
-  echo "switch opened late"
-  quit 1
+let b = 0
+while b < 2
+  let b = b + 1
+  set bound = $bounds[$&b]
+  let select = b - 1
+  alterparam bias_select = $&select
+  let k = 0
+  while k < 2
+    let k = k + 1
+    set name = $names[$&k]
+    alterparam tab_final = $finals[$&k]
+
+    * settled at the final table value, then the steps 10 and 25 ns before trip_n
+    let pass = 0
+    while pass < 3
+      let pass = pass + 1
+      if pass = 1
+        alterparam tab_start = $finals[$&k]
+        alterparam lead = 25n
+      else
+        let n = pass - 1
+        alterparam tab_start = $starts[$&k]
+        alterparam lead = $leads[$&n]
+      end
+      reset
+      run
+      let vh = v(half)[0]
+
+      * sampling instant, where gate_s2 passes half supply
+      let t_open = 0
+      meas tran t_open when v(xcase.xsampler.gate_s2)=$&vh fall=1
+      if t_open < 60n
+        echo "switch did not open after trip_n, case $name, $bound"
+        quit 1
+      end
+      if t_open > 70n
+        echo "switch opened late, case $name, $bound"
+        quit 1
+      end
+
+      * held value at vout once the flip has settled
+      let t_held = t_open + 200n
+      let held = 0
+      meas tran held find v(vout) at=$&t_held
+      if held = 0
+        echo "a held value was not read, case $name, $bound"
+        quit 1
+      end
+
+      * keep the reading beyond this run
+      set result = $curplot
+      setplot const
+      if pass = 1
+        let held_settled = {$result}.held
+      else
+        let kick = 1000*({$result}.held - held_settled)
+        set lead_name = $lead_names[$&n]
+        let kick_{$name}_{$lead_name}_{$bound}_mv = kick
+        if abs(kick) > kick_mv
+          let kick_mv = abs(kick)
+        end
+      end
+      destroy all
+    end
+  end
 end
 
-* held values at vout once the flip has settled
-let t_held = t_open + 200n
-let rise10 = 0
-let rise25 = 0
-let rise200 = 0
-let fall10 = 0
-let fall25 = 0
-let fall200 = 0
-meas tran rise10 find v(vout_rise10) at=$&t_held
-meas tran rise25 find v(vout_rise25) at=$&t_held
-meas tran rise200 find v(vout_rise200) at=$&t_held
-meas tran fall10 find v(vout_fall10) at=$&t_held
-meas tran fall25 find v(vout_fall25) at=$&t_held
-meas tran fall200 find v(vout_fall200) at=$&t_held
-if rise10 = 0 or rise25 = 0 or rise200 = 0 or fall10 = 0 or fall25 = 0 or fall200 = 0
-  echo "a held value was not read"
-  quit 1
+* the larger disturbance of the two bounds, signed
+foreach name rise fall
+  foreach lead_name 10 25
+    let kick = kick_{$name}_{$lead_name}_low_bias_mv
+    let other = kick_{$name}_{$lead_name}_high_bias_mv
+    if abs(other) > abs(kick)
+      let kick = other
+    end
+    let kick_{$name}_{$lead_name}_mv = kick
+  end
 end
-
-let kick_rise_10_mv = 1000*(rise10 - rise200)
-let kick_rise_25_mv = 1000*(rise25 - rise200)
-let kick_fall_10_mv = 1000*(fall10 - fall200)
-let kick_fall_25_mv = 1000*(fall25 - fall200)
-let kick_mv = max(abs(kick_rise_10_mv), abs(kick_rise_25_mv))
-let kick_mv = max(kick_mv, abs(kick_fall_10_mv))
-let kick_mv = max(kick_mv, abs(kick_fall_25_mv))
+let kick_low_bias_mv = max(abs(kick_rise_10_low_bias_mv), abs(kick_rise_25_low_bias_mv))
+let kick_low_bias_mv = max(kick_low_bias_mv, max(abs(kick_fall_10_low_bias_mv), abs(kick_fall_25_low_bias_mv)))
+let kick_high_bias_mv = max(abs(kick_rise_10_high_bias_mv), abs(kick_rise_25_high_bias_mv))
+let kick_high_bias_mv = max(kick_high_bias_mv, max(abs(kick_fall_10_high_bias_mv), abs(kick_fall_25_high_bias_mv)))
+echo "kick_low_bias_mv = $&kick_low_bias_mv"
+echo "kick_high_bias_mv = $&kick_high_bias_mv"
 echo "kick_rise_10_mv = $&kick_rise_10_mv"
 echo "kick_rise_25_mv = $&kick_rise_25_mv"
 echo "kick_fall_10_mv = $&kick_fall_10_mv"
