@@ -133,7 +133,7 @@ def main():
     total = analog_current(data, start, stop, log)
     for name in SOURCES[2:]:
         value = mean_sourced(data["time"], data[f"i({name.lower()})"], start, stop)
-        print(f"{name[1:].lower()}_current_ua = {value * 1e6:.2f}")
+        print(f"{name.lower()}_current_ua = {value * 1e6:.2f}")
     # The routed sequencer, with its clock tree, hold buffers and extracted
     # wires, is the better estimate; the synthesised one is printed beside it
     synthesised = logic_power(conditions.folder, entries, log) / supply
