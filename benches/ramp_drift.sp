@@ -1,39 +1,43 @@
 * Ramp slope drift
 
-* supplies, rising over the first 200 ns
-Vdda  vdda  0 pwl(0 0 200n {vdd})
+* supplies
+Vdda  vdda  0 {vdd}
 Vssa  vssa  0 0
-Vddd  vddd  0 pwl(0 0 200n {vdd})
+Vddd  vddd  0 {vdd}
 Vssd  vssd  0 0
+Vdrain drain_level 0 {vdd/2}
 Vtrimv trim_supply 0 {trim_vdd}
 Vtrimt trim_temperature 0 {trim_temp}
 
 * references through 5 ohm with 100 pF
 Vtop_src    top_src    0 {vref_top}
 Vbottom_src bottom_src 0 {vref_bottom}
-Vreset_src  reset_src  0 {vref_trim + 0.01}
+Vtrim_src   trim_src   0 {vref_trim}
 Rtop    top_src    vref_top    5
 Rbottom bottom_src vref_bottom 5
-Rreset  reset_src  vreset      5
+Rtrim   trim_src   vref_trim   5
 Ctop    vref_top    0 100p
 Cbottom vref_bottom 0 100p
-Creset  vreset      0 100p
+Ctrim   vref_trim   0 100p
 
 * clock, 40 MHz, rising edge n of frame k at 1 us + k x 2 us + n x 25 ns
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 Xbclk clk_src vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
 
-* ramp_reset high from power-up to clock 77, then from clock 68 to clock 77 of every frame
-Vreset_ctl reset_ctl_src 0 pulse({vdd} 0 925.4n 100p 100p 1774.9n 2u)
+* ramp_reset high from clock 68 to clock 77 of every frame, from frame -1 on
+Vreset_ctl reset_ctl_src 0 pulse(0 {vdd} 700.4n 100p 100p 224.9n 2u)
 Xbreset reset_ctl_src vssd vssd vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
 
-* static trim levels, code 32
-Xbhigh vddd vssd vssd vddd vddd trim_high sky130_fd_sc_hd__buf_2
-Xblow  vssd vssd vssd vddd vddd trim_low  sky130_fd_sc_hd__buf_2
-
+* slope code 32 in frame 0, 40 from clock 68 of frame 0
+Xtie vssd vssd vddd vddd trim_high trim_low sky130_fd_sc_hd__conb_1
+Vcode_step code_step_src 0 pwl(0 0 2700.3n 0 2700.4n {vdd})
+Xbcode code_step_src vssd vssd vddd vddd code_step sky130_fd_sc_hd__buf_2
 Xramp vdda vssa clk vref_top vref_bottom vreset ramp_reset
-+ trim_high trim_low trim_low trim_low trim_low trim_low
++ trim_high trim_low code_step trim_low trim_low trim_low
 + vramp icomp ibuf ramp
+
+* reset level from the offset tree at code 8
+Xoffset vdda vssa vref_trim vref_bottom trim_high trim_low trim_low trim_low vreset ladder_offset
 
 * The ramp drives a real comparator with its phases, because the comparator's
 * switch and C1 slow the ramp by about 1 % against a 50 fF estimate. Its input
@@ -47,13 +51,32 @@ Xbph_sample ph_sample_src vssd vssd vddd vddd phi_sample sky130_fd_sc_hd__buf_2
 Xbph_zero   ph_zero_src   vssd vssd vddd vddd phi_zero   sky130_fd_sc_hd__buf_2
 Vin vin_src 0 1.3
 Rin vin_src vin 5k
-Xcomparator vdda vssa vin vramp phi_sample phi_zero phi_ramp icomp trip_n comparator
+Vicomp icomp icomp_load 0
+Xcomparator vdda vssa vin vramp phi_sample phi_zero phi_ramp icomp_load trip_n comparator
 Xtrip_load trip_n vssd vssd vddd vddd trip_out sky130_fd_sc_hd__inv_1
 
-* buffer bias load
-Xdbuf  ibuf  ibuf  vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* buffer bias input, diode, tail and sink
+Vibuf ibuf ibuf_load 0
+Xbuf_diode ibuf_load   ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbuf_tail  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xbuf_sink  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-.save v(vramp) v(vreset) v(trim_supply) v(trim_temperature)
+* Start from the reference loop's operating point, with a resistor from the
+* summing node to 2 vref_bottom - vref_top standing in for the switched-capacitor
+* unit (five MIM units of 3.8 um). It is 1.02/(C f), because the switch charge
+* leaves the unit 1.4 to 2.4 % short of C f at the four corners. The resistor is
+* cut off at 10 ps, and the loop takes up the rest before the ramp is released.
+.param standin_res = {1.02/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}
+Vstandin_level standin_level 0 {2*vref_bottom - vref_top}
+Vstandin_on standin_on 0 pwl(0 1 10p 0)
+Bstandin xramp.sum standin_level i = v(xramp.sum, standin_level)*v(standin_on)/{standin_res}
+
+* The ramp starts in its rise at 1.05 V, so that its reset before frame 0 discharges
+* it into the offset tree as in every later frame. From rest, the start in frame 0
+* read 0.12 mV low at slow_cold.
+.ic v(vramp)={vref_trim + 0.28}
+
+.save v(vramp) v(vreset) v(xramp.xcore.mirror_gate) i(Vicomp) i(Vibuf) v(trim_supply) v(trim_temperature)
 
 .control
 set num_threads=1
@@ -72,45 +95,81 @@ while k < 2
   else
     echo "simulating at the corner"
   end
-* The frame at 5 us is read. In runs to 10.75 us of an earlier form of this
-* deck (slope to 1.2 V, comparator input at 1.0 V; nominal devices at typical,
-* slow_cold, slow_hot and fast_hot, outside CI) its slope and start agreed with
-* the frames at 7 and 9 us within 0.08 % and 0.02 mV; the frame at 3 us was
-* 0.31 % and 1.9 mV off at fast_hot's trim conditions.
-  tran 0.5n 6.75u
+  tran 0.5n 4.7u
 
-* Slope from 0.8 to 1.15 V in the frame at 5 us. The ramp is reset at clock
-* 68, 1.70 us after t0, and at code 32 a sample 5 % slow at slow_cold reaches
-* 1.2 V only at that edge, so the read stops at 1.15 V.
-  let slope = 0
-  let t_low = 0
-  let t_high = 0
-  meas tran t_low when v(vramp)=0.8 rise=1 td=4.9u
-  meas tran t_high when v(vramp)=1.15 rise=1 td=4.9u
-  if t_low < 4.9u | t_high < t_low | t_high > 6.7u
-    echo "no clean ramp in the frame at 5 us"
+* Check that the loop has settled: the mirror gate over frame 1 against frame
+* 0. Between settled frames it moves by up to 20 uV at these time steps, and it
+* moved by 98 uV at slow_cold in a run whose ramp was released 0.7 us earlier,
+* with its slope still 0.18 % low.
+  let gate_first = 0
+  let gate_second = 0
+  meas tran gate_first avg v(xramp.xcore.mirror_gate) from=1u to=2.7u
+  meas tran gate_second avg v(xramp.xcore.mirror_gate) from=3u to=4.7u
+  let gate_step_uv = 1e6*(gate_second - gate_first)
+  echo "mirror gate moved by $&gate_step_uv uV from frame 0 to frame 1"
+  if gate_first = 0 | gate_second = 0 | abs(gate_step_uv) > 100
+    echo "the reference loop has not settled"
     let failed = failed + 1
-  else
-    let slope = 0.35/(1e6*(t_high - t_low))
   end
 
-* ramp start at t0 against vreset
+* Slopes from 0.8 to 1.15 V at code 32 in frame 0 and at code 40 in frame 1.
+* The ramp is reset at clock 68, 1.70 us after t0, and at code 32 a sample 5 %
+* slow at slow_cold reaches 1.2 V only at that edge, so the read stops at 1.15 V.
+  let slope = vector(2)
+  let frame = 0
+  while frame < 2
+    let td = 0.9u + 2u*frame
+    let tend = td + 1.8u
+    let t_low = 0
+    let t_high = 0
+    meas tran t_low when v(vramp)=0.8 rise=1 td=$&td
+    meas tran t_high when v(vramp)=1.15 rise=1 td=$&td
+    if t_low < td | t_high < t_low | t_high > tend
+      echo "no clean ramp in frame $&frame"
+      let failed = failed + 1
+    else
+      let slope[frame] = 0.35/(1e6*(t_high - t_low))
+    end
+    let frame = frame + 1
+  end
+
+* ramp start at t0 of frame 0 against vreset
   let ramp_t0 = 0
   let reset_t0 = 0
-  meas tran ramp_t0 find v(vramp) at=5u
-  meas tran reset_t0 find v(vreset) at=5u
+  meas tran ramp_t0 find v(vramp) at=1u
+  meas tran reset_t0 find v(vreset) at=1u
   if ramp_t0 = 0 | reset_t0 = 0
     echo "ramp start measure failed"
     let failed = failed + 1
   end
   let start = 1000*(ramp_t0 - reset_t0)
 
+* bias outputs over frame 0
+  let icomp_avg = 0
+  let ibuf_avg = 0
+  meas tran icomp_avg avg i(Vicomp) from=0.7u to=2.7u
+  meas tran ibuf_avg avg i(Vibuf) from=0.7u to=2.7u
+  if icomp_avg <= 0 | ibuf_avg <= 0
+    echo "bias output measure failed"
+    let failed = failed + 1
+  end
+
+  let slope32 = slope[0]
+  let slope40 = slope[1]
+  let icomp_ua = 1e6*icomp_avg
+  let ibuf_ua = 1e6*ibuf_avg
   if k = 0
-    set slope_corner = "$&slope"
+    set slope_corner = "$&slope32"
+    set slope_corner40 = "$&slope40"
     set start_corner = "$&start"
+    set icomp_corner = "$&icomp_ua"
+    set ibuf_corner = "$&ibuf_ua"
   else
-    set slope_trim = "$&slope"
+    set slope_trim = "$&slope32"
+    set slope_trim40 = "$&slope40"
     set start_trim = "$&start"
+    set icomp_trim = "$&icomp_ua"
+    set ibuf_trim = "$&ibuf_ua"
   end
   let k = k + 1
 end
@@ -124,11 +183,23 @@ let slope_drift_pct = 100*(slope_corner_v_per_us/slope_trim_v_per_us - 1)
 let start_corner_mv = $start_corner
 let start_trim_mv = $start_trim
 let start_drift_mv = start_corner_mv - start_trim_mv
+let slope_corner_code40_v_per_us = $slope_corner40
+let slope_trim_code40_v_per_us = $slope_trim40
+let ibias_comparator_corner_ua = $icomp_corner
+let ibias_buffer_corner_ua = $ibuf_corner
+let ibias_comparator_trim_ua = $icomp_trim
+let ibias_buffer_trim_ua = $ibuf_trim
 echo "slope_corner_v_per_us = $&slope_corner_v_per_us"
 echo "slope_trim_v_per_us = $&slope_trim_v_per_us"
 echo "start_corner_mv = $&start_corner_mv"
 echo "start_trim_mv = $&start_trim_mv"
 echo "start_drift_mv = $&start_drift_mv"
 echo "slope_drift_pct = $&slope_drift_pct"
+echo "slope_corner_code40_v_per_us = $&slope_corner_code40_v_per_us"
+echo "slope_trim_code40_v_per_us = $&slope_trim_code40_v_per_us"
+echo "ibias_comparator_corner_ua = $&ibias_comparator_corner_ua"
+echo "ibias_buffer_corner_ua = $&ibias_buffer_corner_ua"
+echo "ibias_comparator_trim_ua = $&ibias_comparator_trim_ua"
+echo "ibias_buffer_trim_ua = $&ibias_buffer_trim_ua"
 .endc
 .end

@@ -12,19 +12,24 @@ Vssd  vssd  0 0
 * references through 5 ohm with 100 pF
 Vtop_src    top_src    0 {vref_top}
 Vbottom_src bottom_src 0 {vref_bottom}
-Vreset_src  reset_src  0 {vref_trim + 0.01}
+Vtrim_src   trim_src   0 {vref_trim}
 Rtop    top_src    vref_top    5
 Rbottom bottom_src vref_bottom 5
-Rreset  reset_src  vreset      5
+Rtrim   trim_src   vref_trim   5
 Ctop    vref_top    0 100p
 Cbottom vref_bottom 0 100p
-Creset  vreset      0 100p
+Ctrim   vref_trim   0 100p
+Vdrain drain_level 0 {vdd/2}
 
 * static controls, clock low, ramp in reset with its current dumped, code 32
 Xbclk   vssd vssd vssd vddd vddd clk        sky130_fd_sc_hd__buf_2
 Xbreset vddd vssd vssd vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
 Xbhigh  vddd vssd vssd vddd vddd trim_high  sky130_fd_sc_hd__buf_2
 Xblow   vssd vssd vssd vddd vddd trim_low   sky130_fd_sc_hd__buf_2
+
+* reset levels from the offset tree at code 8, one for each ramp
+Xoffset        vdda vssa vref_trim vref_bottom trim_high trim_low trim_low trim_low vreset        ladder_offset
+Xoffset_closed vdda vssa vref_trim vref_bottom trim_high trim_low trim_low trim_low vreset_closed ladder_offset
 
 * averaged SC unit
 Vsc_level sc_level 0 {2*vref_bottom - vref_top}
@@ -37,17 +42,24 @@ Cinject sense inject 1
 Vinject inject 0 dc 0 ac 1
 
 * closed-loop copy, to check that the break keeps the operating point
-Xclosed vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_high trim_low trim_low trim_low trim_low trim_low vramp_closed icomp_closed ibuf_closed ramp
+Xclosed vdda vssa clk vref_top vref_bottom vreset_closed ramp_reset trim_high trim_low trim_low trim_low trim_low trim_low vramp_closed icomp_closed ibuf_closed ramp
 Xsc_average_closed xclosed.sum sc_level vssa sky130_fd_pr__res_high_po w=0.35 l=159
-Cload_closed vramp_closed 0 50f
-Xdcomp_closed icomp_closed icomp_closed vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdbuf_closed  ibuf_closed  ibuf_closed  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* comparators on vramp in their ramp phase, input above the window
+Vin vin_src 0 1.3
+Rin vin_src vin 5k
+Xcomparator        vdda vssa vin vramp        vssd vssd vddd icomp        trip_n        comparator
+Xcomparator_closed vdda vssa vin vramp_closed vssd vssd vddd icomp_closed trip_n_closed comparator
+Xtrip_load        trip_n        vssd vssd vddd vddd trip_out        sky130_fd_sc_hd__inv_1
+Xtrip_load_closed trip_n_closed vssd vssd vddd vddd trip_out_closed sky130_fd_sc_hd__inv_1
 
-* loads
-Cload vramp 0 50f
-Xdcomp icomp icomp vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdbuf  ibuf  ibuf  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* buffer bias inputs, diode, tail and sink
+Xbuf_diode ibuf        ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbuf_tail  drain_level ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xbuf_sink  drain_level ibuf vssa vssa sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
+Xbuf_diode_closed ibuf_closed ibuf_closed vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbuf_tail_closed  drain_level ibuf_closed vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xbuf_sink_closed  drain_level ibuf_closed vssa vssa sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 .save v(sum) v(sense) v(xclosed.sum) v(xramp.mirror_gate) v(xclosed.xcore.mirror_gate)
 

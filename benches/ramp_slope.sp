@@ -1,133 +1,143 @@
 * Ramp slope, trim and bias outputs
-* Supplies rise over the first 200 ns; t0 of frame k is at 1 us + k x 2 us, and frame 1 is measured against frame 0.
-* Three ramp blocks at codes 32, 0 and 63 run side by side, each with its own supply source.
+* One ramp block reads code 32 in frame 0, code 63 in frame 1 and code 0 in frame 2, with the code
+* stepped at clock 68 while the ramp is held in reset. t0 of frame k is at 1 us + k x 2 us.
 * Slopes are taken from 0.8 to 1.15 V, which code 0 reaches before clock 68; the line fit over
-* 0.8 to 1.22 V uses code 63, the only ramp sure to reach 1.22 V at a slow corner.
+* 0.8 to 1.22 V uses code 63, the only code sure to reach 1.22 V at a slow corner.
 
-* supplies
-Vdda32 vdda32 0 pwl(0 0 200n {vdd})
-Vdda0  vdda0  0 pwl(0 0 200n {vdd})
-Vdda63 vdda63 0 pwl(0 0 200n {vdd})
-Vssa   vssa   0 0
-Vddd   vddd   0 pwl(0 0 200n {vdd})
-Vssd   vssd   0 0
+* supplies, the ramp's own apart
+Vdda_ramp vdda_ramp 0 {vdd}
+Vdda  vdda  0 {vdd}
+Vssa  vssa  0 0
+Vddd  vddd  0 {vdd}
+Vssd  vssd  0 0
+Vdrain drain_level 0 {vdd/2}
 
 * references through 5 ohm with 100 pF
 Vtop_src    top_src    0 {vref_top}
 Vbottom_src bottom_src 0 {vref_bottom}
-Vreset_src  reset_src  0 {vref_trim + 0.01}
+Vtrim_src   trim_src   0 {vref_trim}
 Rtop    top_src    vref_top    5
 Rbottom bottom_src vref_bottom 5
-Rreset  reset_src  vreset      5
+Rtrim   trim_src   vref_trim   5
 Ctop    vref_top    0 100p
 Cbottom vref_bottom 0 100p
-Creset  vreset      0 100p
+Ctrim   vref_trim   0 100p
 
 * clock, 40 MHz, rising edge n of frame k at 1 us + k x 2 us + n x 25 ns
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
-Xbclk32 clk_src vssd vssd vddd vddd clk32 sky130_fd_sc_hd__buf_2
-Xbclk0  clk_src vssd vssd vddd vddd clk0  sky130_fd_sc_hd__buf_2
-Xbclk63 clk_src vssd vssd vddd vddd clk63 sky130_fd_sc_hd__buf_2
+Xbclk clk_src vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
 
-* ramp_reset high from power-up to clock 77, then from clock 68 to clock 77 of every frame
-Vreset_ctl reset_ctl_src 0 pwl(0 {vdd} 925.3n {vdd} 925.4n 0
-+ 2700.3n 0 2700.4n {vdd} 2925.3n {vdd} 2925.4n 0
-+ 4700.3n 0 4700.4n {vdd})
+* ramp_reset high from clock 68 to clock 77 of every frame, from frame -1 on
+Vreset_ctl reset_ctl_src 0 pulse(0 {vdd} 700.4n 100p 100p 224.9n 2u)
 Xbreset reset_ctl_src vssd vssd vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
 
-* static trim levels
-Xbhigh vddd vssd vssd vddd vddd trim_high sky130_fd_sc_hd__buf_2
-Xblow  vssd vssd vssd vddd vddd trim_low  sky130_fd_sc_hd__buf_2
+* slope code 32, then 63 from clock 68 of frame 0, then 0 from clock 68 of frame 1
+Xtie vssd vssd vddd vddd tie_high tie_low sky130_fd_sc_hd__conb_1
+Vmsb msb_src 0 pwl(0 {vdd} 4700.3n {vdd} 4700.4n 0)
+Vlsb lsb_src 0 pwl(0 0 2700.3n 0 2700.4n {vdd} 4700.3n {vdd} 4700.4n 0)
+Xbmsb msb_src vssd vssd vddd vddd code_msb sky130_fd_sc_hd__buf_2
+Xblsb lsb_src vssd vssd vddd vddd code_lsb sky130_fd_sc_hd__buf_2
+Xramp vdda_ramp vssa clk vref_top vref_bottom vreset ramp_reset
++ code_msb code_lsb code_lsb code_lsb code_lsb code_lsb
++ vramp icomp ibuf ramp
 
-* ramp blocks at codes 32, 0 and 63
-Xramp32 vdda32 vssa clk32 vref_top vref_bottom vreset ramp_reset
-+ trim_high trim_low trim_low trim_low trim_low trim_low
-+ vramp32 icomp32 ibuf32 ramp
-Xramp0 vdda0 vssa clk0 vref_top vref_bottom vreset ramp_reset
-+ trim_low trim_low trim_low trim_low trim_low trim_low
-+ vramp0 icomp0 ibuf0 ramp
-Xramp63 vdda63 vssa clk63 vref_top vref_bottom vreset ramp_reset
-+ trim_high trim_high trim_high trim_high trim_high trim_high
-+ vramp63 icomp63 ibuf63 ramp
+* reset level from the offset tree at code 8
+Xoffset vdda vssa vref_trim vref_bottom tie_high tie_low tie_low tie_low vreset ladder_offset
 
-* comparator switch on each ramp
-Cload32 vramp32 0 50f
-Cload0  vramp0  0 50f
-Cload63 vramp63 0 50f
+* comparator on vramp, its input above the window
+Vph_ramp   ph_ramp_src   0 pulse({vdd} 0 700n 100p 100p 149.9n 2u)
+Vph_sample ph_sample_src 0 pulse(0 {vdd} 725n 100p 100p 99.9n 2u)
+Vph_zero   ph_zero_src   0 pulse(0 {vdd} 725n 100p 100p 74.9n 2u)
+Xbph_ramp   ph_ramp_src   vssd vssd vddd vddd phi_ramp   sky130_fd_sc_hd__buf_2
+Xbph_sample ph_sample_src vssd vssd vddd vddd phi_sample sky130_fd_sc_hd__buf_2
+Xbph_zero   ph_zero_src   vssd vssd vddd vddd phi_zero   sky130_fd_sc_hd__buf_2
+Vin vin_src 0 1.3
+Rin vin_src vin 5k
+Vicomp icomp icomp_load 0
+Xcomparator vdda vssa vin vramp phi_sample phi_zero phi_ramp icomp_load trip_n comparator
+Xtrip_load trip_n vssd vssd vddd vddd trip_out sky130_fd_sc_hd__inv_1
 
-* bias loads, the NMOS diodes of the comparator and the buffer
-Vicomp32 icomp32 icomp32_diode 0
-Vibuf32  ibuf32  ibuf32_diode  0
-Xdcomp32 icomp32_diode icomp32_diode vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdbuf32  ibuf32_diode  ibuf32_diode  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdcomp0  icomp0  icomp0  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdbuf0   ibuf0   ibuf0   vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdcomp63 icomp63 icomp63 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdbuf63  ibuf63  ibuf63  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* buffer bias input, diode, tail and sink
+Vibuf ibuf ibuf_load 0
+Xbuf_diode ibuf_load   ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbuf_tail  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xbuf_sink  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-.save v(vramp32) v(vramp0) v(vramp63) v(vreset) i(Vdda32) i(Vicomp32) i(Vibuf32)
-.tran 0.5n 4.75u
+* Start from the reference loop's operating point, with a resistor from the
+* summing node to 2 vref_bottom - vref_top standing in for the switched-capacitor
+* unit (five MIM units of 3.8 um). It is 1.02/(C f), because the switch charge
+* leaves the unit 1.4 to 2.4 % short of C f at the four corners. The resistor is
+* cut off at 10 ps, and the loop takes up the rest before the ramp is released.
+.param standin_res = {1.02/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}
+Vstandin_level standin_level 0 {2*vref_bottom - vref_top}
+Vstandin_on standin_on 0 pwl(0 1 10p 0)
+Bstandin xramp.sum standin_level i = v(xramp.sum, standin_level)*v(standin_on)/{standin_res}
+
+* The ramp starts in its rise at 1.05 V, so that its reset before frame 0 discharges
+* it into the offset tree as in every later frame. From rest, the start in frame 0
+* read 0.12 mV low at slow_cold.
+.ic v(vramp)={vref_trim + 0.28}
+
+.save v(vramp) v(vreset) v(xramp.xcore.mirror_gate) i(Vdda_ramp) i(Vicomp) i(Vibuf)
 
 .control
 set num_threads=1
-run
+echo "simulating codes 32, 63 and 0 in three frames"
+tran 0.5n 6.7u
 let failed = 0
-let t0 = 3u
-let t_frame_start = 2.7u
-let t_frame_stop = 4.7u
 
-* crossings of 0.8 and 1.22 V in the measured frame
-let t32_low = 0
-let t32_high = 0
-let t0_low = 0
-let t0_high = 0
-let t63_low = 0
-let t63_high = 0
-meas tran t32_low when v(vramp32)=0.8 rise=last
-meas tran t32_high when v(vramp32)=1.15 rise=last
-meas tran t0_low when v(vramp0)=0.8 rise=last
-meas tran t0_high when v(vramp0)=1.15 rise=last
-meas tran t63_low when v(vramp63)=0.8 rise=last
-meas tran t63_high when v(vramp63)=1.15 rise=last
-if t32_low < t_frame_start
-  let failed = failed + 1
-end
-if t0_low < t_frame_start
-  let failed = failed + 1
-end
-if t63_low < t_frame_start
-  let failed = failed + 1
-end
-if failed > 0
-  echo "a ramp did not cross 0.8 V in the measured frame"
-  quit 1
-end
-if t32_high < t32_low
-  let failed = failed + 1
-end
-if t0_high < t0_low
-  let failed = failed + 1
-end
-if t63_high < t63_low
-  let failed = failed + 1
-end
-if failed > 0
-  echo "a ramp did not reach 1.15 V"
+* Check that the loop has settled: the mirror gate over frame 1 against frame
+* 0. Between settled frames it moves by up to 20 uV at these time steps, and it
+* moved by 98 uV at slow_cold in a run whose ramp was released 0.7 us earlier,
+* with its slope still 0.18 % low.
+let gate_first = 0
+let gate_second = 0
+meas tran gate_first avg v(xramp.xcore.mirror_gate) from=1u to=2.7u
+meas tran gate_second avg v(xramp.xcore.mirror_gate) from=3u to=4.7u
+let gate_step_uv = 1e6*(gate_second - gate_first)
+echo "mirror gate moved by $&gate_step_uv uV from frame 0 to frame 1"
+if gate_first = 0 | gate_second = 0 | abs(gate_step_uv) > 100
+  echo "the reference loop has not settled"
   quit 1
 end
 
-* slopes from the crossings
-let slope_v_per_us = 0.35/(1e6*(t32_high - t32_low))
-let slope0 = 0.35/(1e6*(t0_high - t0_low))
-let slope63 = 0.35/(1e6*(t63_high - t63_low))
+* crossings of 0.8 and 1.15 V in each frame
+let slope = vector(3)
+let t_low = vector(3)
+let frame = 0
+while frame < 3
+  let td = 0.9u + 2u*frame
+  let tend = td + 1.8u
+  let t_start = 0
+  let t_stop = 0
+  meas tran t_start when v(vramp)=0.8 rise=1 td=$&td
+  meas tran t_stop when v(vramp)=1.15 rise=1 td=$&td
+  if t_start < td | t_stop < t_start | t_stop > tend
+    echo "no clean ramp from 0.8 to 1.15 V in frame $&frame"
+    let failed = failed + 1
+  else
+    let slope[frame] = 0.35/(1e6*(t_stop - t_start))
+    let t_low[frame] = t_start
+  end
+  let frame = frame + 1
+end
+if failed > 0
+  quit 1
+end
+
+* slopes and trim range
+let slope_v_per_us = slope[0]
+let slope63 = slope[1]
+let slope0 = slope[2]
 let trim_low_pct = 100*(slope0/slope_v_per_us - 1)
 let trim_high_pct = 100*(slope63/slope_v_per_us - 1)
 let lsb_pct = (trim_high_pct - trim_low_pct)/63
 
-* least-squares line over 0.8 to 1.22 V, worst deviation from it
+* least-squares line over 0.8 to 1.22 V at code 63, worst deviation from it
+let t63_low = t_low[1]
 let t63_top = 0
-meas tran t63_top when v(vramp63)=1.22 rise=last
-if t63_top < t63_low
+meas tran t63_top when v(vramp)=1.22 rise=1 td=2.9u
+if t63_top < t63_low | t63_top > 4.7u
   echo "code 63 did not reach 1.22 V"
   quit 1
 end
@@ -135,7 +145,7 @@ end
 * part in seventy, which magnifies the endpoint error of meas avg into most of a millivolt.
 let tm = (t63_low + t63_top)/2
 let tc = time - tm
-let vc = v(vramp63) - 1.01
+let vc = v(vramp) - 1.01
 let tcvc = tc*vc
 let tc2 = tc*tc
 meas tran tc_avg avg tc from=$&t63_low to=$&t63_top
@@ -149,27 +159,32 @@ meas tran deviation_max max deviation from=$&t63_low to=$&t63_top
 meas tran deviation_min min deviation from=$&t63_low to=$&t63_top
 let nonlinearity_mv = 1000*max(abs(deviation_max), abs(deviation_min))
 
-* start of the ramp at t0
-meas tran ramp_t0 find v(vramp32) at=$&t0
-meas tran reset_t0 find v(vreset) at=$&t0
+* start of the ramp at t0 of frame 0
+let ramp_t0 = 0
+let reset_t0 = 0
+meas tran ramp_t0 find v(vramp) at=1u
+meas tran reset_t0 find v(vreset) at=1u
+if ramp_t0 = 0 | reset_t0 = 0
+  echo "ramp start measure failed"
+  quit 1
+end
 let start_mv = 1000*(ramp_t0 - reset_t0)
 
-* bias outputs and supply current over the frame
-meas tran icomp avg i(Vicomp32) from=$&t_frame_start to=$&t_frame_stop
-meas tran ibuf avg i(Vibuf32) from=$&t_frame_start to=$&t_frame_stop
-meas tran isupply avg i(Vdda32) from=$&t_frame_start to=$&t_frame_stop
+* bias outputs and supply current over frame 0
+let icomp = 0
+let ibuf = 0
+let isupply = 0
+meas tran icomp avg i(Vicomp) from=0.7u to=2.7u
+meas tran ibuf avg i(Vibuf) from=0.7u to=2.7u
+meas tran isupply avg i(Vdda_ramp) from=0.7u to=2.7u
+if icomp <= 0 | ibuf <= 0 | isupply >= 0
+  echo "bias or supply current measure failed"
+  quit 1
+end
 let ibias_comparator_ua = 1e6*icomp
 let ibias_buffer_ua = 1e6*ibuf
 let current_ua = -1e6*isupply
 
-* earlier frame, to show the slope has settled
-let t32_prev_low = 0
-let t32_prev_high = 0
-meas tran t32_prev_low when v(vramp32)=0.8 rise=1
-meas tran t32_prev_high when v(vramp32)=1.15 rise=1
-let slope_previous = 0.35/(1e6*(t32_prev_high - t32_prev_low))
-
-echo "slope_previous_frame = $&slope_previous"
 echo "slope_code0 = $&slope0"
 echo "slope_code63 = $&slope63"
 echo "slope_v_per_us = $&slope_v_per_us"

@@ -14,39 +14,41 @@ Vdrain drain_level 0 {vdd/2}
 * references through 5 ohm with 100 pF
 Vtop_src    top_src    0 {vref_top}
 Vbottom_src bottom_src 0 {vref_bottom}
-Vreset_src  reset_src  0 {vref_trim + 0.01}
+Vtrim_src   trim_src   0 {vref_trim}
 Rtop    top_src    vref_top    5
 Rbottom bottom_src vref_bottom 5
-Rreset  reset_src  vreset      5
+Rtrim   trim_src   vref_trim   5
 Ctop    vref_top    0 100p
 Cbottom vref_bottom 0 100p
-Creset  vreset      0 100p
+Ctrim   vref_trim   0 100p
 
 * clock through a kit buffer, code 32
 * Hold the ramp in reset, so its whole source current flows through the vreset ammeter.
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
-Xbclk   clk_src vssd vssd vddd vddd clk        sky130_fd_sc_hd__buf_2
-Xbreset vddd    vssd vssd vddd vddd ramp_reset sky130_fd_sc_hd__buf_2
-Xbhigh  vddd    vssd vssd vddd vddd trim_high  sky130_fd_sc_hd__buf_2
-Xblow   vssd    vssd vssd vddd vddd trim_low   sky130_fd_sc_hd__buf_2
+Xbclk clk_src vssd vssd vddd vddd clk sky130_fd_sc_hd__buf_2
+Xtie  vssd vssd vddd vddd tie_high tie_low sky130_fd_sc_hd__conb_1
 
 * ramp with ammeters on its current paths
-Xramp vdda vssa clk vref_top vref_bottom ramp_vreset ramp_reset
-+ trim_high trim_low trim_low trim_low trim_low trim_low
+Xramp vdda vssa clk vref_top vref_bottom ramp_vreset tie_high
++ tie_high tie_low tie_low tie_low tie_low tie_low
 + vramp icomp ibuf ramp
 Vramp_meter ramp_vreset vreset 0
 Vcomp_meter icomp icomp_load 0
 Vbuf_meter  ibuf  ibuf_load  0
-Cload vramp 0 50f
 
-* comparator bias input, diode and mirror
-Xcomp_diode  icomp_load icomp_load  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcomp_mirror drain_level icomp_load vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* reset level from the offset tree at code 8
+Xoffset vdda vssa vref_trim vref_bottom tie_high tie_low tie_low tie_low vreset ladder_offset
+
+* comparator on vramp and on the comparator bias output, in its ramp phase
+Vin vin_src 0 1.3
+Rin vin_src vin 5k
+Xcomparator vdda vssa vin vramp tie_low tie_low tie_high icomp_load trip_n comparator
+Xtrip_load trip_n vssd vssd vddd vddd trip_out sky130_fd_sc_hd__inv_1
 
 * buffer bias input, diode, tail and sink
-Xbuf_diode ibuf_load   ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbuf_tail  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xbuf_sink  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
+Xbuf_diode ibuf_load   ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbuf_tail  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xbuf_sink  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * Average each current over the clock with two 20 ns poles, so the 40 MHz ripple stays well
 * inside the band while the filter itself settles in about 0.15 us. 1 V stands for 1 uA.
@@ -87,9 +89,40 @@ while k < 2
   end
   let rise_us = 0.2 + 99.8*k
   let t_final = 1e-6*rise_us + 20n
+  let t_early = t_final + 6u
   let t_stop = t_final + 15u
   echo "simulating a supply rise of $&rise_us us"
+  stop when time > $&t_early
   tran 1n $&t_stop
+
+* End the run 6 us after the supply if each current's average over the last
+* microsecond is within 0.01 % of the one before, a fiftieth of the band, and
+* run on to 15 us otherwise. A tail slow enough to pass that test would also
+* pass the band test in the last microsecond of the longer run.
+  let t_flat = t_early - 2u
+  let t_mid = t_early - 1u
+  let change = 0
+  foreach current ramp_avg comp_avg buf_avg
+    let before = 0
+    let after = 0
+    meas tran before avg v($current) from=$&t_flat to=$&t_mid
+    meas tran after avg v($current) from=$&t_mid to=$&t_early
+    if before > 0 & after > 0
+      let change_here = abs(after/before - 1)
+    else
+      let change_here = 1
+    end
+    if change_here > change
+      let change = change_here
+    end
+  end
+  echo "currents moved by $&change between the last two microseconds"
+  delete all
+  if change < 1e-4
+    let t_stop = t_early
+  else
+    resume
+  end
   let t_last = t_stop - 1u
 
 * read the supply where it should be final
