@@ -46,22 +46,22 @@ module spiketime_model (
     vref_trim = 0.77;
     vref_bottom = 0.8;
     vref_top = 1.2;
-    slope = 248400;
-    slope_step = 737.375;
-    ramp_start = 0.0179273;
-    ramp_lead = 72.1711;
+    slope = 248591;
+    slope_step = 708.25;
+    ramp_start = 0.0191038;
+    ramp_lead = 76.8483171;
     delay_low = 9.3605;
     delay_high = 9.405;
     open_delay = 0.4667;
     held_offset = 0.00155345;
-    held_gain = 0.00260131;
+    held_gain = 0.0026013125;
     settle_residue = -0.0003225;
     settle_time = 15.4667;
-    settle_tau = 3.91049;
+    settle_tau = 3.91048537;
     droop_low = 42;
     droop_high = 41;
     coupling_low = 2.6125e-05;
-    coupling_high = 0.00736769;
+    coupling_high = 0.0073676875;
     if ($value$plusargs("model_parameters=%s", path)) load_parameters(path);
   end
 
