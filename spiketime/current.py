@@ -21,7 +21,7 @@ FRAME_SECONDS = frame.FRAME_CLOCKS * frame.CLOCK_PERIOD
 
 # Idle windows of six clocks each, the unit held in reset from a settled start; the
 # two means must agree, or the reference loop had not settled
-IDLE_WINDOWS = ((0.45e-6, 0.6e-6), (0.6e-6, 0.75e-6))
+IDLE_WINDOWS = ((0.6e-6, 0.75e-6), (0.75e-6, 0.9e-6))
 IDLE_SETTLED_UA = 1.0
 
 
