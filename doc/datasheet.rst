@@ -130,6 +130,54 @@ Until the first complete load, ``code`` is 0 and ``out_valid`` stays low.
      - 0.77, 0.8 and 1.2 V; the benches drive each through 5 ohm with
        100 pF, and ``vref_top`` sources the ladder current
 
+Input and reference pins
+------------------------
+
+The comparator samples ``vin`` on its 200 fF MIM capacitor C1. SW1 joins
+``vin`` to C1 at clock 69 and opens at clock 73, and the auto-zero that ends at
+clock 72 fixes the value. Because U1's auto-zero moves C1's other plate with
+it, ``vin`` supplies C1 times its own change since the last conversion: about
+80 fC when a 1.2 V conversion is followed by a 0.8 V one. A source that
+settles this charge before clock 72 holds no error, and the 5 kohm source of
+the benches settles it within a few nanoseconds. A held source, such as the
+hold capacitor of an upstream stage, moves by the charge over its own
+capacitance and carries that error into the crossing.
+
+.. list-table:: Input case of the ``unit`` bench: a 20 pF held source, charged and floated before clock 69, following a 1.2 V conversion, read at 0.8 V against a 5 kohm source (trim conditions, 27 C and 1.8 V, at each corner's process; clean-clone CI run, extracted comparator)
+   :header-rows: 1
+
+   * - corner process
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - crossing moved by (mV)
+     - +4.77
+     - +5.25
+     - +5.25
+     - +4.25
+
+The error scales with the input step and inversely with the held
+capacitance, so a held source needs about 80 pF for 1 mV after a full-scale
+step. The reference pins carry the ladder's currents, from the ``current``
+bench at typical in the same run:
+
+.. list-table:: Reference pin currents at typical
+   :header-rows: 1
+
+   * - pin
+     - current (uA)
+     - direction
+   * - ``vref_top``
+     - 122.72
+     - sourced into the tap string
+   * - ``vref_bottom``
+     - 115.91
+     - sunk, the string's current less the offset segment's
+   * - ``vref_trim``
+     - 9.72
+     - sunk from the offset segment
+
 Track and hold
 --------------
 
@@ -355,13 +403,13 @@ Ramp slope under the comparator's load in the design failures).
 Energy
 ------
 
-The energy per conversion is the supply current times the 1.8 V supply times
-the 2 us conversion. The current is the mean over one conversion after the
-load, from the ``current`` bench at typical (comparator and sampler
-extracted, the ramp, the ladder and the buffer schematics). The split by
-source comes from a run of
-``signoff sim signoff/spiketime.toml current --corner typical`` on the same
-circuit, which gave 596.22 uA in all with the routed logic estimate.
+The energy per conversion is the supply current times the supply times the
+2 us conversion, and the ``current`` bench prints it as
+``energy_per_conversion_nj``. The current is the mean over one conversion
+after the load (comparator and sampler extracted, the ramp, the ladder and
+the buffer schematics), with every pin counted at the supply, as if the
+references were derived from it. The figures below come from the ``current``
+bench at typical in the clean-clone CI run.
 
 .. list-table:: Supply current and energy at typical
    :header-rows: 1
@@ -369,11 +417,11 @@ circuit, which gave 596.22 uA in all with the routed logic estimate.
    * - source
      - current (uA)
      - energy per conversion (nJ)
-   * - ``vdda`` (ramp, comparator, sampler, buffer, kit drivers)
+   * - ``vdda`` (ramp, comparator, sampler, buffer, ladder decode, kit drivers)
      - 404.7
      - 1.46
    * - ``vddd``
-     - 1.6
+     - 1.5
      - 0.01
    * - ``vref_top`` (ladder)
      - 122.7
@@ -382,8 +430,8 @@ circuit, which gave 596.22 uA in all with the routed logic estimate.
      - 67.1
      - 0.24
    * - total
-     - 596
-     - 2.15
+     - 596.2
+     - 2.146
 
 The logic figure is OpenSTA's power of the routed sequencer with the activity
 of an Icarus run of the same conversion, and it is an estimate. The
@@ -394,10 +442,16 @@ synthesised netlist gives 41.7 uA (0.15 nJ) by the same method, and the bench
 prints it as ``synthesised_logic_current_ua``. The total, 596 uA, is 4 uA
 under the specification's 600 uA.
 
-The ladder current is counted at 1.8 V, as if the reference were derived
-from the supply. Counted at its own 1.2 V, the total is 1.91 nJ. The
-buffer alone draws 357 uA at typical (``buffer_ac`` bench), so it takes about
-1.3 nJ of every conversion.
+Mismatch spreads the supply current through the four mirror ratios from the
+ramp's reference to the buffer's output stage. A frame of the whole unit
+costs about two processor-minutes, so the ``idle_current`` bench reads the
+analog current of the unit held in reset from a settled start of the ramp's
+reference loop, on the unit without its tap tree (which carries leakage only
+while the code stands), in about 25 s a sample. At typical with nominal
+devices it reads 502.21 uA (clean-clone CI run at df3e811), against 529.08 uA of analog current over a
+frame. Its row holds the mean plus three sigma over 40 samples to 505 uA, the
+specification's 600 uA less 68 uA for the logic and 27 uA for a frame over
+the idle state; in that run 10 of the 40 samples failed the bench's own settling check at 0.45 us, and the other 30 give 548.7 uA (sigma 15.4 uA), over the limit. The windows now start at 0.6 us.
 
 Noise
 -----

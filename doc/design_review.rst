@@ -40,13 +40,13 @@ Findings of the first review
      - serious
      - Two-level LVT decode, stiffer ladder, settling budgeted from the
        earliest opening.
-     - ``tap_settling`` bench, every corner: the settling part is -0.73 to +0.70 mV, but the residual with the switch's injection is 0.80 to 1.30 mV against 0.8 mV, so the row is pending. The ``unit`` bench with the full-scale table (0.4 V steps into every point) holds within 1.25 mV at every corner.
+     - ``tap_settling`` bench, every corner, with inner-tap steps (0 to 16 and 31 to 8) beside the end taps and both bias bounds: the settling part is 1.23 (typical) to 9.65 mV (slow_cold, step 0 to 16) against 0.8 mV, so the row is pending (clean-clone CI run at df3e811, extracted sampler). The ``unit`` bench with the full-scale table (0.4 V steps into every point) holds within 3.62 mV at every corner in the same run.
    * - 3
      - The buffer, still tracking the staircase, kicks the open hold node
        through its input capacitance.
      - serious
      - Kick budget line; small input pair against the hold capacitor.
-     - ``buffer_kick`` bench, every corner: a 0.4 V step 10 and 25 ns before the opening, both directions, against one 200 ns before: 0.31 to 0.65 mV (row ``buffer_kick``, limit 0.8 mV).
+     - ``buffer_kick`` bench, every corner, at both bias bounds: a 0.4 V step 10 and 25 ns before the opening, both directions, against a copy settled at the final value: 0.37 (typical) to 1.52 mV (slow_hot, 8.0 uA) against 0.8 mV, so the row is pending (clean-clone CI run at df3e811, extracted sampler).
    * - 4
      - ``arm`` rose and ``track`` fell on one edge; a skew of tens of
        picoseconds set the latch for the whole frame.

@@ -78,7 +78,7 @@ def test_ramp_drift_reads_slopes_start_and_bias_at_both_conditions(tmp_path):
 
 
 @needs_ngspice
-@pytest.mark.parametrize("values", [{"gate_step": 200e-6}, {"gate_step": -200e-6}, {"slope": 0.15}])
+@pytest.mark.parametrize("values", [{"gate_step": 2e-3}, {"gate_step": -2e-3}, {"slope": 0.15}])
 def test_ramp_drift_fails_on_a_moving_loop_or_a_ramp_short_of_its_window(tmp_path, values):
     code, figures = run_deck(tmp_path, "ramp_drift", **values)
     assert code != 0

@@ -1,13 +1,124 @@
 CI time over its aim (open)
 ===========================
 
+CI must end within 30 minutes on 8 cores and within 240 minutes of processor
+time, so that a machine with 2 cores still ends within the 120 minutes of a
+landing. The clean-clone run of ``.ci/run`` at commit df3e811 (empty HOME,
+this 8-core machine, shared for part of the run with two ramp runs outside CI)
+took 4163 s (69 min) and 415.6 minutes of processor time (``times`` of the
+script), with ``python3 -m spiketime.times`` summing 435.6 minutes over the
+run folders. Both limits are missed. That run also failed on two faults of
+its own, fixed after it and checked by single-bench runs only: the ramp
+benches did not find the ladder's offset segment (a cell entry was missing),
+and ten of the 40 idle-current samples had not settled at 0.45 us.
+
+Where the time goes
+-------------------
+
+.. list-table:: Processor time by bench, clean-clone run at df3e811
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Processor time (min)
+   * - ``unit``, four corners
+     - 4
+     - 239
+   * - ``model``, 40 samples at slow_hot and typical
+     - 42
+     - 109
+   * - ``hold_mismatch`` and ``idle_current``, 40 samples each
+     - 81
+     - 36
+   * - ``current`` with the routed logic, and ``flow``
+     - 2
+     - 19
+   * - ``tap_settling``, ``ramp_trim_step``, ``offset`` and the rest
+     - about 200
+     - 32
+
+A ``unit`` corner took about 3,600 s of processor time: 240 s of trim on the
+reduced unit, two point runs of 15.2 us of the whole unit side by side (about
+1,500 s each under this load, against about 800 s each on a machine loaded to
+two runs), the model's block runs and the input case. The whole unit takes
+about 6,500 to 7,500 time points a microsecond, set by the edges of the clock
+and of the switched-capacitor reference's phases, and its ladder tree and
+decode hold 266 of its about 600 MOSFETs; a static idle run of 0.75 us took
+72 s with the tree and 22 s without it. The ``ramp_drift`` samples at
+slow_cold did not run in this CI run; outside CI they take about 73 s each.
+
+Attempts of this change
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Kept
+   * - Trim on a unit reduced to the ramp, the comparator, the offset segment,
+       the sampler and the tap string (``benches/unit_reduced.spice``)
+     - about 60 to 21 s of processor time a microsecond; every trim reading
+       within 0.012 mV of the whole unit at typical and slow_cold, the same
+       codes, ``slope_low8_error_mv`` 7.577 against 7.582 and 8.612 against
+       8.615 mV; the trim took 237 s at typical on a lightly loaded machine
+     - yes
+   * - The planted ladder fault aimed at ``model_typical``, one nominal model
+       run at typical, in place of the 40-sample yield row
+     - the fault group from 1,300 s to 72 s
+     - yes
+   * - Sampler and buffer benches with one case at a time, short fine-step
+       windows and both bias bounds (design failure note "Sampler and buffer
+       benches over their time")
+     - about 58 to about 26 processor-minutes for the block, bounds included
+     - yes
+   * - A model sample of one instance of each block, cases in sequence
+       (design failure note "Model sample time")
+     - comparator and hold decks from 124 to 42 s alone; the ramp deck, now
+       with a second code and the offset segment, stays at about 75 s, and a
+       sample took 157 s in this CI run
+     - yes
+   * - Ramp benches from a settled start of the reference loop (design
+       failure note "Ramp benches over their time aims")
+     - start-up saved, but the offset segment and the comparator as the
+       ramp's neighbours took it back
+     - yes
+   * - ``.option reltol=2e-3`` on 2 us of the unit
+     - 16 % fewer iterations, 8 % less time under load; not checked against
+       every held figure
+     - no
+   * - ``.option reltol=1e-2`` on the ``current`` deck
+     - 45 % fewer time points, but more iterations a point, no less time, and
+       ``vdda`` 1.8 uA higher
+     - no
+   * - ``.option trtol=14`` on 2 us of the unit
+     - the same time points to the digit
+     - no
+
+What would cut it further
+-------------------------
+
+The point runs are two thirds of the ``unit`` bench, and their time is the
+whole unit's time points times its devices. The frames that the rows need
+(five a table, two tables, four corners) and the serial load before each
+table leave no run to drop. A cheaper unit needs fewer devices in the tree
+that switch between code steps, or a simulator that bypasses static devices
+without the errors that ``.option bypass=1`` gave in the comparator. The
+``model`` samples carry their ramp run, which a lighter ramp neighbour
+(the comparator's bias input and the offset tree's resistance) would cut by
+about half.
+
+Earlier runs
+------------
+
+
 The clean-clone run of ``.ci/run`` took 36 min 49 s before this change,
 against an aim of 30 minutes on 8 cores, and the ``unit`` bench took about
 35 minutes a corner (12.5 minutes of trim, then two 15.2 us point runs side by
 side). The extracted comparator and sampler and the new sample rows add to it.
 
-Cause
------
+Earlier cause
+~~~~~~~~~~~~~
 
 Most of the time is in device evaluation. A 2 us stretch of the unit at
 typical (schematic, ngspice's ``acct`` statistics, run outside CI) took 13,083
@@ -17,7 +128,7 @@ of the switched-capacitor reference and the logic drivers, not by the largest
 step.
 
 Tried
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +185,7 @@ The point runs now also hold the step to 10 ps for 22 ns around each opening
 (see Held value depended on the time step), which costs time.
 
 Result
-------
+~~~~~~
 
 The clean-clone run of ``.ci/run`` after this change took about 71 minutes
 on 8 cores, within CI's limit but over the 30-minute aim. The ``unit`` bench
@@ -115,7 +226,7 @@ aim is missed by a factor of four or more, and the model samples are now the
 largest part of it.
 
 Landing run over 7200 s
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The landing CI of the model commits did not finish within its 7200 s. In a
 clean-clone run here at commit ad4dc4c (the ``ramp_drift`` rows and the hold

@@ -4,7 +4,7 @@ Ramp benches over their time aims
 The ramp benches were to run in at most 25 s a sample (``ramp_drift``),
 30 s (``ramp_slope``), 40 s (``ramp_trim_step``) and 120 s (``startup``) of
 processor time at slow_cold. Before this change they took 71, 67, 123 and
-271 s, and after it 73, 56, 66 and 353 s, with the ramp's neighbours now real
+272 s, and after it 73, 57, 67 and 354 s, with the ramp's neighbours now real
 blocks. All four aims are missed.
 
 Cause
@@ -37,16 +37,16 @@ Changes
        devices took back what the settled start saved
    * - ``ramp_slope``: one block reads codes 32, 63 and 0 in three frames,
        6.7 us, instead of three blocks over 4.75 us
-     - 67 to 56 s at slow_cold with the comparator and the offset tree added
+     - 67 to 57 s at slow_cold with the comparator and the offset tree added
    * - ``ramp_trim_step``: four blocks over 2.7 us, two stepped before
        frame 0 and two held at the new codes, instead of two blocks over
        14.75 us
-     - 123 to 66 s at slow_cold
+     - 123 to 67 s at slow_cold
    * - ``startup``: the run ends 6 us after the supply when every averaged
        current moved by less than 0.01 % between its last two microseconds,
        and runs on to 15 us otherwise
-     - 15.2 to 6.2 us and 115 to 106 us; 271 to 154 s at slow_cold before
-       the neighbours, 353 s with them
+     - 15.2 to 6.2 us and 115 to 106 us; 272 to 154 s at slow_cold before
+       the neighbours, 354 s with them
    * - Static trim and reset levels from a kit tie cell instead of buffers
      - 12 fewer transistors, every figure unchanged
 

@@ -45,7 +45,7 @@ Rload d s 50k
 .ends
 
 .subckt core sum
-Vgate mirror_gate 0 pwl(0 0.6 2.8u 0.6 2.9u {0.6 + stub_gate_step})
+Vgate mirror_gate 0 pwl(0 0.6 3.3u 0.6 3.4u {0.6 + stub_gate_step})
 Rout amp_out 0 1Meg
 Rsum sum 0 1Meg
 .ends
