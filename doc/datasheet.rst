@@ -103,7 +103,7 @@ clock 70 of the next conversion, 78 clocks (1.95 us) later.
    * - completion
      - at the first rising edge after ``load_en`` falls
    * - conversions during a load
-     - if ``load_en`` is high at any rising edge from clock 75 before a ramp
+     - if ``load_en`` is high at any rising edge from clock 74 before a ramp
        to clock 73 after it, that conversion gives no ``out_valid`` and the
        ladder stays at entry 0
    * - reset
