@@ -1,6 +1,7 @@
 * Ramp reference loop gain
 * The clock is held low, so phi1 keeps the SC unit off the summing node. Its average load, a
-* conductance of C f = 156 fF x 40 MHz to 2 vref_bottom - vref_top, is put back as a 160 kohm poly resistor.
+* conductance C f to 2 vref_bottom - vref_top, is put back as 1/(C f) with C the five MIM units of
+* the corner, so that it follows the capacitor corner as the unit does (189 kohm at fast_hot).
 * The loop is broken at the amplifier input gate, which loads the summing node by under 5 % of its capacitance.
 
 * supplies
@@ -32,18 +33,19 @@ Xoffset        vdda vssa vref_trim vref_bottom trim_high trim_low trim_low trim_
 Xoffset_closed vdda vssa vref_trim vref_bottom trim_high trim_low trim_low trim_low vreset_closed ladder_offset
 
 * averaged SC unit
+.param sc_average_res = {1/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}
 Vsc_level sc_level 0 {2*vref_bottom - vref_top}
-Xsc_average sum sc_level vssa sky130_fd_pr__res_high_po w=0.35 l=159
+Rsc_average sum sc_level {sc_average_res}
 
 * ramp with its loop broken, the inductor closes it at DC and the capacitor injects
 Xramp vdda vssa clk vref_top vref_bottom vreset ramp_reset trim_high trim_low trim_low trim_low trim_low trim_low vramp icomp ibuf sum sense ramp_core
-Lbreak sum sense 1G $ 1 H would still short the 160 kohm summing node at 100 Hz
+Lbreak sum sense 1G $ 1 H would still short the 190 kohm summing node at 100 Hz
 Cinject sense inject 1
 Vinject inject 0 dc 0 ac 1
 
 * closed-loop copy, to check that the break keeps the operating point
 Xclosed vdda vssa clk vref_top vref_bottom vreset_closed ramp_reset trim_high trim_low trim_low trim_low trim_low trim_low vramp_closed icomp_closed ibuf_closed ramp
-Xsc_average_closed xclosed.sum sc_level vssa sky130_fd_pr__res_high_po w=0.35 l=159
+Rsc_average_closed xclosed.sum sc_level {sc_average_res}
 
 * comparators on vramp in their ramp phase, input above the window
 Vin vin_src 0 1.3
