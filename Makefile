@@ -80,10 +80,13 @@ signoff: all
 pending:
 	cat signoff/pending
 
-# Shortest bench of each block at the corner crossings, outside CI
-CROSSING_CORNERS := ff_low_supply_hot ss_high_supply_cold ss_passives_low ff_passives_high sf_cold fs_cold
-CROSSING_BENCHES := ramp_loop offset droop latch_race buffer_ac
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+# Shortest bench of each block at the corner crossings, and the whole unit at
+# the low supply on the fast die, outside CI (make -j4 crossings)
+CROSSING_CORNERS := ff_low_supply_hot ss_high_supply_cold ss_passives_low ff_passives_high sf_cold fs_cold fast_hot_low_supply
+CROSSING_BENCHES := ramp_loop startup offset droop latch_race buffer_ac
+CROSSING_UNITS := fast_hot_low_supply ff_low_supply_hot
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log)) \
+	$(CROSSING_UNITS:%=build/crossings/unit.%.log)
 
 crossings: all
 	rm -rf build/crossings
