@@ -72,10 +72,10 @@ Xdbuf_41    ibuf_41    ibuf_41    vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0
 
 * Start each reference loop from its operating point, with a resistor from the
 * summing node to 2 vref_bottom - vref_top standing in for the switched-capacitor
-* unit (five MIM units of 3.8 um). It is 1.02/(C f), because the switch charge
-* leaves the unit 1.4 to 2.4 % short of C f at the four corners. The resistor is
+* unit (five MIM units of 3.8 um). It is 1/(C f), which the unit's average
+* current meets within 0.6 % at the four corners. The resistor is
 * cut off at 10 ps, and the loop takes up the rest before the codes step.
-.param standin_res = {1.02/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}
+.param standin_res = {1/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}
 Vstandin_level standin_level 0 {2*vref_bottom - vref_top}
 Vstandin_on standin_on 0 pwl(0 1 10p 0)
 Bstandin_down xramp_down.sum standin_level i = v(xramp_down.sum, standin_level)*v(standin_on)/{standin_res}

@@ -4,9 +4,11 @@ Corner crossings
 The four CI corners hold slow transistors with slow passives and fast
 transistors with fast passives at one supply each. The corners below cross
 those choices within the specification's ranges, and the shortest bench of
-each block runs once at each of them, outside CI. You run them with
-``make crossings``, which calls ``signoff sim benches/crossings.toml BENCH
---corner CORNER --samples 0`` for each pair and keeps one log a pair in
+each block runs once at each of them, outside CI. The whole unit runs at
+fast_hot_low_supply, the fast_hot die at the low supply, and at
+ff_low_supply_hot, where its rows are held as at the CI corners. You run them
+with ``make -j4 crossings``, which calls ``signoff sim benches/crossings.toml
+BENCH --corner CORNER --samples 0`` for each pair and keeps one log a pair in
 ``build/crossings/``. The references and the trim conditions are those of the
 CI corners.
 
@@ -48,16 +50,59 @@ CI corners.
      - 1.62 V
      - 0 C
      - typical
+   * - fast_hot_low_supply
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
 
-Results
--------
+Whole unit
+----------
 
-Every figure below comes from the ``signoff sim`` call of ``make crossings``
-for its pair (one ``make -j3 crossings`` run after the buffer's output stage
-went to 300 uA), with
-the comparator and the sampler extracted and the other blocks as
-schematics. signoff labels these rows "on the schematic" because the kit
-cells and the other blocks stay schematics.
+The ``unit`` bench trims at 27 C and 1.8 V on the corner's die and then
+converts both tables at the corner (extracted comparator and sampler, the
+other blocks as schematics). The figures come from ``signoff sim
+benches/crossings.toml unit --corner CORNER --samples 0``, one run each.
+
+.. list-table:: Whole unit at the crossings, crossing error at most 5 mV, 5 of 5 points on their taps, held error at most 5 mV
+   :header-rows: 1
+
+   * - corner
+     - offset, slope code
+     - crossing error (mV)
+     - taps, logistic and full-scale
+     - held error, logistic and full-scale (mV)
+     - model against transistors (mV)
+   * - fast_hot_low_supply
+     - 7, 36
+     - 2.22
+     - 5 and 5
+     - 2.75, 2.73
+     - 1.34
+   * - ff_low_supply_hot
+     - 6, 35
+     - 0.71
+     - 5 and 5
+     - 2.31, 2.27
+     - 0.83
+
+Before the ramp's switched capacitor was changed, the unit at
+fast_hot_low_supply read 7.01 mV of crossing error with 3 of 5 points on
+their taps in each table, and held errors of 53.7 and 400 mV, because the
+slope rose by 1.45 % between the trim conditions and that corner (design
+failure note "Slope drift at the low supply on the fast die").
+
+Blocks
+------
+
+The block figures below come from the ``signoff sim`` call of ``make
+crossings`` for each pair, with the comparator and the sampler extracted and
+the other blocks as schematics. The ``ramp_loop`` and ``startup`` tables and
+the fast_hot_low_supply rows come from single ``signoff sim`` runs on the
+present ramp; the other rows from one ``make -j3 crossings`` run after the
+buffer's output stage went to 300 uA, which did not contain the ramp. signoff
+labels these rows "on the schematic" because the kit cells and the other
+blocks stay schematics.
 
 .. list-table:: Ramp reference loop (``ramp_loop``), phase margin, at least 55 deg
    :header-rows: 1
@@ -66,23 +111,46 @@ cells and the other blocks stay schematics.
      - phase margin (deg)
      - unity gain (kHz)
    * - ff_low_supply_hot
-     - 66.2
-     - 808
+     - 74.6
+     - 1024
    * - ss_high_supply_cold
-     - 71.8
-     - 859
+     - 75.7
+     - 1090
    * - ss_passives_low
-     - 64.2
-     - 923
+     - 59.4
+     - 942
    * - ff_passives_high
-     - 68.4
-     - 669
+     - 82.4
+     - 1076
    * - sf_cold
-     - 70.7
-     - 954
+     - 69.8
+     - 1331
    * - fs_cold
-     - 73.1
-     - 832
+     - 77.2
+     - 1100
+   * - fast_hot_low_supply
+     - 60.1
+     - 1064
+
+.. list-table:: Ramp start-up (``startup``), worst of the 200 ns and 100 us supply rises, at most 10 us
+   :header-rows: 1
+
+   * - corner
+     - start-up (us)
+   * - ff_low_supply_hot
+     - 2.54
+   * - ss_high_supply_cold
+     - 3.48
+   * - ss_passives_low
+     - 2.68
+   * - ff_passives_high
+     - 2.87
+   * - sf_cold
+     - 2.03
+   * - fs_cold
+     - 2.74
+   * - fast_hot_low_supply
+     - 3.12
 
 .. list-table:: Comparator (``offset``, extracted), delay at most 25 ns, drift against the trim conditions within 4 ns
    :header-rows: 1
@@ -115,6 +183,10 @@ cells and the other blocks stay schematics.
      - 7.16
      - -1.44
      - 1.79
+   * - fast_hot_low_supply
+     - 8.84
+     - -0.28
+     - 2.21
 
 The offset is the systematic offset of the bench before trim, which the
 offset trim removes.
@@ -157,6 +229,11 @@ offset trim removes.
      - 64.6
      - 57.6
      - 63.7
+   * - fast_hot_low_supply
+     - 64.2
+     - 66.5
+     - 51.7
+     - 45.1
 
 The buffer's gain at ff_low_supply_hot, 52.5 dB, is the lowest seen, against
 the plan's 70 dB (see Buffer gain below 70 dB). It adds to the held error at
@@ -193,6 +270,10 @@ the 1.2 V end through the finite-gain term.
      - 0.227
      - +1.64
      - +2.56
+   * - fast_hot_low_supply
+     - 0.345
+     - +1.89
+     - +0.56
 
 The droop row is met at every crossing. The tables above come from the
 ``make crossings`` run with the 300 uA buffer output stage. With the earlier
@@ -229,6 +310,10 @@ run there again.
    * - fs_cold
      - 0
      - 0.5
+   * - fast_hot_low_supply
+     - 0
+     - 0.4
 
-No block stopped working and no row was missed at these crossings. The
-``startup`` bench ran at the four CI corners only.
+No block stopped working and no row was missed at these crossings. With the
+present ramp, the whole unit has run at
+fast_hot_low_supply and ff_low_supply_hot alone.

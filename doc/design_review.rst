@@ -270,3 +270,29 @@ moved the held value by at most 0.06 mV), the poles of Sa, Sb and S3 cost
 under 4 deg at 75 MHz, break-before-make holds at slow_cold, no junction
 forward-biases, and the leakage of S2 and Sa over the longest hold at
 fast_hot is far below 0.3 mV.
+
+Faults found after the corners were closed
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - fast_hot die at 1.62 V, 85 C: slope 1.45 % high, 7.0 mV crossing
+       error, two wrong taps.
+     - serious
+     - Identical PMOS s1 and s3, wells on ``vref_top``; summing capacitor
+       1.5 times.
+     - ``unit`` at fast_hot_low_supply (``make crossings``): 2.22 mV, 5 of 5.
+   * - F2
+     - ``ramp_loop`` averaged the unit as a poly resistor; as C f, 51.5 deg at
+       fast_hot.
+     - moderate
+     - Stand-in 1/(C f); nulling resistor 70 um.
+     - ``ramp_loop``: 59.4 deg or more, corners and crossings.

@@ -44,23 +44,19 @@ Cphase1_late phi1_late vssa 5f $ wire load estimate
 Cphase2_late phi2_late vssa 5f $ wire load estimate
 
 * switched capacitor, plate a to the summing node, plate b between the references
+* Only s1 and s3 open while plate a is connected, so their channel charge alone changes what the unit
+* takes from the summing node each clock. They are identical PMOS devices with the gate low at vssa and
+* the well on vref_top, so the charge that s1 leaves on plate a cancels what s3 leaves there, and
+* neither follows vdda.
 Xsc sc_a sc_b sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=5 mult=5 $ unit cell shared with the ramp capacitor
-xs1_n sc_a phi1 vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body effect leaves either device near 20 kohm per um at ss and 0.8 V
-xs1_p sc_a phi1_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=1.7 l=0.35 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ channel charge matched to the nfet, because the split of an unmatched charge sets the slope at ff
-xs1_dummy_n sc_a phi1_n sc_a vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half-size dummies take back the channel charge
-xs1_dummy_p sc_a phi1 sc_a vdda sky130_fd_pr__pfet_01v8_lvt w=0.85 l=0.35 ad=0.247 as=0.247 pd=2.28 ps=2.28
-* The charge that s3 leaves on plate a as it opens was drawn from the summing node and is dumped into
-* vref_bottom in phi1, so its dummy cannot cancel it. The electron part grows with the clock swing,
-* the hole part with temperature, and the 3 to 2.55 split balances the slope drift of slow_cold and fast_hot.
-xs3_n sc_a phi2 sum vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ narrower than s1, as noted above
-xs3_p sc_a phi2_n sum vdda sky130_fd_pr__pfet_01v8_lvt w=2.55 l=0.35 ad=0.74 as=0.74 pd=5.68 ps=5.68 $ makes up the conductance of the narrower nfet
-xs3_dummy_n sum phi2_n sum vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xs3_dummy_p sum phi2 sum vdda sky130_fd_pr__pfet_01v8_lvt w=1.28 l=0.35 ad=0.371 as=0.371 pd=3.14 ps=3.14
+xs1_p sc_a phi1_n vref_bottom vref_top sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 um left the charge 1 % short at ss, 1.62 V, 0 C
+xs3_p sc_a phi2_n sum vref_top sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as s1
+* plate b switches, wide because their charge never reaches the summing node
 xs2_n sc_b phi1_late vref_top vssa sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xs2_p sc_b phi1_late_n vref_top vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the 1.2 V side where the nfet is weak
-xs4_n sc_b phi2_late vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs4_p sc_b phi2_late_n vref_bottom vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsum_cap sum vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ holds the charge-sharing ripple near 30 mV
+xs2_p sc_b phi1_late_n vref_top vref_top sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the 1.2 V side where the nfet is weak
+xs4_n sc_b phi2_late vref_bottom vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs4_p sc_b phi2_late_n vref_bottom vref_top sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsum_cap sum vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=45 $ ripple near 20 mV, because s3 samples the summing node as it opens
 Csum_wire sum vssa 10f $ wire load estimate
 Csc_wire sc_a vssa 5f $ wire load estimate
 
@@ -72,7 +68,7 @@ xamp_load_out amp_out amp_load vdda vdda sky130_fd_pr__pfet_01v8 w=2.12 l=4 ad=0
 Xamp_tail amp_tail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=130 $ about 2 uA, sets the slew out of a start-up overshoot
 
 * miller compensation with nulling resistor
-Xcomp_res amp_out comp_mid vssa sky130_fd_pr__res_high_po w=0.35 l=40
+Xcomp_res amp_out comp_mid vssa sky130_fd_pr__res_high_po w=0.35 l=70 $ keeps the zero below the crossover at low resistors
 Xcomp_cap comp_mid sum sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ripple filter into the mirror gate

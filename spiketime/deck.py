@@ -28,12 +28,12 @@ SUPPLY_RISE = 200e-9
 
 # A settled start takes the operating point with a resistor from the summing
 # node of the ramp's reference to 2 vref_bottom - vref_top in place of the
-# switched-capacitor unit (five MIM units of 3.8 um), 1.02/(C f) because the
-# switch charge leaves the unit 1.4 to 2.4 % short of C f. The resistor is cut
-# off at 10 ps, and the loop takes up the rest.
+# switched-capacitor unit (five MIM units of 3.8 um), 1/(C f), which the
+# unit's average current meets within 0.6 %. The resistor is cut off at 10 ps,
+# and the loop takes up the rest.
 SETTLED_START = [
     "* settled start of the ramp's reference loop",
-    ".param standin_res = {1.02/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}",
+    ".param standin_res = {1/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}",
     "Vstandin_level standin_level 0 {2*vref_bottom - vref_top}",
     "Vstandin_on standin_on 0 pwl(0 1 10p 0)",
     "Bstandin xunit.xramp.sum standin_level i = v(xunit.xramp.sum, standin_level)*v(standin_on)/{standin_res}",
