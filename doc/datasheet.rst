@@ -451,7 +451,7 @@ while the code stands), in about 25 s a sample. At typical with nominal
 devices it reads 502.21 uA (clean-clone CI run at df3e811), against 529.08 uA of analog current over a
 frame. Its row holds the mean plus three sigma over 40 samples to 505 uA, the
 specification's 600 uA less 68 uA for the logic and 27 uA for a frame over
-the idle state; in that run 10 of the 40 samples failed the bench's own settling check at 0.45 us, and the other 30 give 548.7 uA (sigma 15.4 uA), over the limit. The windows now start at 0.6 us.
+the idle state; in that run 10 of the 40 samples failed the bench's own settling check at 0.45 us, and the other 30 give 548.7 uA (sigma 15.4 uA), over the limit. The windows now start at 1.05 us.
 
 Noise
 -----

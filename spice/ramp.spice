@@ -82,7 +82,9 @@ xsink_cascode cascode_gate bias_sink_gate vssa vssa sky130_fd_pr__nfet_01v8 w=1 
 xcascode_diode cascode_gate cascode_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.24 V above the cascode at equal current, so the mirror keeps 0.19 to 0.24 V
 
 * reference branch into the summing node
-xreference reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 m=57 mult=57 $ 57 units against 11.5 in the ramp at code 32
+xreference reference_drain mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 m=57 mult=57 $ 57.5 units with the half unit, against 11.5 in the ramp at code 32
+xreference_half0 reference_half mirror_gate vdda vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64 $ half unit as two in series; 57.5 units set the bias outputs near 9.7 uA at typical, within the unit's 600 uA
+xreference_half1 reference_drain mirror_gate reference_half vdda sky130_fd_pr__pfet_01v8 w=0.53 l=4 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xreference_cascode sum cascode_gate reference_drain vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 $ same density as the ramp cascode
 
 * ramp mirror base
@@ -173,7 +175,7 @@ xsteer_dump vreset ramp_reset_n ramp_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=
 Ccascode_wire ramp_cascode vssa 5f $ wire load estimate
 
 * ramp capacitor and reset
-Xramp_cap vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=61 mult=61 $ 61 units, which centres code 32 on 0.25 V/us with the 11.5:57 mirror, the switch charge and the wire load
+Xramp_cap vramp vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 m=61 mult=61 $ 61 units, which puts code 32 within 1 % of 0.25 V/us with the 11.5:57.5 mirror and the wire load
 xreset_n vramp ramp_reset vreset vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at ss and 1.62 V body effect leaves the nfet alone too weak to settle 2 pF in the reset
 xreset_p vramp ramp_reset_n vreset vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair settles within 0.1 mV in the 225 ns reset
 Cramp_wire vramp vssa 20f $ wire load estimate

@@ -20,8 +20,9 @@ SOURCES = ["Vdda", "Vddd", "Vref_trim", "Vref_bottom", "Vref_top"]
 FRAME_SECONDS = frame.FRAME_CLOCKS * frame.CLOCK_PERIOD
 
 # Idle windows of six clocks each, the unit held in reset from a settled start; the
-# two means must agree, or the reference loop had not settled
-IDLE_WINDOWS = ((0.6e-6, 0.75e-6), (0.75e-6, 0.9e-6))
+# two means must agree, or the reference loop had not settled (it rings down from the
+# settled start within about 1 us)
+IDLE_WINDOWS = ((1.05e-6, 1.2e-6), (1.2e-6, 1.35e-6))
 IDLE_SETTLED_UA = 1.0
 
 

@@ -145,3 +145,24 @@ slow_cold, slow_hot, fast_hot, fast_hot_low_supply and ss_high_supply_cold).
 What remains follows the supply through the phase timing: in a trial of the
 6 um switches with the four times capacitor, the phase generator held at
 1.8 V left the drift at ss within 0.04 %.
+
+Supply current after the fix
+----------------------------
+
+With the unit's charge no longer short of C f, the reference current rose by
+about 0.6 %, and the bias outputs and the buffer's output stage with it. The
+clean-clone CI run at commit 489e8b1 read 600.51 uA of supply current
+against 600 uA and 505.93 uA of idle current against 505 uA, and 2 of the 40
+idle samples failed the bench's settling check, because the reference loop
+now rings down from the settled start for about 1 us. Outside CI, the unit
+held in reset drew 382.7 uA from ``vdda`` against 378.9 uA before the fix, of
+which the ramp itself took 1.2 uA (39.5 against 38.3 uA); the plate b switches
+at their earlier widths saved 0.6 uA of it.
+
+Fix: the reference branch is 57.5 units (a half unit as two in series), which
+brings the bias outputs back to 9.67 and 9.69 uA at typical (8.41 to
+11.01 uA over the four corners) and the idle current to 503.18 uA, and the
+idle windows start at 1.05 us (``signoff sim`` runs of ``idle_current`` and
+``ramp_slope``). The slope at code 32 is 0.248 V/us at typical, and the trim
+takes about three codes more. The slope drift is unchanged within 0.02 %
+(``ramp_drift``: fast_hot +0.136 %, slow_cold -0.308 %, slow_hot -0.329 %).
