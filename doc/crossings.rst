@@ -62,7 +62,11 @@ Whole unit
 The ``unit`` bench trims at 27 C and 1.8 V on the corner's die and then
 converts both tables at the corner (extracted comparator and sampler, the
 other blocks as schematics). The figures come from ``signoff sim
-benches/crossings.toml unit --corner CORNER --samples 0``, one run each.
+benches/crossings.toml unit --corner CORNER --samples 0``, one run each, on
+the circuit of commit a4f6d82, whose reference branch had 57 units; they were
+not run again on the 57.5 units of commit 033a9d8, which lower the slope and
+the bias outputs by about 0.9 % at every corner and leave the slope drift
+within 0.02 %.
 
 .. list-table:: Whole unit at the crossings, crossing error at most 5 mV, 5 of 5 points on their taps, held error at most 5 mV
    :header-rows: 1
@@ -97,10 +101,12 @@ Blocks
 
 The block figures below come from the ``signoff sim`` call of ``make
 crossings`` for each pair, with the comparator and the sampler extracted and
-the other blocks as schematics. The ``ramp_loop`` and ``startup`` tables and
-the fast_hot_low_supply rows come from single ``signoff sim`` runs on the
-present ramp; the other rows from one ``make -j3 crossings`` run after the
-buffer's output stage went to 300 uA, which did not contain the ramp. signoff
+the other blocks as schematics. The ``ramp_loop`` and ``startup`` tables come
+from the ``make`` rules of those pairs at commit 033a9d8, on the present
+ramp. The other benches hold no ramp: their fast_hot_low_supply rows come
+from single ``signoff sim`` runs when that corner was added, and their other
+rows from one ``make -j3 crossings`` run after the buffer's output stage went
+to 300 uA. signoff
 labels these rows "on the schematic" because the kit cells and the other
 blocks stay schematics.
 
@@ -111,26 +117,26 @@ blocks stay schematics.
      - phase margin (deg)
      - unity gain (kHz)
    * - ff_low_supply_hot
-     - 74.6
-     - 1024
+     - 74.2
+     - 1026
    * - ss_high_supply_cold
-     - 75.7
-     - 1090
+     - 75.2
+     - 1092
    * - ss_passives_low
-     - 59.4
-     - 942
+     - 59.1
+     - 943
    * - ff_passives_high
-     - 82.4
-     - 1076
+     - 81.8
+     - 1078
    * - sf_cold
-     - 69.8
-     - 1331
+     - 69.1
+     - 1334
    * - fs_cold
-     - 77.2
-     - 1100
+     - 76.7
+     - 1103
    * - fast_hot_low_supply
-     - 60.1
-     - 1064
+     - 59.7
+     - 1065
 
 .. list-table:: Ramp start-up (``startup``), worst of the 200 ns and 100 us supply rises, at most 10 us
    :header-rows: 1
@@ -140,17 +146,17 @@ blocks stay schematics.
    * - ff_low_supply_hot
      - 2.54
    * - ss_high_supply_cold
-     - 3.48
+     - 3.46
    * - ss_passives_low
-     - 2.68
+     - 2.63
    * - ff_passives_high
-     - 2.87
+     - 2.90
    * - sf_cold
-     - 2.03
+     - 2.05
    * - fs_cold
-     - 2.74
+     - 2.75
    * - fast_hot_low_supply
-     - 3.12
+     - 3.10
 
 .. list-table:: Comparator (``offset``, extracted), delay at most 25 ns, drift against the trim conditions within 4 ns
    :header-rows: 1

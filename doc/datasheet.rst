@@ -7,8 +7,8 @@ sampling phase, and read ``vout`` while ``out_valid`` is high. The unit is
 trimmed once per die at 27 C and 1.8 V, and the codes are held at the trim
 pins by the system.
 
-Unless a section names its own run, the figures on this page come from the
-clean-clone CI run at commit 64c4f59 of
+Unless a section or a table names its own run, the figures on this page come
+from the clean-clone CI run at commit 033a9d8 of
 ``signoff run signoff/spiketime.toml`` at the corners typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.62 V, 0 C), slow_hot (ss, 1.62 V, 85 C) and fast_hot
 (ff, 1.98 V, 85 C). The comparator and the sampler are the extracted
@@ -152,10 +152,10 @@ capacitance and carries that error into the crossing.
      - slow_hot
      - fast_hot
    * - crossing moved by (mV)
-     - +4.77
+     - +4.75
      - +5.25
      - +5.25
-     - +4.25
+     - +4.24
 
 The error scales with the input step and inversely with the held
 capacitance, so a held source needs about 80 pF for 1 mV after a full-scale
@@ -169,10 +169,10 @@ bench at typical in the same run:
      - current (uA)
      - direction
    * - ``vref_top``
-     - 122.72
+     - 122.88
      - sourced into the tap string
    * - ``vref_bottom``
-     - 115.91
+     - 116.09
      - sunk, the string's current less the offset segment's
    * - ``vref_trim``
      - 9.72
@@ -211,38 +211,38 @@ Characteristics
      - 5 of 5
      - 5 of 5
    * - crossing error, worst of five points (mV)
-     - 0.83
-     - 2.45
+     - 0.81
+     - 2.75
      - 1.80
-     - 0.34
+     - 0.58
    * - held error, worst of five points (mV)
      - 1.57
      - 1.94
-     - 2.05
-     - 3.58
+     - 2.09
+     - 3.64
    * - model against transistors, held output at the five points (mV)
-     - 0.40
-     - 0.23
-     - 0.23
-     - 0.69
+     - 0.53
+     - 1.37
+     - 1.01
+     - 1.29
    * - held error, full-scale table (mV)
-     - 1.62
-     - 1.90
-     - 1.68
-     - 3.62
+     - 1.63
+     - 1.55
+     - 1.73
+     - 3.66
    * - offset code, slope code
      - 7, 37
-     - 6, 36
-     - 6, 36
+     - 6, 37
+     - 6, 37
      - 7, 40
    * - supply current (uA)
-     - 596
+     - 597
      -
      -
      -
 
 The supply current is the mean over one frame after the load of ``vdda``,
-``vddd`` and the references that source current (529 uA), plus the
+``vddd`` and the references that source current (530 uA), plus the
 sequencer's 67 uA, which is an estimate from OpenSTA's ``report_power`` on the
 routed sequencer (the stock flow, run inside the ``current`` bench, with its
 clock tree, hold buffers and extracted wires) with the activity of an Icarus
@@ -261,20 +261,20 @@ extraction).
      - slow_hot
      - fast_hot
    * - ramp slope at code 32 (V/us)
-     - 0.2508
-     - 0.2496
-     - 0.2510
+     - 0.2480
+     - 0.2481
+     - 0.2481
      - 0.2472
    * - reference loop phase margin (deg)
-     - 69.6
-     - 74.6
-     - 68.9
-     - 63.4
+     - 73.6
+     - 84.2
+     - 86.7
+     - 59.5
    * - ramp start-up, worst of two supply rises (us)
-     - 2.11
-     - 1.74
-     - 1.61
-     - 3.03
+     - 3.12
+     - 2.29
+     - 2.08
+     - 3.53
    * - comparator delay (ns, extracted)
      - 9.35
      - 7.70
@@ -321,14 +321,18 @@ extraction).
      -
      - 0.353
 
+The ramp rows of this table come from the clean-clone CI run at 033a9d8; the
+comparator, buffer, settling, coupling and droop rows from the clean-clone CI
+run at 64c4f59, and were not read again from the later run.
+
 Over 40 mismatch samples, the comparator offset after auto-zero has a sigma
-of 0.265 mV at typical (extracted), and the held output at the 0.8 V and
-1.2 V ends a sigma of 0.168 mV at slow_hot (extracted sampler). Each
-sample's slope drift between the trim conditions and the corner has a sigma
-of 0.238 % at slow_hot (read from the model samples) and 0.168 % at
-slow_cold, with the ramp driving the extracted comparator, against the 0.1 % line
-that the model yield needs, and its comparator delay drift 0.240 ns
-at slow_hot.
+of 0.28 mV at typical (extracted, worse of the two bias bounds), and the held
+output at the 0.8 V and 1.2 V ends a sigma of 0.168 mV at slow_hot (extracted
+sampler). Each sample's slope drift between the trim conditions and the
+corner has a sigma of 0.194 % at slow_hot (read from the model samples) and
+0.102 % at slow_cold, with the ramp driving the extracted comparator, against
+the 0.1 % line that the model yield needs, and its comparator delay drift
+0.168 ns at slow_hot.
 
 .. figure:: unit_typical.png
 
@@ -418,20 +422,20 @@ bench at typical in the clean-clone CI run.
      - current (uA)
      - energy per conversion (nJ)
    * - ``vdda`` (ramp, comparator, sampler, buffer, ladder decode, kit drivers)
-     - 404.7
+     - 405.6
      - 1.46
    * - ``vddd``
-     - 1.5
+     - 1.6
      - 0.01
    * - ``vref_top`` (ladder)
-     - 122.7
+     - 122.9
      - 0.44
    * - logic, OpenSTA estimate on the routed sequencer
      - 67.1
      - 0.24
    * - total
-     - 596.2
-     - 2.146
+     - 597.2
+     - 2.150
 
 The logic figure is OpenSTA's power of the routed sequencer with the activity
 of an Icarus run of the same conversion, and it is an estimate. The
@@ -439,7 +443,7 @@ of an Icarus run of the same conversion, and it is an estimate. The
 folder, beside its ngspice run, because the routed netlist with its clock
 tree, hold buffers and extracted wires is the better estimate. The
 synthesised netlist gives 41.7 uA (0.15 nJ) by the same method, and the bench
-prints it as ``synthesised_logic_current_ua``. The total, 596 uA, is 4 uA
+prints it as ``synthesised_logic_current_ua``. The total, 597 uA, is 3 uA
 under the specification's 600 uA.
 
 Mismatch spreads the supply current through the four mirror ratios from the
@@ -447,11 +451,13 @@ ramp's reference to the buffer's output stage. A frame of the whole unit
 costs about two processor-minutes, so the ``idle_current`` bench reads the
 analog current of the unit held in reset from a settled start of the ramp's
 reference loop, on the unit without its tap tree (which carries leakage only
-while the code stands), in about 25 s a sample. At typical with nominal
-devices it reads 502.21 uA (clean-clone CI run at df3e811), against 529.08 uA of analog current over a
-frame. Its row holds the mean plus three sigma over 40 samples to 505 uA, the
-specification's 600 uA less 68 uA for the logic and 27 uA for a frame over
-the idle state; in that run 10 of the 40 samples failed the bench's own settling check at 0.45 us, and the other 30 give 548.7 uA (sigma 15.4 uA), over the limit. The windows now start at 1.05 us.
+while the code stands), in about 37 s a sample. It averages two windows
+from 1.05 to 1.35 us, which must agree within 1 uA, because the reference
+loop rings down from the settled start for about 1 us. At typical with
+nominal devices it reads 503.18 uA, against 530.04 uA of analog current over
+a frame. Its row holds the mean plus three sigma over 40 samples to 505 uA,
+the specification's 600 uA less 68 uA for the logic and 27 uA for a frame
+over the idle state; the 40 samples give 543.0 uA, over the limit.
 
 Noise
 -----

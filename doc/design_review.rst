@@ -289,10 +289,11 @@ Faults found after the corners were closed
      - serious
      - Identical PMOS s1 and s3, wells on ``vref_top``; summing capacitor
        1.5 times.
-     - ``unit`` at fast_hot_low_supply (``make crossings``): 2.22 mV, 5 of 5.
+     - ``unit`` at fast_hot_low_supply (``make crossings``, at a4f6d82):
+       2.22 mV, 5 of 5.
    * - F2
      - ``ramp_loop`` averaged the unit as a poly resistor; as C f, 51.5 deg at
        fast_hot.
      - moderate
      - Stand-in 1/(C f); nulling resistor 70 um.
-     - ``ramp_loop``: 59.4 deg or more, corners and crossings.
+     - ``ramp_loop``: 59.1 deg or more, corners and crossings.

@@ -12,6 +12,15 @@ its own, fixed after it and checked by single-bench runs only: the ramp
 benches did not find the ladder's offset segment (a cell entry was missing),
 and ten of the 40 idle-current samples had not settled at 0.45 us.
 
+The clean-clone run at commit 033a9d8 (empty HOME, this 8-core machine,
+shared from its 2nd to its 51st minute and from its 71st minute on with
+corner-crossing runs outside CI) took 5057 s (84 min) and 608.1 minutes of
+processor time (``times``), with ``python3 -m spiketime.times`` summing 655.6
+minutes. It measured the rows that the run at df3e811 could not: ``startup``
+took 60 processor-minutes over four corners and the 40 ``ramp_drift``
+samples at slow_cold 96, and the 41 ``idle_current`` runs 25 (about 37 s each
+to 1.35 us).
+
 Where the time goes
 -------------------
 

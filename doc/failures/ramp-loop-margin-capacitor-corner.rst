@@ -53,7 +53,9 @@ start-up of the mirror gate checked with the ``startup`` deck:
      - 59.4 deg, ss_passives_low
      - yes
 
-With the fix, ``ramp_loop`` reads 74.1 deg at typical, 84.8 deg at slow_cold,
-87.0 deg at slow_hot and 60.0 deg at fast_hot, and 59.4 to 82.4 deg at the
-crossings; ``startup`` reads 2.0 to 3.5 us (``signoff sim`` runs of each
-bench at each corner, schematic ramp, extracted comparator).
+With the fix, and with the reference branch at 57.5 units, ``ramp_loop``
+reads 73.6 deg at typical, 84.2 deg at slow_cold, 86.7 deg at slow_hot and
+59.5 deg at fast_hot (clean-clone CI run at 033a9d8), and 59.1 to 81.8 deg at
+the crossings; ``startup`` reads 2.08 to 3.53 us at the four corners and 2.05
+to 3.46 us at the crossings (the ``make`` rules of ``make crossings`` at the
+same commit; schematic ramp, extracted comparator).

@@ -166,3 +166,10 @@ idle windows start at 1.05 us (``signoff sim`` runs of ``idle_current`` and
 ``ramp_slope``). The slope at code 32 is 0.248 V/us at typical, and the trim
 takes about three codes more. The slope drift is unchanged within 0.02 %
 (``ramp_drift``: fast_hot +0.136 %, slow_cold -0.308 %, slow_hot -0.329 %).
+
+The clean-clone CI run at commit 033a9d8 reads 597.18 uA of supply current
+and 503.18 uA of idle current, and all 40 idle samples settle. In the same
+run the slope drift's sigma over 40 samples at slow_cold is 0.102 % against
+0.1 %, where the run of the same bench at a4f6d82, with two devices fewer in
+the reference branch and so a different mismatch draw, read 0.0865 %; the
+row is on the pending list.

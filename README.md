@@ -28,13 +28,13 @@ An auto-zeroed comparator times the input against a linear ramp. While the ramp 
 | `vout` | output | held output into 2 pF, valid from clock 70 to clock 74 |
 | `out_valid` | output | high while `vout` holds a valid conversion |
 
-The input and reference pins load their sources as follows, from the `unit` bench at the four corners' processes and the `current` bench at typical, clean-clone CI run at df3e811 (extracted comparator and sampler, schematic ramp, ladder and buffer).
+The input and reference pins load their sources as follows, from the `unit` bench at the four corners' processes and the `current` bench at typical, clean-clone CI run at 033a9d8 (extracted comparator and sampler, schematic ramp, ladder and buffer).
 
 | pin | load on its source |
 |---|---|
 | `vin` | the comparator's C1 (200 fF) is switched onto `vin` at clock 69 and released at clock 73. It takes C1 times the change of the input since the last conversion, about 80 fC for a 0.4 V change, because U1's auto-zero moves C1's other plate with it. Drive `vin` from a source that settles that charge before clock 72, as the 5 kohm source of the benches does in a few nanoseconds. A held source moves by the charge over its capacitance: a 20 pF held source that follows a 1.2 V conversion with a 0.8 V one reads 4.3 to 5.3 mV late (`held_input_error_mv`, trim conditions). |
-| `vref_top` | sources 122.7 uA into the tap string |
-| `vref_bottom` | sinks 115.9 uA, the string's current less the offset segment's |
+| `vref_top` | sources 122.9 uA into the tap string |
+| `vref_bottom` | sinks 116.1 uA, the string's current less the offset segment's |
 | `vref_trim` | sinks 9.7 uA from the offset segment |
 
 ## Getting started
@@ -74,44 +74,45 @@ make install check
 
 ## Results
 
-The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The figures below come from the clean-clone CI run of `.ci/run` at commit df3e811, worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named. That run ended SIGNOFF FAIL for the unit on two faults of the benches, fixed after it and checked by single-bench runs only: the ramp benches did not find the ladder's offset segment, so the rows of `ramp_loop`, `startup`, `ramp_slope` and `ramp_drift` were not measured in it, and ten of the 40 idle-current samples had not settled. The block benches now run at both bounds of the ramp's bias outputs (8.0 and 11.5 uA) and print the worse.
+The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The figures below come from the clean-clone CI run of `.ci/run` at commit 033a9d8, worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named. That run ended SIGNOFF FAIL for the unit on one row outside the pending list, the ramp's slope-drift sigma at slow_cold (0.102 % against 0.1 %), which a `signoff sim` run of the same bench at a4f6d82 had read as 0.0865 % with a different mismatch draw (two devices fewer in the reference branch); the row is on the pending list now, and CI was not run again after that. The block benches run at both bounds of the ramp's bias outputs (8.0 and 11.5 uA) and print the worse.
 
 | row | limit | worst | corner | view | status |
 |---|---|---|---|---|---|
 | held output on the intended tap, five logistic points | 5 of 5 | 5 of 5 | every corner | extracted core | met |
-| crossing error after trim, five points | at most 5 mV | 2.45 mV | slow_cold | extracted core | met |
-| crossing error after trim (stretch) | at most 3 mV | 0.83 mV | typical | extracted core | met |
-| held error after trim, five points | at most 5 mV | 3.58 mV | fast_hot | extracted core | met |
+| crossing error after trim, five points | at most 5 mV | 2.75 mV | slow_cold | extracted core | met |
+| crossing error after trim (stretch) | at most 3 mV | 0.81 mV | typical | extracted core | met |
+| held error after trim, five points | at most 5 mV | 3.64 mV | fast_hot | extracted core | met |
 | comparator offset sigma after auto-zero, 40 samples | at most 1.5 mV | 0.28 mV (11.5 uA) | typical | extracted | met |
 | buffer phase margin into 2 pF, track and hold | at least 55 deg | 65.1 deg | fast_hot | extracted sampler | met |
 | hold droop over 2 us | at most 2 mV | 0.345 mV | fast_hot | extracted | met |
-| supply current, ladder and logic included | at most 600 uA | 596.2 uA | typical | extracted core | met |
-| supply current (stretch) | at most 350 uA | 596.2 uA | typical | extracted core | missed |
-| model against transistors, held output, five points, worse bias bound | at most 2 mV | 1.05 mV | fast_hot | model and extracted core | met |
+| supply current, ladder and logic included | at most 600 uA | 597.2 uA | typical | extracted core | met |
+| supply current (stretch) | at most 350 uA | 597.2 uA | typical | extracted core | missed |
+| model against transistors, held output, five points, worse bias bound | at most 2 mV | 1.37 mV | slow_cold | model and extracted core | met |
 | model yield, 40 samples, both bias bounds | at least 38 of 40 | 40 of 40 | slow_hot | model | met |
 | sequencer bench: failures, distinct checks | 0, at least 200 | 0 in 1377 | none | RTL and model | met |
 | outputs unknown after reset, Icarus | 0 | 0 | none | RTL and model | met |
 | router violations, stock OpenROAD flow | 0 | 0 | none | routed | met |
 | worst slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.499 ns (slow), 0.103 ns (fast) | none | routed, extracted | met |
-| ramp reference loop phase margin | at least 55 deg | 69.6 deg, a single-bench run after the fix | typical only | schematic | not measured in CI |
-| ramp start-up, 200 ns and 100 us supply rises | at most 10 us | 2.11 us, a single-bench run after the fix | typical only | schematic | not measured in CI |
+| ramp reference loop phase margin | at least 55 deg | 59.5 deg | fast_hot | schematic | met |
+| ramp start-up, 200 ns and 100 us supply rises | at most 10 us | 3.53 us | fast_hot | schematic | met |
 
 The project's own rows, from the same run:
 
 | row | limit | worst | corner | status |
 |---|---|---|---|---|
-| full-scale table on its taps, and its held error | 5 of 5, at most 5 mV | 5 of 5, 3.62 mV | fast_hot | met |
-| slow ramp read inside the window, slope code 8 below the trim | at least 2 mV | 7.58 mV | typical | met |
+| full-scale table on its taps, and its held error | 5 of 5, at most 5 mV | 5 of 5, 3.66 mV | fast_hot | met |
+| slow ramp read inside the window, slope code 8 below the trim | at least 2 mV | 7.89 mV | typical | met |
 | track disturbance, 0.4 V table step 10 and 25 ns before the opening | at most 0.8 mV | 1.52 mV (8.0 uA) | slow_hot | missed, pending |
 | settling part of the held value, 0.4 V code steps into end and inner taps | at most 0.8 mV | 9.65 mV (step 0 to 16) | slow_cold | missed, pending |
 | hold-node coupling as held error at the 1.2 V tap, simulated | at most 0.5 mV | 0.853 mV | fast_hot | missed, pending |
 | held error mismatch, 40 samples, each bias bound | sigma at most 0.5 mV | 0.168 mV | slow_hot | met |
-| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.244 % (model samples) | slow_hot | missed, pending |
+| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.194 % (model samples) | slow_hot | missed, pending |
+| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.102 % | slow_cold | missed, pending |
 | comparator delay, and its drift against the trim conditions | at most 25 ns, within 4 ns | 11.8 ns, +2.71 ns | fast_hot | met |
 | comparator delay drift, 40 samples, each bias bound | sigma at most 1 ns | 0.168 ns | slow_hot | met |
 | hold latch race, track and arm skewed by 200 ps | 0 early sets | 0 | every corner | met |
-| idle analog current, unit held in reset | at most 505 uA | 502.2 uA | typical | met |
-| idle analog current, mean plus three sigma over 40 samples | at most 505 uA | 548.7 uA (30 samples) | typical | missed, pending |
+| idle analog current, unit held in reset | at most 505 uA | 503.2 uA | typical | met |
+| idle analog current, mean plus three sigma over 40 samples | at most 505 uA | 543.0 uA | typical | missed, pending |
 | nominal model run, every point on its tap | pass | pass | typical | met |
 
 The full figures, with their runs and views, are in `doc/datasheet.rst`; the review findings and their runs in `doc/design_review.rst`; the corner crossings outside CI in `doc/crossings.rst`; the CI time in the design failure note "CI time over its aim"; and the open items in `signoff/pending`. signoff labels the unit rows "on the schematic" because the ramp, the ladder, the buffer and the kit cells stay schematics, while the comparator and the sampler in those runs are the extracted netlists.
