@@ -62,11 +62,8 @@ Whole unit
 The ``unit`` bench trims at 27 C and 1.8 V on the corner's die and then
 converts both tables at the corner (extracted comparator and sampler, the
 other blocks as schematics). The figures come from ``signoff sim
-benches/crossings.toml unit --corner CORNER --samples 0``, one run each, on
-the circuit of commit a4f6d82, whose reference branch had 57 units; they were
-not run again on the 57.5 units of commit 033a9d8, which lower the slope and
-the bias outputs by about 0.9 % at every corner and leave the slope drift
-within 0.02 %.
+benches/crossings.toml unit --corner CORNER --samples 0`` (the ``make``
+rules of ``make crossings``), one run each, at commit 033a9d8.
 
 .. list-table:: Whole unit at the crossings, crossing error at most 5 mV, 5 of 5 points on their taps, held error at most 5 mV
    :header-rows: 1
@@ -78,23 +75,32 @@ within 0.02 %.
      - held error, logistic and full-scale (mV)
      - model against transistors (mV)
    * - fast_hot_low_supply
-     - 7, 36
-     - 2.22
+     - 7, 40
+     - 2.26
      - 5 and 5
-     - 2.75, 2.73
-     - 1.34
+     - 2.77, 2.87
+     - 51.76, missed (4.33 at 8.0 uA)
    * - ff_low_supply_hot
-     - 6, 35
-     - 0.71
+     - 6, 38
+     - 0.70
      - 5 and 5
      - 2.31, 2.27
-     - 0.83
+     - 0.82
 
 Before the ramp's switched capacitor was changed, the unit at
 fast_hot_low_supply read 7.01 mV of crossing error with 3 of 5 points on
 their taps in each table, and held errors of 53.7 and 400 mV, because the
 slope rose by 1.45 % between the trim conditions and that corner (design
 failure note "Slope drift at the low supply on the fast die").
+
+The model misses its 2 mV row at fast_hot_low_supply: at the 11.5 uA bias
+bound it opens step 31 of the logistic table in the neighbouring step and
+holds 0.880 V where the transistors hold 0.828 V on the intended entry, and
+at 8.0 uA it is 4.33 mV off at the same point. The unit trims the slope to
+code 40 there, eight codes from the middle, and the model's slope law, which
+takes the mirror's ideal ratio, moves the 1.2 V crossing by more per code
+than the transistors do. The same run at commit a4f6d82, trimmed to code 36,
+read 1.34 mV.
 
 Blocks
 ------
@@ -320,6 +326,7 @@ run there again.
      - 0
      - 0.4
 
-No block stopped working and no row was missed at these crossings. With the
-present ramp, the whole unit has run at
-fast_hot_low_supply and ff_low_supply_hot alone.
+No block stopped working at these crossings, and no block row was missed.
+The whole unit has run at fast_hot_low_supply and ff_low_supply_hot alone;
+its transistors meet every row at both, and its model misses the agreement
+row at fast_hot_low_supply (see Whole unit).

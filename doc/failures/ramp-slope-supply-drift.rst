@@ -173,3 +173,11 @@ run the slope drift's sigma over 40 samples at slow_cold is 0.102 % against
 0.1 %, where the run of the same bench at a4f6d82, with two devices fewer in
 the reference branch and so a different mismatch draw, read 0.0865 %; the
 row is on the pending list.
+
+On the 57.5 units, the unit at fast_hot_low_supply trims to codes 7 and 40
+and reads 2.26 mV of crossing error with 5 of 5 points on their taps in both
+tables and held errors of 2.77 and 2.87 mV, and at ff_low_supply_hot 0.70 mV,
+5 of 5 (``make crossings`` rules at 033a9d8). At fast_hot_low_supply the
+model now misses its 2 mV agreement row (51.76 mV at the 11.5 uA bound, one
+step off at step 31), because its slope law is farther off at code 40 than
+at the code 36 of a4f6d82 (1.34 mV there); that row stays missed outside CI.

@@ -70,7 +70,7 @@ Run the tests and the whole sign-off:
 make install check
 ```
 
-`make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`, side by side: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. Each run's output goes to `build/signoff-NAME.log` and is printed whole when all have ended. `.ci/run` does the same on a fresh machine and prints `signoff/pending`, then each bench's runs and processor time (`python3 -m spiketime.times`) and the processor time of the whole run. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make -j4 crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, and the whole unit on the fast_hot die at 1.62 V and at ff, 1.62 V, 85 C, outside CI (about 50 processor-minutes for each unit run). Outside CI too, `make -j4 transfer` gives the model's transfer error at all 32 step centres at every corner (`doc/transfer.csv` and `doc/transfer.png`), and `make noise` the noise estimate of the datasheet. `make logic_bench`, `make logic_reset` and `make flow` run the sequencer's benches and its flow alone.
+`make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`, side by side: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. Each run's output goes to `build/signoff-NAME.log` and is printed whole when all have ended. `.ci/run` does the same on a fresh machine and prints `signoff/pending`, then each bench's runs and processor time (`python3 -m spiketime.times`) and the processor time of the whole run. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make -j4 crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, and the whole unit on the fast_hot die at 1.62 V and at ff, 1.62 V, 85 C, outside CI (about 50 processor-minutes for each unit run). At 033a9d8 the unit's transistors meet every row at both, and its model misses the 2 mV agreement row on the fast_hot die at 1.62 V (51.8 mV, one step off at the 11.5 uA bound; `doc/crossings.rst`). Outside CI too, `make -j4 transfer` gives the model's transfer error at all 32 step centres at every corner (`doc/transfer.csv` and `doc/transfer.png`), and `make noise` the noise estimate of the datasheet. `make logic_bench`, `make logic_reset` and `make flow` run the sequencer's benches and its flow alone.
 
 ## Results
 
