@@ -163,7 +163,8 @@ Fix: the reference branch is 57.5 units (a half unit as two in series), which
 brings the bias outputs back to 9.67 and 9.69 uA at typical (8.41 to
 11.01 uA over the four corners) and the idle current to 503.18 uA, and the
 idle windows start at 1.05 us (``signoff sim`` runs of ``idle_current`` and
-``ramp_slope``). The slope at code 32 is 0.248 V/us at typical, and the trim
+``ramp_slope`` at 033a9d8; schematic ramp, ladder and buffer, extracted
+comparator and sampler). The slope at code 32 is 0.248 V/us at typical, and the trim
 takes about three codes more. The slope drift is unchanged within 0.02 %
 (``ramp_drift``: fast_hot +0.136 %, slow_cold -0.308 %, slow_hot -0.329 %).
 
@@ -177,7 +178,7 @@ row is on the pending list.
 On the 57.5 units, the unit at fast_hot_low_supply trims to codes 7 and 40
 and reads 2.26 mV of crossing error with 5 of 5 points on their taps in both
 tables and held errors of 2.77 and 2.87 mV, and at ff_low_supply_hot 0.70 mV,
-5 of 5 (``make crossings`` rules at 033a9d8). At fast_hot_low_supply the
-model now misses its 2 mV agreement row (51.76 mV at the 11.5 uA bound, one
+5 of 5 (``make crossings`` rules at 033a9d8, extracted comparator and
+sampler). At fast_hot_low_supply the model now misses its 2 mV agreement row (51.76 mV at the 11.5 uA bound, one
 step off at step 31), because its slope law is farther off at code 40 than
 at the code 36 of a4f6d82 (1.34 mV there); that row stays missed outside CI.
