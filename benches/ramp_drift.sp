@@ -9,6 +9,13 @@ Vdrain drain_level 0 {vdd/2}
 Vtrimv trim_supply 0 {trim_vdd}
 Vtrimt trim_temperature 0 {trim_temp}
 
+* A third run at cold_temp and the corner's supply when cold_run is 1: on a die
+* of the hot corner it gives the drift at the cold end from the same mismatch draw
+.param cold_run = 0
+.param cold_temp = 0
+Vcoldr cold_run_flag 0 {cold_run}
+Vcoldt cold_temperature 0 {cold_temp}
+
 * references through 5 ohm with 100 pF
 Vtop_src    top_src    0 {vref_top}
 Vbottom_src bottom_src 0 {vref_bottom}
@@ -19,6 +26,13 @@ Rtrim   trim_src   vref_trim   5
 Ctop    vref_top    0 100p
 Cbottom vref_bottom 0 100p
 Ctrim   vref_trim   0 100p
+
+* the ladder's tap string on the reference pins, as in the unit: about 120 uA
+* from vref_top to vref_bottom, which moves each pin by about 0.6 mV
+Xstring vssa vref_bottom vref_top
++ string_tap1 string_tap2 string_tap3 string_tap4 string_tap5 string_tap6 string_tap7 string_tap8 string_tap9 string_tap10 string_tap11 string_tap12 string_tap13 string_tap14 string_tap15 string_tap16 string_tap17 string_tap18 string_tap19 string_tap20 string_tap21 string_tap22 string_tap23 string_tap24 string_tap25 string_tap26 string_tap27 string_tap28 string_tap29 string_tap30 ladder_string
+* route from the ramp to the comparator, the unit's wire load estimate
+Cw_vramp vramp vssa 10f
 
 * clock, 40 MHz, rising edge n of frame k at 1.5 us + k x 2 us + n x 25 ns
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
@@ -78,22 +92,39 @@ Bstandin xramp.sum standin_level i = v(xramp.sum, standin_level)*v(standin_on)/{
 .ic v(vramp)={vref_trim + 0.16}
 
 .save v(vramp) v(vreset) v(xramp.xcore.mirror_gate) i(Vicomp) i(Vibuf) v(trim_supply) v(trim_temperature)
++ v(vdda) v(cold_run_flag) v(cold_temperature)
 
 .control
 set num_threads=1
 
-* Run at the corner, then at the trim conditions, which keeps the mismatch draw
+* Run at the corner, then at the trim conditions, which keeps the mismatch draw,
+* then at the cold temperature and the corner's supply if asked
 let failed = 0
 let k = 0
-while k < 2
+let runs = 2
+while k < runs
   if k = 1
+    let cold_wanted = v(cold_run_flag)[0]
+    if cold_wanted > 0.5
+      let runs = 3
+    end
+    let corner_v = v(vdda)[0]
+    set corner_supply = "$&corner_v"
     let trim_v = v(trim_supply)[0]
     let trim_t = v(trim_temperature)[0]
     alterparam vdd = $&trim_v
     reset
     option temp = $&trim_t
     echo "simulating at the trim conditions, $&trim_v V and $&trim_t C"
-  else
+  end
+  if k = 2
+    let cold_t = v(cold_temperature)[0]
+    alterparam vdd = $corner_supply
+    reset
+    option temp = $&cold_t
+    echo "simulating at the cold temperature, $corner_supply V and $&cold_t C"
+  end
+  if k = 0
     echo "simulating at the corner"
   end
   tran 0.5n 5.2u
@@ -165,7 +196,11 @@ while k < 2
     set start_corner = "$&start"
     set icomp_corner = "$&icomp_ua"
     set ibuf_corner = "$&ibuf_ua"
-  else
+  end
+  if k = 2
+    set slope_cold = "$&slope32"
+  end
+  if k = 1
     set slope_trim = "$&slope32"
     set slope_trim40 = "$&slope40"
     set start_trim = "$&start"
@@ -202,5 +237,11 @@ echo "ibias_comparator_corner_ua = $&ibias_comparator_corner_ua"
 echo "ibias_buffer_corner_ua = $&ibias_buffer_corner_ua"
 echo "ibias_comparator_trim_ua = $&ibias_comparator_trim_ua"
 echo "ibias_buffer_trim_ua = $&ibias_buffer_trim_ua"
+if runs = 3
+  let slope_cold_v_per_us = $slope_cold
+  let slope_drift_cold_pct = 100*(slope_cold_v_per_us/slope_trim_v_per_us - 1)
+  echo "slope_cold_v_per_us = $&slope_cold_v_per_us"
+  echo "slope_drift_cold_pct = $&slope_drift_cold_pct"
+end
 .endc
 .end

@@ -22,6 +22,13 @@ Ctop    vref_top    0 100p
 Cbottom vref_bottom 0 100p
 Ctrim   vref_trim   0 100p
 
+* the ladder's tap string on the reference pins, as in the unit: about 120 uA
+* from vref_top to vref_bottom, which moves each pin by about 0.6 mV
+Xstring vssa vref_bottom vref_top
++ string_tap1 string_tap2 string_tap3 string_tap4 string_tap5 string_tap6 string_tap7 string_tap8 string_tap9 string_tap10 string_tap11 string_tap12 string_tap13 string_tap14 string_tap15 string_tap16 string_tap17 string_tap18 string_tap19 string_tap20 string_tap21 string_tap22 string_tap23 string_tap24 string_tap25 string_tap26 string_tap27 string_tap28 string_tap29 string_tap30 ladder_string
+* route from the ramp to the comparator, the unit's wire load estimate
+Cw_vramp vramp vssa 10f
+
 * clock through a kit buffer, code 32
 * Hold the ramp in reset, so its whole source current flows through the vreset ammeter.
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)

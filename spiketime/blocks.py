@@ -65,6 +65,9 @@ SECOND_SLOPE_CODE = 40
 RAMP_FIGURES = ("slope_corner_v_per_us", "slope_trim_v_per_us", "start_corner_mv", "start_trim_mv",
                 "slope_drift_pct", "slope_corner_code40_v_per_us", "slope_trim_code40_v_per_us")
 
+# Figures of the ramp run's third run, at the cold temperature
+COLD_FIGURES = ("slope_cold_v_per_us", "slope_drift_cold_pct")
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -539,14 +542,33 @@ class Blocks:
         self.parameters = parameters
 
 
-def run_blocks(conditions, folder, log, ramp_deck=RAMP_DECK, biases_ua=BIAS_BOUNDS_UA):
-    """Run the comparator, hold and ramp decks side by side, each one sample of its block."""
+def cold_ramp_text(text, cold_temp):
+    """The ramp deck with its third run, at cold_temp and the corner's supply, switched on."""
+    for name, value in (("cold_run", 1), ("cold_temp", cold_temp)):
+        text, count = re.subn(rf"(?m)^\.param {name} = \S+$", f".param {name} = {value:g}", text)
+        if count != 1:
+            raise BlockError(f"the ramp deck has {count} lines '.param {name} = ...', not one")
+    return text
+
+
+def run_blocks(conditions, folder, log, ramp_deck=RAMP_DECK, biases_ua=BIAS_BOUNDS_UA, cold_temp=None):
+    """Run the comparator, hold and ramp decks side by side, each one sample of its block.
+
+    With cold_temp, the ramp deck also runs at that temperature and the corner's
+    supply, and its figures include the slope drift there.
+    """
     trim_vdd, trim_temp = conditions.trim_vdd, conditions.trim_temp
     bodies = {
         "comparator": ("comparator delay at both ends", comparator_body(trim_vdd, trim_temp, biases_ua)),
         "hold": ("held error, step residue, droop and coupling", hold_body(trim_vdd, trim_temp, biases_ua)),
     }
     ramp_text = Path(ramp_deck).read_text()
+    ramp_temperatures = [conditions.temp, trim_temp]
+    ramp_figures = RAMP_FIGURES
+    if cold_temp is not None:
+        ramp_text = cold_ramp_text(ramp_text, cold_temp)
+        ramp_temperatures.append(cold_temp)
+        ramp_figures = RAMP_FIGURES + COLD_FIGURES
 
     # Copy the kit cells that any of the decks uses
     used = set(re.findall(r"sky130_fd_sc_hd__\w+", ramp_text + "".join(body for _, body in bodies.values())))
@@ -566,7 +588,7 @@ def run_blocks(conditions, folder, log, ramp_deck=RAMP_DECK, biases_ua=BIAS_BOUN
     }
     texts = {name: deck_text(title, conditions, kit, body) for name, (title, body) in bodies.items()}
     texts["ramp"] = ramp_deck_text(ramp_text, conditions, kit)
-    runs["ramp"] = (RAMP_FIGURES, None)
+    runs["ramp"] = (ramp_figures, ramp_temperatures)
 
     log(f"comparator and hold runs at {' and '.join(f'{bias:g}' for bias in biases_ua)} uA and the ramp run, "
         "each at the corner and then at the trim conditions, side by side")

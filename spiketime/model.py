@@ -155,6 +155,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--ramp-deck", default=str(blocks.RAMP_DECK), help="deck of the ramp run")
+    parser.add_argument("--cold-temp", type=float,
+                        help="also run the ramp at this temperature (C) and the corner's supply, and print its drift")
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -164,9 +166,11 @@ def main(argv=None):
     program = build(folder)
 
     # Block parameters at each bias bound, one sample of each block
-    found = blocks.run_blocks(conditions, folder, log, ramp_deck=arguments.ramp_deck)
+    found = blocks.run_blocks(conditions, folder, log, ramp_deck=arguments.ramp_deck, cold_temp=arguments.cold_temp)
     log(f"block runs took {time.monotonic() - started:.0f} s")
     print(f"slope_drift_pct = {found.figures['ramp']['slope_drift_pct']:.5f}")
+    if arguments.cold_temp is not None:
+        print(f"slope_drift_cold_pct = {found.figures['ramp']['slope_drift_cold_pct']:.5f}")
 
     # Trim and five points at each bias, for the parameters of that bias at both conditions
     verdicts = []

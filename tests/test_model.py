@@ -133,6 +133,26 @@ def test_ramp_deck_without_title_or_end_fails(tmp_path, deck):
         blocks.ramp_deck_text(deck, Header(tmp_path, "* corner\n"), "kit.spice")
 
 
+def test_cold_ramp_text_switches_on_the_third_run_at_its_temperature():
+    text = "* Ramp\n.param cold_run = 0\n.param cold_temp = 0\n.end\n"
+    lines = blocks.cold_ramp_text(text, -5.5).splitlines()
+    assert ".param cold_run = 1" in lines and ".param cold_temp = -5.5" in lines
+    assert ".param cold_run = 0" not in lines and ".param cold_temp = 0" not in lines
+
+
+def test_the_ramp_deck_has_the_cold_run_lines_that_the_model_sets():
+    text = blocks.cold_ramp_text(blocks.RAMP_DECK.read_text(), 0)
+    assert ".param cold_run = 1" in text.splitlines()
+
+
+@pytest.mark.parametrize("text", ["* Ramp\n.param cold_temp = 0\n.end\n",
+                                  "* Ramp\n.param cold_run = 0\n.param cold_run = 0\n.param cold_temp = 0\n.end\n",
+                                  "* Ramp\n.param cold_run=0\n.param cold_temp = 0\n.end\n"])
+def test_cold_ramp_text_fails_without_exactly_one_line_of_each(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.cold_ramp_text(text, 0)
+
+
 STUB = """* Ramp run stub
 V1 a 0 1
 R1 a 0 1k

@@ -16,13 +16,16 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.M)
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run_deck(tmp_path, bench, **values):
-    """Run a bench deck on the stand-ins with some stub parameters changed; return (exit code, figures)."""
+def run_deck(tmp_path, bench, deck_values=None, **values):
+    """Run a bench deck on the stand-ins with some stub and deck parameters changed; return (exit code, figures)."""
     stubs = STUBS.read_text()
     for name, value in values.items():
         stubs, count = re.subn(rf"(?m)^\.param stub_{name} = .*$", f".param stub_{name} = {value}", stubs)
         assert count == 1, name
     body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    for name, value in (deck_values or {}).items():
+        body, count = re.subn(rf"(?m)^\.param {name} = .*$", f".param {name} = {value}", body)
+        assert count == 1, name
     if bench == "startup":
         body = body.replace(" ramp\n", " ramp_startup\n")
     (tmp_path / "stubs.spice").write_text(stubs)
@@ -75,6 +78,27 @@ def test_ramp_drift_reads_slopes_start_and_bias_at_both_conditions(tmp_path):
     assert figures["start_drift_mv"] == pytest.approx(figures["start_corner_mv"] - figures["start_trim_mv"])
     assert figures["ibias_comparator_corner_ua"] == pytest.approx(10, rel=1e-3)
     assert figures["ibias_buffer_trim_ua"] == pytest.approx(11, rel=1e-3)
+
+
+@needs_ngspice
+def test_ramp_drift_cold_run_reads_the_slope_at_the_cold_temperature(tmp_path):
+    code, figures = run_deck(tmp_path, "ramp_drift", deck_values={"cold_run": 1, "cold_temp": 0}, per_kelvin=1e-3)
+    assert code == 0
+    trim_gain = 1 + 0.01*(1.8 - 1.62)
+    cold_gain = 1 + 1e-3*(0 - 27)
+    assert figures["slope_corner_v_per_us"] == pytest.approx(0.25, rel=1e-4)
+    assert figures["slope_trim_v_per_us"] == pytest.approx(0.25*trim_gain, rel=1e-4)
+    assert figures["slope_cold_v_per_us"] == pytest.approx(0.25*cold_gain, rel=1e-4)
+    assert figures["slope_drift_cold_pct"] == pytest.approx(100*(cold_gain/trim_gain - 1), abs=2e-3)
+    assert figures["slope_drift_pct"] == pytest.approx(100*(1/trim_gain - 1), abs=2e-3)
+
+
+@needs_ngspice
+def test_ramp_drift_prints_no_cold_figure_without_the_cold_run(tmp_path):
+    code, figures = run_deck(tmp_path, "ramp_drift", per_kelvin=1e-3)
+    assert code == 0
+    assert "slope_drift_cold_pct" not in figures
+    assert "slope_cold_v_per_us" not in figures
 
 
 @needs_ngspice

@@ -83,3 +83,35 @@ sample's ramp is about 5 % slow at code 32. The deck now reads the slope from
 0.236649 V/us and the slope to 1.2 V 0.236974 V/us at the corner, 0.238945
 and 0.238871 V/us at the trim conditions, so the shorter read moves the
 slope by at most 0.14 %.
+
+The rest of the gap: reference pins and route
+---------------------------------------------
+
+The 0.8 % left between the unit's ramp and the model's was in the ramp
+benches, not in the ramp. In the unit, the ladder's tap string (31 sections of
+107 ohm, about 120 uA) runs from ``vref_top`` to ``vref_bottom``, and each pin
+comes through 5 ohm, so the span that the switched capacitor takes its charge
+from is about 1.2 mV short of 0.4 V, and the reference current 0.3 % lower.
+The unit also puts its 10 fF route estimate on ``vramp``, 0.5 % of the ramp
+capacitor. The ramp benches had neither.
+
+At fast_hot_low_supply the gap showed in the model agreement row. The unit
+trims to codes 7 and 40 there and opens the five points of the logistic
+table 2.26 to 1.49 mV early, where the model with the same codes opened them
+2.66 to 5.83 mV early at 8.0 uA and 3.19 to 6.36 mV early at 11.5 uA. Step 31
+then opened at the edge of its step, and the model held a value 4.33 mV
+(8.0 uA) and 51.76 mV (11.5 uA, the neighbouring step) from the transistors'
+(``make crossings`` rule at commit 033a9d8, extracted comparator and sampler).
+
+Fix: ``ramp_drift``, ``ramp_slope``, ``ramp_loop``, ``startup`` and
+``ramp_trim_step`` now load the reference pins with the ladder's tap string
+(the ``ladder_string`` subcircuit), and those with the comparator on
+``vramp`` carry the unit's 10 fF route estimate. At typical the ``ramp_drift``
+deck reads 0.246072 V/us at code 32 and 0.251686 V/us at code 40, against
+0.248026 and 0.25371 V/us before (``signoff sim`` at typical, schematic ramp,
+extracted comparator). With the unit's codes at typical (7 and 37), the model
+now opens the five points 0.73 to 0.07 mV early against the transistors' 0.81
+mV early to 0.02 mV late, where it opened them 0.90 to 3.32 mV early before
+(the model's block runs of this change on the unit folder of the clean-clone
+CI run at 033a9d8, outside CI); its held values agree within 0.523 mV, as
+before.

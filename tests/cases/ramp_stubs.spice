@@ -15,6 +15,7 @@
 .param stub_slope = 0.25
 .param stub_per_code = 0.0025
 .param stub_per_volt = 0.01
+.param stub_per_kelvin = 0
 .param stub_down = 0
 .param stub_up = 0
 .param stub_bow = 0
@@ -65,6 +66,7 @@ xcore sum core
 Bcode code 0 v = 32*(v(trim5) > 0.8) + 16*(v(trim4) > 0.8) + 8*(v(trim3) > 0.8)
 + + 4*(v(trim2) > 0.8) + 2*(v(trim1) > 0.8) + (v(trim0) > 0.8)
 Bcharge 0 ramp_int i = 1e-6*{stub_slope}*(1 + {stub_per_code}*(v(code) - 32))*(1 + {stub_per_volt}*(v(vdda) - 1.62))
++ *(1 + {stub_per_kelvin}*(temper - 27))
 + *(1 + {stub_down}*(v(code) < v(code_start) - 0.5) + {stub_up}*(v(code) > v(code_start) + 0.5))
 + *(1 + {stub_bow}*(v(ramp_int) - 1))*(v(ramp_reset) < 0.8)
 Cramp ramp_int 0 1p
@@ -90,6 +92,12 @@ Bdump vdda vreset i = 0.5e-6*v(settled)
 Bcomparator vdda ibias_comparator i = 1e-6*{stub_comparator_ua}*v(settled)
 Bbuffer vdda ibias_buffer i = 1e-6*{stub_buffer_ua}*v(settled)
 Rramp vramp vreset 1k
+.ends
+
+* The tap string is one resistor of its total, 3.3 kohm
+.subckt ladder_string vssa vref_bottom vref_top
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30
+Rstring vref_top vref_bottom 3.3k
 .ends
 
 .subckt ladder_offset vdda vssa vref_trim vref_bottom trim3 trim2 trim1 trim0 vreset

@@ -139,7 +139,7 @@ Its parameters come from three block runs at the same corner, made by `spiketime
 | run | blocks and cases | conditions |
 |---|---|---|
 | comparator | one comparator (extracted), ideal 0.25 V/us ramp through 1 kohm, inputs 0.8 and 1.2 V | corner, then trim conditions; each bias bound |
-| ramp | the `ramp_drift` deck, run whole: ramp (schematic) from a settled start, driving the comparator with its input above the window, with the offset segment on `vreset`; slope code 32 in one frame and 40 in the next | corner, then trim conditions |
+| ramp | the `ramp_drift` deck, run whole: ramp (schematic) from a settled start, driving the comparator with its input above the window, with the offset segment on `vreset`, the ladder's tap string on the reference pins and the unit's route estimate on `vramp`; slope code 32 in one frame and 40 in the next | corner, then trim conditions; in the `model` bench also 0 C at the corner's supply, which gives the slow_cold drift row from the slow_hot samples |
 | hold | one ladder, sampler (extracted) and buffer; cases: held at 0.8 V, held at 1.2 V, each with the table stepped to the other end after the opening, and a 0.4 V code step 25 ns and 15 ns before the trip | corner at each bias bound, the droop at 8.0 uA only; the 0.8 V case at the trim conditions, at 8.0 uA |
 
 | parameter | read from |
