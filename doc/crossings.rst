@@ -63,7 +63,7 @@ The ``unit`` bench trims at 27 C and 1.8 V on the corner's die and then
 converts both tables at the corner (extracted comparator and sampler, the
 other blocks as schematics). The figures come from ``signoff sim
 benches/crossings.toml unit --corner CORNER --samples 0`` (the ``make``
-rules of ``make crossings``), one run each, at commit 033a9d8.
+rules of ``make crossings``), one run each, at commit 0dd21e0.
 
 .. list-table:: Whole unit at the crossings, crossing error at most 5 mV, 5 of 5 points on their taps, held error at most 5 mV
    :header-rows: 1
@@ -79,28 +79,20 @@ rules of ``make crossings``), one run each, at commit 033a9d8.
      - 2.26
      - 5 and 5
      - 2.77, 2.87
-     - 51.76, missed (4.33 at 8.0 uA)
+     - 1.20
    * - ff_low_supply_hot
      - 6, 38
      - 0.70
      - 5 and 5
      - 2.31, 2.27
-     - 0.82
+     - 0.83
 
-Before the ramp's switched capacitor was changed, the unit at
-fast_hot_low_supply read 7.01 mV of crossing error with 3 of 5 points on
-their taps in each table, and held errors of 53.7 and 400 mV, because the
-slope rose by 1.45 % between the trim conditions and that corner (design
-failure note "Slope drift at the low supply on the fast die").
-
-The model misses its 2 mV row at fast_hot_low_supply: at the 11.5 uA bias
-bound it opens step 31 of the logistic table in the neighbouring step and
-holds 0.880 V where the transistors hold 0.828 V on the intended entry, and
-at 8.0 uA it is 4.33 mV off at the same point. The unit trims the slope to
-code 40 there, eight codes from the middle, and the model's slope law, which
-takes the mirror's ideal ratio, moves the 1.2 V crossing by more per code
-than the transistors do. The same run at commit a4f6d82, trimmed to code 36,
-read 1.34 mV.
+At fast_hot_low_supply the model, with the unit's codes, opens the five
+points 2.47 to 2.10 mV early at 8.0 uA and 3.00 to 2.63 mV early at 11.5 uA,
+where the transistors open them 2.26 to 1.49 mV early. The ramp benches that
+give its parameters load the reference pins with the ladder's tap string and
+``vramp`` with the unit's route estimate, as the unit does (design failure
+note "Ramp slope under the comparator's load").
 
 Blocks
 ------
@@ -109,7 +101,9 @@ The block figures below come from the ``signoff sim`` call of ``make
 crossings`` for each pair, with the comparator and the sampler extracted and
 the other blocks as schematics. The ``ramp_loop`` and ``startup`` tables come
 from the ``make`` rules of those pairs at commit 033a9d8, on the present
-ramp. The other benches hold no ramp: their fast_hot_low_supply rows come
+ramp, before those benches took the tap string on the reference pins and the
+route estimate on ``vramp`` (``ramp_loop`` at fast_hot reads 59.53 deg with
+them and 59.5 deg without). The other benches hold no ramp: their fast_hot_low_supply rows come
 from single ``signoff sim`` runs when that corner was added, and their other
 rows from one ``make -j3 crossings`` run after the buffer's output stage went
 to 300 uA. signoff
@@ -328,5 +322,4 @@ run there again.
 
 No block stopped working at these crossings, and no block row was missed.
 The whole unit has run at fast_hot_low_supply and ff_low_supply_hot alone;
-its transistors meet every row at both, and its model misses the agreement
-row at fast_hot_low_supply (see Whole unit).
+its transistors and its model meet every row at both (see Whole unit).

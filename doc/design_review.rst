@@ -289,8 +289,8 @@ Faults found after the corners were closed
      - serious
      - Identical PMOS s1 and s3, wells on ``vref_top``; summing capacitor
        1.5 times.
-     - ``unit`` at fast_hot_low_supply (``make crossings``, at 033a9d8):
-       2.26 mV, 5 of 5.
+     - ``unit`` at fast_hot_low_supply (``make crossings``, at 0dd21e0):
+       2.26 mV, 5 of 5; model within 1.20 mV.
    * - F2
      - ``ramp_loop`` averaged the unit as a poly resistor; as C f, 51.5 deg at
        fast_hot.

@@ -21,6 +21,21 @@ took 60 processor-minutes over four corners and the 40 ``ramp_drift``
 samples at slow_cold 96, and the 41 ``idle_current`` runs 25 (about 37 s each
 to 1.35 us).
 
+The landing CI of commit e5531c9 (the design of 033a9d8) ran on a machine
+whose single runs were about 1.5 times slower than here, and failed after
+6989 s of its 7200. ``python3 -m spiketime.times`` there summed 904 minutes of
+processor time; the ``unit`` runs took up to 5342 s, against their 90-minute
+time-out, and the ``startup`` run at fast_hot wrote its last line 95 s in,
+then ran into signoff's default 30-minute time-out, where it takes 17 minutes
+in a whole CI run here.
+
+Changes for it: the ``startup`` and ``current`` benches have 60-minute
+time-outs, the ``unit`` bench 110 and a ``model`` sample 20. The slow_cold
+drift row no longer has 40 ``ramp_drift`` samples of two ramp runs (96
+processor-minutes here): every slow_hot ``model`` sample runs its ramp deck a
+third time at 0 C and the corner's 1.62 V, which is the slow_cold die and
+conditions with the same seed, at one ramp run a sample.
+
 Where the time goes
 -------------------
 

@@ -114,4 +114,8 @@ now opens the five points 0.73 to 0.07 mV early against the transistors' 0.81
 mV early to 0.02 mV late, where it opened them 0.90 to 3.32 mV early before
 (the model's block runs of this change on the unit folder of the clean-clone
 CI run at 033a9d8, outside CI); its held values agree within 0.523 mV, as
-before.
+before. At fast_hot_low_supply the model with the unit's codes now opens the
+five points 2.47 to 2.10 mV early at 8.0 uA and 3.00 to 2.63 mV early at
+11.5 uA, and agrees with the transistors within 1.196 and 0.612 mV; at
+ff_low_supply_hot within 0.826 mV (``make crossings`` rules at commit
+0dd21e0, extracted comparator and sampler).

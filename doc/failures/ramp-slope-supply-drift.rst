@@ -179,6 +179,7 @@ On the 57.5 units, the unit at fast_hot_low_supply trims to codes 7 and 40
 and reads 2.26 mV of crossing error with 5 of 5 points on their taps in both
 tables and held errors of 2.77 and 2.87 mV, and at ff_low_supply_hot 0.70 mV,
 5 of 5 (``make crossings`` rules at 033a9d8, extracted comparator and
-sampler). At fast_hot_low_supply the model now misses its 2 mV agreement row (51.76 mV at the 11.5 uA bound, one
-step off at step 31), because its slope law is farther off at code 40 than
-at the code 36 of a4f6d82 (1.34 mV there); that row stays missed outside CI.
+sampler). At fast_hot_low_supply the model then missed its 2 mV agreement
+row (51.76 mV at the 11.5 uA bound, one step off at step 31). The cause was in
+the ramp benches, whose ramp ran 0.8 % faster than the unit's, and its fix is
+in the design failure note "Ramp slope under the comparator's load".

@@ -159,7 +159,7 @@ Its parameters come from three block runs at the same corner, made by `spiketime
 
 The ramp parameters of each set come from its own conditions, and so do the comparator delays and `open_delay`. The trim reads only the opening, so the trim set takes every other hold parameter from the corner, and the opening delay from the one hold case at the trim conditions (the sampler takes no bias).
 
-The `model` bench (`python3 -m spiketime.model`) prints `pass` and `worst_held_error_mv` for each bound (`pass_8u0`, `worst_held_error_mv_11u5` and so on), and a sample passes only if it passes at both, with the worse held error. It also prints `slope_drift_pct`, the ramp's slope at the corner against the trim conditions, which the slow_hot drift row reads. The `unit` bench runs the same decks beside its point runs and prints `model_agreement_mv`, the worse over the two bounds of the largest difference between the model's held outputs and the transistors' at the five points, with the unit's own trim codes. Without a parameter file the model takes the typical corner's figures at 8.0 uA, so the logic benches can use it alone.
+The `model` bench (`python3 -m spiketime.model`) prints `pass` and `worst_held_error_mv` for each bound (`pass_8u0`, `worst_held_error_mv_11u5` and so on), and a sample passes only if it passes at both, with the worse held error. It also prints `slope_drift_pct`, the ramp's slope at the corner against the trim conditions, which the slow_hot drift row reads, and with `--cold-temp 0` (as CI runs it) `slope_drift_cold_pct`, the slope at 0 C and the corner's supply against the trim conditions, which the slow_cold drift row reads from the slow_hot samples: slow_cold is the same die at 0 C. The `unit` bench runs the same decks beside its point runs and prints `model_agreement_mv`, the worse over the two bounds of the largest difference between the model's held outputs and the transistors' at the five points, with the unit's own trim codes. Without a parameter file the model takes the typical corner's figures at 8.0 uA, so the logic benches can use it alone.
 
 The model runs in Icarus Verilog. Icarus takes real-valued module ports and fractional `#` delays under `-g2012`, it runs the sequencer in d_cosim already, and the logic benches need it, so one simulator serves all three. The settling residue rings with the buffer (about -0.84, -0.13 and +0.001 mV at 9, 15 and 25 ns at typical), so an input within a few millivolts of a step edge is modelled less closely than a step centre.
 
