@@ -79,11 +79,13 @@ Xbuf_sink  drain_level ibuf_load vssa vssa sky130_fd_pr__nfet_01v8 w=240 l=1 ad=
 * summing node to 2 vref_bottom - vref_top standing in for the switched-capacitor
 * unit (five MIM units of 3.8 um). It is 1/(C f), which the unit's average
 * current meets within 0.6 % at the four corners. The resistor is
-* cut off at 10 ps, and the loop takes up the rest before the ramp is released at
+* cut off over 100 ps, and the loop takes up the rest before the ramp is released at
 * 1.425 us. Released at 0.925 us, three mismatch samples at slow_cold read up to 0.03 % low.
+* Cut off in 10 ps, one slow_hot sample's run at the trim conditions stopped at
+* 0.1 ns with too small a time step.
 .param standin_res = {1/(40e6*5*sw_cap_mim_ca*(3.8 + 1e6*sw_cap_mim_dw)**2)}
 Vstandin_level standin_level 0 {2*vref_bottom - vref_top}
-Vstandin_on standin_on 0 pwl(0 1 10p 0)
+Vstandin_on standin_on 0 pwl(0 1 100p 0)
 Bstandin xramp.sum standin_level i = v(xramp.sum, standin_level)*v(standin_on)/{standin_res}
 
 * The ramp starts in its rise at 0.93 V, so that its reset before frame 0 discharges
