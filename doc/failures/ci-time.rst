@@ -36,6 +36,18 @@ processor-minutes here): every slow_hot ``model`` sample runs its ramp deck a
 third time at 0 C and the corner's 1.62 V, which is the slow_cold die and
 conditions with the same seed, at one ramp run a sample.
 
+The clean-clone run of ``.ci/run`` at commit 0dd21e0 (empty HOME, this 8-core
+machine, shared for its first 68 minutes with two ``unit`` runs of ``make
+crossings``, about 90 processor-minutes each) took 8221 s and 923.7 minutes of
+processor time (``times``), with ``python3 -m spiketime.times`` summing 1001
+minutes: 417 for the four ``unit`` corners, 280 for the 40 ``model`` samples
+with their third ramp run, 135 for ``startup`` (38 minutes at fast_hot, which
+the old 30-minute time-out would have stopped here too) and 52 for the 41
+``idle_current`` runs. The shared load stretched every run, so these figures
+do not give the saving of the change; they show that CI stays far over its
+aims, and that a landing machine like the one of e5531c9 may not end within
+its 7200 s.
+
 Where the time goes
 -------------------
 

@@ -70,11 +70,11 @@ Run the tests and the whole sign-off:
 make install check
 ```
 
-`make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`, side by side: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. Each run's output goes to `build/signoff-NAME.log` and is printed whole when all have ended. `.ci/run` does the same on a fresh machine and prints `signoff/pending`, then each bench's runs and processor time (`python3 -m spiketime.times`) and the processor time of the whole run. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make -j4 crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, and the whole unit on the fast_hot die at 1.62 V and at ff, 1.62 V, 85 C, outside CI (about 50 processor-minutes for each unit run). At 033a9d8 the unit's transistors meet every row at both, and its model misses the 2 mV agreement row on the fast_hot die at 1.62 V (51.8 mV, one step off at the 11.5 uA bound; `doc/crossings.rst`). Outside CI too, `make -j4 transfer` gives the model's transfer error at all 32 step centres at every corner (`doc/transfer.csv` and `doc/transfer.png`), and `make noise` the noise estimate of the datasheet. `make logic_bench`, `make logic_reset` and `make flow` run the sequencer's benches and its flow alone.
+`make check` runs the pytest suite of the measurement, trim and layout code, then `signoff run` on every configuration in `signoff/`, side by side: the unit (`spiketime.toml`), which runs every bench at every corner of the specification and holds each figure to its limit, and each drawn cell (`comparator.toml`, `sampler.toml`), which adds DRC, LVS and its planted layout fault. Each run's output goes to `build/signoff-NAME.log` and is printed whole when all have ended. `.ci/run` does the same on a fresh machine and prints `signoff/pending`, then each bench's runs and processor time (`python3 -m spiketime.times`) and the processor time of the whole run. One bench at one corner is `make bench BENCH=offset CORNER=slow_cold`. `make layout` draws the comparator and the sampler into `build/layout/`, and `make -j4 crossings` runs the shortest bench of each block at the corner crossings of `doc/crossings.rst`, and the whole unit on the fast_hot die at 1.62 V and at ff, 1.62 V, 85 C, outside CI (about 50 processor-minutes for each unit run). At 0dd21e0 the unit's transistors and its model meet every row at both (model within 1.20 mV on the fast_hot die at 1.62 V; `doc/crossings.rst`). Outside CI too, `make -j4 transfer` gives the model's transfer error at all 32 step centres at every corner (`doc/transfer.csv` and `doc/transfer.png`), and `make noise` the noise estimate of the datasheet. `make logic_bench`, `make logic_reset` and `make flow` run the sequencer's benches and its flow alone.
 
 ## Results
 
-The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The figures below come from the clean-clone CI run of `.ci/run` at commit 033a9d8, worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named. That run ended SIGNOFF FAIL for the unit on one row outside the pending list, the ramp's slope-drift sigma at slow_cold (0.102 % against 0.1 %), which a `signoff sim` run of the same bench at a4f6d82 had read as 0.0865 % with a different mismatch draw (two devices fewer in the reference branch); the row is on the pending list now, and CI was not run again after that. The block benches run at both bounds of the ramp's bias outputs (8.0 and 11.5 uA) and print the worse.
+The comparator and the sampler (switches, latch and hold capacitor) are drawn by the scripts in `layout/` and extracted by signoff's Magic run, with zero DRC errors and an LVS match (`signoff run signoff/comparator.toml` and `signoff/sampler.toml`, both SIGNOFF PASS). Every bench of `signoff/spiketime.toml` that holds either cell simulates its extracted netlist; the ramp, the ladder and the buffer are schematics with junction areas and marked wire-load estimates. The figures below come from the clean-clone CI run of `.ci/run` at commit 0dd21e0, worst over the corners typical, slow_cold, slow_hot and fast_hot unless a corner is named. That run ended SIGNOFF FAIL for the unit: every row it missed is on the pending list, but one of the 40 model samples at slow_hot (sample 35) stopped in its ramp run at the trim conditions with too small a time step, so the model yield and the two slope-drift sigma rows had 39 values. The next commit, c45ab2d, cuts the ramp deck's start-up stand-in off over 100 ps instead of 10 ps; run again outside CI, sample 35 then ran through, and samples 1, 2 and 12 gave the CI run's figures to their last digit. CI has not been run on c45ab2d. The block benches run at both bounds of the ramp's bias outputs (8.0 and 11.5 uA) and print the worse.
 
 | row | limit | worst | corner | view | status |
 |---|---|---|---|---|---|
@@ -87,8 +87,8 @@ The comparator and the sampler (switches, latch and hold capacitor) are drawn by
 | hold droop over 2 us | at most 2 mV | 0.345 mV | fast_hot | extracted | met |
 | supply current, ladder and logic included | at most 600 uA | 597.2 uA | typical | extracted core | met |
 | supply current (stretch) | at most 350 uA | 597.2 uA | typical | extracted core | missed |
-| model against transistors, held output, five points, worse bias bound | at most 2 mV | 1.37 mV | slow_cold | model and extracted core | met |
-| model yield, 40 samples, both bias bounds | at least 38 of 40 | 40 of 40 | slow_hot | model | met |
+| model against transistors, held output, five points, worse bias bound | at most 2 mV | 1.05 mV | fast_hot | model and extracted core | met |
+| model yield, 40 samples, both bias bounds | at least 38 of 40 | 39 of 39 (sample 35 gave no value) | slow_hot | model | met in 39, no figure from CI |
 | sequencer bench: failures, distinct checks | 0, at least 200 | 0 in 1377 | none | RTL and model | met |
 | outputs unknown after reset, Icarus | 0 | 0 | none | RTL and model | met |
 | router violations, stock OpenROAD flow | 0 | 0 | none | routed | met |
@@ -106,8 +106,8 @@ The project's own rows, from the same run:
 | settling part of the held value, 0.4 V code steps into end and inner taps | at most 0.8 mV | 9.65 mV (step 0 to 16) | slow_cold | missed, pending |
 | hold-node coupling as held error at the 1.2 V tap, simulated | at most 0.5 mV | 0.853 mV | fast_hot | missed, pending |
 | held error mismatch, 40 samples, each bias bound | sigma at most 0.5 mV | 0.168 mV | slow_hot | met |
-| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.194 % (model samples) | slow_hot | missed, pending |
-| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.102 % | slow_cold | missed, pending |
+| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.172 % over 39 model samples | slow_hot | missed, pending |
+| ramp slope drift against the trim conditions, 40 samples | sigma at most 0.1 % | 0.117 % over 39 slow_hot model samples at 0 C | slow_cold | missed, pending |
 | comparator delay, and its drift against the trim conditions | at most 25 ns, within 4 ns | 11.8 ns, +2.71 ns | fast_hot | met |
 | comparator delay drift, 40 samples, each bias bound | sigma at most 1 ns | 0.168 ns | slow_hot | met |
 | hold latch race, track and arm skewed by 200 ps | 0 early sets | 0 | every corner | met |
