@@ -590,8 +590,9 @@ def run_blocks(conditions, folder, log, ramp_deck=RAMP_DECK, biases_ua=BIAS_BOUN
     texts["ramp"] = ramp_deck_text(ramp_text, conditions, kit)
     runs["ramp"] = (ramp_figures, ramp_temperatures)
 
+    cold = "" if cold_temp is None else f", the ramp also at {cold_temp:g} C"
     log(f"comparator and hold runs at {' and '.join(f'{bias:g}' for bias in biases_ua)} uA and the ramp run, "
-        "each at the corner and then at the trim conditions, side by side")
+        f"each at the corner and then at the trim conditions{cold}, side by side")
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(run, name, texts[name], folder, names, expected)
                    for name, (names, expected) in runs.items()}
